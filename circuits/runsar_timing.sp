@@ -1,0 +1,65 @@
+* runsar_timing: clock gate and break-before-make phases for the core
+
+.subckt runsar_timing_inv A Y VDDA VSS wn=0.3u wp=0.45u l=0.13u
+* Default size drives one gate input of the next stage
+XMp Y A VDDA VDDA sg13_lv_pmos w={wp} l={l}
+XMn Y A VSS VSS sg13_lv_nmos w={wn} l={l}
+.ends runsar_timing_inv
+
+.subckt runsar_timing_nand2 A B Y VDDA VSS
+XMpa Y A VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
+XMpb Y B VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
+XMna Y A nm VSS sg13_lv_nmos w=0.45u l=0.13u
+XMnb nm B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+.ends runsar_timing_nand2
+
+.subckt runsar_timing_nor2 A B Y VDDA VSS
+XMpa pm A VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
+XMpb Y B pm VDDA sg13_lv_pmos w=0.9u l=0.13u
+XMna Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMnb Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends runsar_timing_nor2
+
+* Phase spacing: two starved inverters with 1 um gates give about 1 ns at
+* typical, still positive at ff and under 3 ns at ss, -40 C.
+.subckt runsar_timing_delay A Y VDDA VSS
+X1 A m VDDA VSS runsar_timing_inv wn=0.15u wp=0.3u l=1u
+X2 m Y VDDA VSS runsar_timing_inv wn=0.15u wp=0.3u l=1u
+.ends runsar_timing_delay
+
+.subckt runsar_timing CLK PD SAMPLE FIRE TOP TOPB TRACK TRACKB DRIVE DRIVEB LATCH PDB VDDA VSS
+
+* Power-down
+XIpd PD PDB VDDA VSS runsar_timing_inv                            ; one SR-latch reset gate, minimum size
+
+* Comparator clock
+* PD meets CLK in the first gate, so no core node follows CLK in power-down.
+* FIRE changes only while CLK is high, so LATCH has no glitch.
+XGclk CLK PD clkn VDDA VSS runsar_timing_nor2
+XGfire clkn FIRE latchb VDDA VSS runsar_timing_nand2
+XIlatch latchb LATCH VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u    ; the comparator buffers LATCH itself
+
+* Track request, forced by PD
+XGs SAMPLE PD sb VDDA VSS runsar_timing_nor2
+XIs sb s VDDA VSS runsar_timing_inv
+XD1 s sd VDDA VSS runsar_timing_delay
+XD2 sd sdd VDDA VSS runsar_timing_delay
+
+* Top plates: open at s, close one delay after s
+XGtop s sd topn VDDA VSS runsar_timing_nand2
+XItop topn TOP VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u          ; 2 um of top-switch NMOS gate
+XItopb TOP TOPB VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u         ; 4 um of top-switch PMOS gate
+
+* Bottom plates: open one delay after the top plates, close two delays after s
+* These drive 13 um of NMOS and 26 um of PMOS gate in the sampler.
+XGtrack sd sdd trackn VDDA VSS runsar_timing_nand2
+XItrack trackn TRACK VDDA VSS runsar_timing_inv wn=1u wp=2u        ; 13 um of sampler NMOS gate and 20 fF of wire
+XItrackb TRACK TRACKB VDDA VSS runsar_timing_inv wn=1u wp=2u       ; 26 um of sampler PMOS gate and 20 fF of wire
+
+* Drivers: on two delays after s falls, off as soon as s rises
+XGdrive s sdd driven VDDA VSS runsar_timing_nor2
+XIdrive1 driven drivem VDDA VSS runsar_timing_inv
+XIdrive2 drivem DRIVE VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u   ; 18 NAND inputs and the DRIVEB inverter
+XIdriveb DRIVE DRIVEB VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u   ; 18 NOR inputs
+
+.ends runsar_timing
