@@ -1,0 +1,99 @@
+"""Figures of the convert bench: codes, currents and MSB settling."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from runsar import frames
+from runsar.measure import MeasureError, crossings, sample_at
+from runsar.rawfile import RawFileError, read_raw
+
+CONVERSIONS = 8
+
+
+def figures(vectors):
+    logic, analog = frames.levels()
+    step = frames.lsb()
+    t = vectors["time"]
+
+    releases = crossings(t, vectors["v(pd)"], logic, "fall")
+    if len(releases) != 1:
+        raise MeasureError(f"{len(releases)} PD releases, expected one")
+    release = releases[0]
+
+    done = frames.done_edges(vectors, logic, after=release)
+    held = frames.sampling_instants(vectors, analog, after=release)
+    if len(done) != CONVERSIONS:
+        raise MeasureError(f"{len(done)} DONE pulses after release, expected {CONVERSIONS}")
+    if len(held) < CONVERSIONS:
+        raise MeasureError(f"{len(held)} sampling instants after release, expected {CONVERSIONS}")
+
+    result = {}
+    errors = []
+    cmp_mismatches = 0
+    residuals = []
+    vdiff = vectors["v(xcore.topp)"] - vectors["v(xcore.topn)"]
+    latch = crossings(t, vectors["v(xcore.latch)"], analog, "rise")
+
+    for index in range(CONVERSIONS):
+        sample = held[index]
+        if not sample < done[index] < sample + 10 * frames.PERIOD:
+            raise MeasureError(f"conversion {index}: DONE at {done[index]:.4e} s does not follow sampling at {sample:.4e} s")
+
+        middle = done[index] + frames.PERIOD / 2
+        code = frames.code_at(vectors, middle, logic)
+        vin = sample_at(t, vectors["v(vinp_source)"] - vectors["v(vinn_source)"], sample)
+        ideal = frames.ideal_code(vin, step)
+        errors.append(abs(code - ideal))
+        result[f"code_{index}"] = code
+        result[f"ideal_{index}"] = ideal
+
+        # CMP holds the bit-0 decision through DONE
+        if int(sample_at(t, vectors["v(cmp)"], middle) > logic) != code & 1:
+            cmp_mismatches += 1
+
+        # MSB settling: top-plate drift over the last 2 ns before the comparator
+        # fires. For tau up to 2.5 ns the residual left is at most 0.81 of it.
+        fire = latch[latch > sample][0]
+        residuals.append(abs(sample_at(t, vdiff, fire - 0.3e-9) - sample_at(t, vdiff, fire - 2.3e-9)))
+
+    result["code_error_lsb"] = max(errors)
+    result["cmp_mismatches"] = cmp_mismatches
+    result["msb_drift_mv"] = 1e3 * max(residuals)
+
+    # Converting current over seven whole frames
+    vdda = -vectors["i(vdda)"]
+    vref = -vectors["i(vref)"]
+    vddd = -vectors["i(vddd)"]
+    start, stop = held[0], held[CONVERSIONS - 1]
+    result["vdda_current_ua"] = 1e6 * frames.average(t, vdda, start, stop)
+    result["vref_current_ua"] = 1e6 * frames.average(t, vref, start, stop)
+    result["supply_current_ua"] = result["vdda_current_ua"] + result["vref_current_ua"]
+    # Whole clock periods, so the clock's coupled charge averages out
+    stop = release - 10e-9
+    start = stop - 9 * frames.PERIOD
+    result["powerdown_vdda_ua"] = 1e6 * frames.average(t, vdda, start, stop)
+    result["powerdown_vref_ua"] = 1e6 * frames.average(t, vref, start, stop)
+    result["powerdown_vddd_ua"] = 1e6 * frames.average(t, vddd, start, stop)
+    result["powerdown_current_ua"] = (
+        result["powerdown_vdda_ua"] + result["powerdown_vref_ua"] + result["powerdown_vddd_ua"]
+    )
+    return result
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(read_raw(run_dir / "convert.raw"))
+    except (MeasureError, RawFileError, KeyError, IndexError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+"""Decision time and regeneration operating point from the decision bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from runsar import measure, rawfile
+
+# LATCH cycles in the deck: large negative, +1 mV, large positive, -1 mV
+RISE_CYCLE = 1
+FALL_CYCLE = 3
+CYCLES = 4
+
+# output differences read as a visible decision and as the onset of regeneration
+SEPARATION = 0.05
+ONSET = 1e-3
+
+# eight decisions a 500 ns frame
+DECISION_RATE = 16e6
+
+# gate: drain node and threshold of one finger of each input device
+DEVICES = {
+    "inp": ("v(xdut.dp)", "v(@n.xdut.xminp1.nsg13_lv_nmos[vth])"),
+    "inn": ("v(xdut.dn)", "v(@n.xdut.xminn1.nsg13_lv_nmos[vth])"),
+}
+
+
+def operating_point(vectors, t, start, stop, separation):
+    """Larger V_DS/V_ov of the two input devices when the outputs first
+    differ by separation in [start, stop)."""
+    difference = np.abs(vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"])
+    times = measure.crossings(t, difference, separation, "rise")
+    times = times[(times >= start) & (times < stop)]
+    if times.size == 0:
+        raise measure.MeasureError(f"outputs never {separation * 1e3:g} mV apart "
+                                   f"in [{start:g}, {stop:g})")
+    instant = times[0]
+
+    def at(name):
+        return measure.sample_at(t, vectors[name], instant)
+
+    tail = at("v(xdut.tail)")
+    ratios = []
+    for gate, (drain, threshold) in DEVICES.items():
+        overdrive = at(f"v({gate})") - tail - at(threshold)
+        if overdrive <= 0:
+            raise measure.MeasureError(f"input device on {gate} is off at {instant:g}")
+        ratios.append((at(drain) - tail) / overdrive)
+    return max(ratios)
+
+
+def main():
+    raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / "decision.raw"
+    try:
+        vectors = rawfile.read_raw(raw)
+        t = vectors["time"]
+        latch = vectors["v(latch)"]
+        cmp = vectors["v(cmp)"]
+        level = float(np.median(vectors["v(vdda)"])) / 2
+
+        edges = measure.crossings(t, latch, level, "rise")
+        if edges.size < CYCLES:
+            raise measure.MeasureError(f"{edges.size} LATCH edges, {CYCLES} expected")
+        bounds = list(edges[:CYCLES]) + [t[-1]]
+
+        # each timed cycle must start from the opposite state and end in its own
+        before_rise = measure.sample_at(t, cmp, bounds[RISE_CYCLE])
+        before_fall = measure.sample_at(t, cmp, bounds[FALL_CYCLE])
+        after_rise = measure.sample_at(t, cmp, bounds[RISE_CYCLE + 1])
+        after_fall = measure.sample_at(t, cmp, bounds[FALL_CYCLE + 1])
+        if not (before_rise < level < after_rise and after_fall < level < before_fall):
+            raise measure.MeasureError(
+                f"wrong decisions: CMP {before_rise:.3f}, {after_rise:.3f}, "
+                f"{before_fall:.3f}, {after_fall:.3f} V at the cycle bounds")
+
+        times = {}
+        points = []
+        for name, cycle in (("rise", RISE_CYCLE), ("fall", FALL_CYCLE)):
+            start, stop = bounds[cycle], bounds[cycle + 1]
+            times[name] = measure.decision_time(t, latch, cmp, level, level, start, stop)
+            points.append((operating_point(vectors, t, start, stop, SEPARATION),
+                           operating_point(vectors, t, start, stop, ONSET)))
+
+        # the +1 mV cycle, evaluation and reset
+        window = (t >= bounds[RISE_CYCLE]) & (t <= bounds[RISE_CYCLE + 1])
+        charge = -np.trapezoid(vectors["i(vvdd)"][window], t[window])
+    except (rawfile.RawFileError, measure.MeasureError, KeyError) as error:
+        print(f"decision: {error}", file=sys.stderr)
+        return 1
+
+    _, worst_time = measure.worst(times)
+    print(f"decision_time_ns = {worst_time * 1e9:.4f}")
+    print(f"decision_time_rise_ns = {times['rise'] * 1e9:.4f}")
+    print(f"decision_time_fall_ns = {times['fall'] * 1e9:.4f}")
+
+    # the least triode device and polarity
+    print(f"vds_over_vov = {max(p[0] for p in points):.4f}")
+    print(f"vds_over_vov_onset = {max(p[1] for p in points):.4f}")
+    print(f"comparator_current_ua = {charge * DECISION_RATE * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+"""Frame decoding shared by the whole-core benches."""
+
+import os
+
+import numpy as np
+
+from runsar.measure import MeasureError, crossings, sample_at
+
+PERIOD = 1 / 24e6
+CODE_BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
+
+
+def corner_value(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name} is not set")
+    return float(value)
+
+
+def levels():
+    """Logic threshold on VDDD and analog threshold on VDDA."""
+    vdd = corner_value("VDD")
+    return (vdd - 0.05) / 2, vdd / 2
+
+
+def lsb():
+    return 2 * corner_value("VREF") / 256
+
+
+def ideal_code(vin, step):
+    return int(np.clip(np.floor(vin / step) + 128, 0, 255))
+
+
+def code_at(vectors, time, threshold):
+    t = vectors["time"]
+    code = 0
+    for name in CODE_BITS:
+        code = 2 * code + int(sample_at(t, vectors[name], time) > threshold)
+    return code
+
+
+def done_edges(vectors, threshold, after=0.0):
+    edges = crossings(vectors["time"], vectors["v(done)"], threshold, "rise")
+    return edges[edges > after]
+
+
+def sampling_instants(vectors, threshold, after=0.0):
+    """Falling edges of the top-plate switch phase: the instants the input is held."""
+    edges = crossings(vectors["time"], vectors["v(xcore.top)"], threshold, "fall")
+    return edges[edges > after]
+
+
+def average(t, v, start, stop):
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s lies outside the run")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([sample_at(t, v, start)], v[inside], [sample_at(t, v, stop)]))
+    return float(np.trapezoid(values, times) / (stop - start))

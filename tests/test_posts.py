@@ -1,0 +1,391 @@
+import numpy as np
+import pytest
+
+from runsar import convert, decision, frames, offset, testmode
+from runsar.measure import MeasureError
+
+VDD = 1.2
+VREF = 1.0
+STEP = 2 * VREF / 256
+PERIOD = 1 / 24e6
+
+
+@pytest.fixture(autouse=True)
+def corner(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def pwl(t, points):
+    # held flat outside the points, as a SPICE PWL source is
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def pulses(t, rises, width, high, edge=1e-9):
+    # trapezoids whose edges cross high/2 at rise and rise + width
+    points = [(0.0, 0.0)]
+    for rise in sorted(rises):
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high),
+                   (rise + width - edge / 2, high), (rise + width + edge / 2, 0.0)]
+    return pwl(t, points)
+
+
+def steps(t, changes, values, edge=1e-9):
+    # values[0] before the first change, values[k] after changes[k - 1]
+    points = [(0.0, values[0])]
+    for change, before, after in zip(changes, values, values[1:]):
+        points += [(change - edge / 2, before), (change + edge / 2, after)]
+    return pwl(t, points)
+
+
+def code_bits(t, changes, codes, high):
+    return {f"v(code{bit})": steps(t, changes, [high * ((code >> bit) & 1) for code in codes])
+            for bit in range(8)}
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    kinds = {"t": "time", "v": "voltage", "i": "current"}
+    lines = ["Title: synthetic record", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(vectors['time'])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kinds[name[0]]}" for index, name in enumerate(names)]
+    data = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(lines + ["Binary:"]) + "\n").encode() + data.tobytes())
+
+
+def printed(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines())}
+
+
+# Frames
+
+def test_corner_levels(monkeypatch):
+    assert frames.levels() == pytest.approx(((VDD - 0.05) / 2, VDD / 2))
+    assert frames.lsb() == pytest.approx(7.8125e-3)
+    monkeypatch.delenv("SIGNOFF_VREF")
+    with pytest.raises(MeasureError):
+        frames.lsb()
+
+
+@pytest.mark.parametrize("vin, code", [
+    (0.0, 128), (-1e-6, 127), (-1.0, 0), (1.0, 255), (-1.5, 0), (1.5, 255),
+    ((83 - 128 + 0.5) * STEP, 83), ((200 - 128 + 0.5) * STEP, 200),
+    ((200 - 128) * STEP - 1e-6, 199),
+])
+def test_ideal_code(vin, code):
+    assert frames.ideal_code(vin, STEP) == code
+
+
+def test_code_at():
+    t = np.linspace(0, 100e-9, 1001)
+    vectors = {"time": t, **code_bits(t, [50e-9], [0b10110010, 0b00000111], VDD)}
+    assert frames.code_at(vectors, 30e-9, VDD / 2) == 178
+    assert frames.code_at(vectors, 70e-9, VDD / 2) == 7
+
+
+def test_average_of_constant_and_sine():
+    t = np.linspace(0, 1e-6, 20001)
+    v = 3e-6 + 50e-6 * np.sin(2 * np.pi * t / PERIOD + 0.7)
+    start = 123e-9
+    assert frames.average(t, v, start, start + 9 * PERIOD) == pytest.approx(3e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(-10e-9, 200e-9), (800e-9, 1.1e-6), (300e-9, 300e-9)])
+def test_average_window_outside(start, stop):
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        frames.average(t, np.ones_like(t), start, stop)
+
+
+def test_sampling_instants_and_done_edges():
+    t = np.arange(0, 1e-6, 0.1e-9)
+    rises = np.array([100e-9, 400e-9, 700e-9])
+    vectors = {"time": t,
+               "v(xcore.top)": pulses(t, rises, 40e-9, VDD),
+               "v(done)": pulses(t, rises + 200e-9, 30e-9, VDD - 0.05)}
+    logic, analog = VDD / 2 - 0.025, VDD / 2
+    np.testing.assert_allclose(frames.sampling_instants(vectors, analog), rises + 40e-9, atol=1e-13)
+    np.testing.assert_allclose(frames.sampling_instants(vectors, analog, after=200e-9),
+                               rises[1:] + 40e-9, atol=1e-13)
+    np.testing.assert_allclose(frames.done_edges(vectors, logic), rises + 200e-9, atol=1e-13)
+    np.testing.assert_allclose(frames.done_edges(vectors, logic, after=350e-9),
+                               rises[1:] + 200e-9, atol=1e-13)
+
+
+# Convert
+
+RELEASE = 600e-9
+HELD = RELEASE + 50e-9 + 500e-9 * np.arange(8)
+DONE = HELD + 9 * PERIOD
+FIRE = HELD + PERIOD
+CODES = [170, 1, 254, 83, 128, 40, 213, 127]
+DRIFT = [1e-3, 1e-3, 1e-3, 3e-3, 1e-3, 1e-3, 1e-3, 1e-3]
+
+# converting and power-down current of each supply, delivered
+CURRENTS = {"vdda": (180e-6, 0.5e-6), "vref": (40e-6, 0.2e-6), "vddd": (300e-6, 1.5e-6)}
+
+
+def convert_record(outputs=CODES, conversions=8, flipped=None):
+    t = np.arange(0, 4.85e-6, 0.2e-9)
+    vin = [(code - 128 + 0.5) * STEP for code in CODES]
+    inputs = steps(t, HELD[:-1] + 100e-9, vin)
+    cmp = [code & 1 for code in outputs]
+    if flipped is not None:
+        cmp[flipped] ^= 1
+    vectors = {
+        "time": t,
+        "v(done)": pulses(t, DONE[:conversions], PERIOD, VDD - 0.05),
+        "v(cmp)": steps(t, DONE - 2e-9, [0] + [(VDD - 0.05) * bit for bit in cmp]),
+        **code_bits(t, DONE - 2e-9, [0] + list(outputs), VDD - 0.05),
+        "v(xcore.top)": pulses(t, HELD - 40e-9, 40e-9, VDD),
+        "v(xcore.latch)": pulses(t, [fire + bit * PERIOD for fire in FIRE for bit in range(8)],
+                                 PERIOD / 2, VDD),
+        "v(vinp_source)": 0.5 + inputs / 2,
+        "v(vinn_source)": 0.5 - inputs / 2,
+        "v(xcore.topn)": np.full_like(t, 0.7),
+        "v(pd)": steps(t, [RELEASE], [VDD - 0.05, 0]),
+    }
+
+    # top plate ramps for 5 ns up to each first LATCH edge, drift counted over 2 ns
+    ramps = [(fire - 5e-9, fire, 2.5 * drift) for fire, drift in zip(FIRE, DRIFT)]
+    vectors["v(xcore.topp)"] = 0.7 + sum(pwl(t, [(start, 0), (stop, rise)]) for start, stop, rise in ramps)
+
+    # supply currents with clock-rate ripple, negative while delivering
+    for phase, (name, (converting, powerdown)) in enumerate(CURRENTS.items()):
+        level = steps(t, [RELEASE + 20e-9], [powerdown, converting])
+        ripple = 20e-6 * np.sin(2 * np.pi * t / PERIOD + phase)
+        vectors[f"i({name})"] = -(level + ripple)
+    return vectors
+
+
+def test_convert_clean_record():
+    result = convert.figures(convert_record())
+    for index, code in enumerate(CODES):
+        assert result[f"code_{index}"] == code
+        assert result[f"ideal_{index}"] == code
+    assert result["code_error_lsb"] == 0
+    assert result["cmp_mismatches"] == 0
+    assert result["msb_drift_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(-2, 1), (1, -2), (2, -1), (-1, 2)])
+def test_convert_code_error(first, last):
+    outputs = list(CODES)
+    outputs[3] += first
+    outputs[6] += last
+    result = convert.figures(convert_record(outputs))
+    assert result["code_error_lsb"] == 2
+    assert result["code_3"] == CODES[3] + first
+    assert result["ideal_3"] == CODES[3]
+
+
+def test_convert_currents():
+    result = convert.figures(convert_record())
+    assert result["vdda_current_ua"] == pytest.approx(180, abs=1e-3)
+    assert result["vref_current_ua"] == pytest.approx(40, abs=1e-3)
+    assert result["supply_current_ua"] == pytest.approx(220, abs=1e-3)
+    assert result["powerdown_vdda_ua"] == pytest.approx(0.5, abs=1e-3)
+    assert result["powerdown_vref_ua"] == pytest.approx(0.2, abs=1e-3)
+    assert result["powerdown_vddd_ua"] == pytest.approx(1.5, abs=1e-3)
+    assert result["powerdown_current_ua"] == pytest.approx(2.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("flipped", [0, 5])
+def test_convert_cmp_mismatch(flipped):
+    assert convert.figures(convert_record(flipped=flipped))["cmp_mismatches"] == 1
+
+
+def test_convert_main_prints_figures(tmp_path, capsys):
+    vectors = convert_record()
+    write_raw(tmp_path / "convert.raw", vectors)
+    assert convert.main() == 0
+    result = printed(capsys.readouterr().out)
+    assert result == pytest.approx(convert.figures(vectors), rel=1e-5)
+
+
+def without(vectors, name):
+    return {key: value for key, value in vectors.items() if key != name}
+
+
+@pytest.mark.parametrize("damage, error", [
+    (lambda: convert_record(conversions=7), MeasureError),
+    (lambda: without(convert_record(), "i(vref)"), KeyError),
+    (lambda: {**convert_record(), "v(pd)": np.zeros_like(convert_record()["time"])}, MeasureError),
+    (lambda: without(convert_record(), "v(xcore.latch)"), KeyError),
+])
+def test_convert_refuses(tmp_path, capsys, damage, error):
+    vectors = damage()
+    with pytest.raises(error):
+        convert.figures(vectors)
+    write_raw(tmp_path / "convert.raw", vectors)
+    assert convert.main() == 1
+    assert capsys.readouterr().err.startswith("convert:")
+
+
+def test_convert_truncated_raw(tmp_path, capsys):
+    path = tmp_path / "convert.raw"
+    write_raw(path, convert_record())
+    content = path.read_bytes()
+    path.write_bytes(content[:len(content) * 2 // 3])
+    assert convert.main() == 1
+    assert "truncated" in capsys.readouterr().err
+
+
+# Decision
+
+LATCH = 20.5e-9 + 41.667e-9 * np.arange(4)
+SIGNS = [-1, 1, 1, -1]
+
+
+def decision_record(rise, fall, stop=170e-9, decided=True):
+    t = np.arange(0, stop, 10e-12)
+    changes = [LATCH[0] + 1.2e-9, LATCH[1] + rise, LATCH[3] + fall] if decided else [LATCH[0] + 1.2e-9]
+    levels = [VDD, 0.0, VDD, 0.0][:len(changes) + 1]
+
+    # outputs part over 1 ns after each LATCH edge and reset 20 ns later
+    separation = pwl(t, [point for edge in LATCH for point in
+                         [(edge + 0.1e-9, 0), (edge + 1.1e-9, VDD), (edge + 19e-9, VDD), (edge + 20e-9, 0)]])
+    sign = steps(t, LATCH[1:] - 5e-9, SIGNS)
+    return {
+        "time": t,
+        "i(vvdd)": np.full_like(t, -50e-6),
+        "v(vdda)": np.full_like(t, VDD),
+        "v(latch)": pulses(t, LATCH[LATCH < stop], 20e-9, VDD),
+        "v(cmp)": steps(t, changes, levels, edge=0.2e-9),
+        "v(inp)": np.full_like(t, 0.7),
+        "v(inn)": np.full_like(t, 0.7),
+        "v(xdut.outp)": VDD - separation * (sign < 0),
+        "v(xdut.outn)": VDD - separation * (sign > 0),
+        "v(xdut.dp)": np.full_like(t, 0.3),
+        "v(xdut.dn)": 0.4 - 0.24 * separation / VDD,
+        "v(xdut.tail)": np.full_like(t, 0.1),
+        "v(@n.xdut.xminp1.nsg13_lv_nmos[vth])": np.full_like(t, 0.35),
+        "v(@n.xdut.xminn1.nsg13_lv_nmos[vth])": np.full_like(t, 0.35),
+    }
+
+
+@pytest.mark.parametrize("rise, fall", [(1.10e-9, 1.35e-9), (1.35e-9, 1.10e-9)])
+def test_decision_times(tmp_path, capsys, rise, fall):
+    write_raw(tmp_path / "decision.raw", decision_record(rise, fall))
+    assert decision.main() == 0
+    result = printed(capsys.readouterr().out)
+    assert result["decision_time_rise_ns"] == pytest.approx(rise * 1e9, abs=2e-4)
+    assert result["decision_time_fall_ns"] == pytest.approx(fall * 1e9, abs=2e-4)
+    assert result["decision_time_ns"] == pytest.approx(1.35, abs=2e-4)
+
+    # the inn drain falls as the outputs part, so the ratio is 1.1992 at 1 mV and 1.16 at 50 mV
+    assert result["vds_over_vov"] == pytest.approx(1.16, abs=2e-4)
+    assert result["vds_over_vov_onset"] == pytest.approx(1.1992, abs=2e-4)
+    assert result["comparator_current_ua"] == pytest.approx(50 * 41.667e-9 * 16e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("record", [
+    {"decided": False},
+    {"stop": 140e-9},
+])
+def test_decision_refuses(tmp_path, capsys, record):
+    write_raw(tmp_path / "decision.raw", decision_record(1.1e-9, 1.35e-9, **record))
+    assert decision.main() == 1
+    assert capsys.readouterr().err.startswith("decision:")
+
+
+# Offset
+
+def offset_record(trip):
+    t = np.arange(0, 4.2e-6, 50e-12)
+    edges = 20.5e-9 + 41.667e-9 * np.arange(101)
+    vin = pwl(t, [(20e-9, -20e-3), (20e-9 + 100 * 41.667e-9, 20e-3)])
+
+    # CMP follows each decision 1 ns after its LATCH edge
+    above = edges[np.interp(edges, t, vin) > trip]
+    cmp = steps(t, above[:1] + 1e-9, [0.0, VDD], edge=0.2e-9) if above.size else np.zeros_like(t)
+    return {
+        "time": t,
+        "v(vdda)": np.full_like(t, VDD),
+        "v(latch)": pulses(t, edges, 20e-9, VDD),
+        "v(cmp)": cmp,
+        "v(inp)": 0.7 + vin / 2,
+        "v(inn)": 0.7 - vin / 2,
+    }
+
+
+@pytest.mark.parametrize("trip", [-2.35e-3, 6.1e-3])
+def test_offset(tmp_path, capsys, trip):
+    write_raw(tmp_path / "offset.raw", offset_record(trip))
+    assert offset.main() == 0
+    # read as the midpoint of two decisions 0.4 mV apart
+    assert printed(capsys.readouterr().out)["offset_mv"] == pytest.approx(trip * 1e3, abs=0.21)
+
+
+def test_offset_without_transition(tmp_path, capsys):
+    write_raw(tmp_path / "offset.raw", offset_record(50e-3))
+    assert offset.main() == 1
+    assert capsys.readouterr().err.startswith("offset:")
+
+
+# Test mode
+
+FRAMES = 150e-9 + 500e-9 * np.arange(2)
+
+
+def two_frames(codes=(127, 128), above=True, held=FRAMES, done=FRAMES + 9 * PERIOD):
+    t = np.arange(0, 1.3e-6, 0.2e-9)
+
+    # CMP holds the judged level only from one to two periods after the second sampling instant
+    cmp = pulses(t, [FRAMES[1] + PERIOD], PERIOD, VDD - 0.05)
+    return {
+        "time": t,
+        "v(done)": pulses(t, done, PERIOD, VDD - 0.05),
+        "v(cmp)": cmp if above else VDD - 0.05 - cmp,
+        **code_bits(t, done - 2e-9, [0, *codes], VDD - 0.05),
+        "v(xcore.top)": pulses(t, held - 40e-9, 40e-9, VDD),
+    }
+
+
+@pytest.mark.parametrize("codes, above", [((127, 128), True), ((128, 127), False), ((0, 255), True)])
+def test_testmode_normal_decision(codes, above):
+    assert testmode.decision(two_frames(codes=codes), False) is above
+
+
+@pytest.mark.parametrize("above", [True, False])
+def test_testmode_test_decision(above):
+    assert testmode.decision(two_frames(above=above), True) is above
+
+
+@pytest.mark.parametrize("test_mode", [False, True])
+def test_testmode_one_sampling_instant(test_mode):
+    with pytest.raises(MeasureError):
+        testmode.decision(two_frames(held=FRAMES[:1]), test_mode)
+
+
+def test_testmode_two_done_pulses():
+    done = np.append(FRAMES + 9 * PERIOD, FRAMES[1] + 11 * PERIOD)
+    with pytest.raises(MeasureError):
+        testmode.decision(two_frames(codes=(127, 128, 128), done=done), False)
+
+
+def test_inline():
+    io = (testmode.ROOT / "benches" / "sar_io.inc").read_text()
+    text = testmode.inline("title\n.include $ROOT/benches/sar_io.inc\n.include cells.spice\n.end\n")
+    assert "$ROOT" not in text
+    assert text.startswith("title\n" + io.split('["$ROOT', 1)[0])
+    assert 'sim_args=["runsar_sar.vvp"]' in text
+    assert ".subckt runsar_sar_io" in text
+    assert text.endswith("\n.include cells.spice\n.end\n")
+
+
+@pytest.mark.parametrize("vin, test_mode, line", [
+    (-0.5 * STEP, True, ".param vin=-3.906250000e-03 tm=1 code=128"),
+    (0.0, False, ".param vin=0.000000000e+00 tm=0 code=128"),
+])
+def test_deck(vin, test_mode, line):
+    lines = testmode.deck("run/params.spice", "run/runsar_core.spice", vin, test_mode).splitlines()
+    assert lines[0] == testmode.TEMPLATE.read_text().splitlines()[0]
+    assert lines[1:3] == [".include run/params.spice", ".include run/runsar_core.spice"]
+    assert [text for text in lines if text.startswith(".param vin")] == [line]
+    assert not any("$ROOT" in text for text in lines)
+    assert ".subckt runsar_core VINP VINN VCM VREF CLK PD SAMPLE FIRE" in lines
