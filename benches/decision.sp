@@ -1,0 +1,44 @@
+runsar comparator decision time
+
+* VCM sits where the slow-corner decision time stops improving
+.param vcm=0.70
+.param period=41.667n
+.param large=0.9
+.param small=1m
+
+* supply
+Vvdd   vdd_src 0 {vdd}
+Rvdd   vdd_src vdda 1
+Vvss   vss 0 0
+
+* inputs, each through 1 kOhm onto the DAC capacitance
+* Large opposite inputs preset the SR latch before each 1 mV evaluation.
+Vinp   inp_src 0 pwl(0 {vcm-large/2} 45n {vcm-large/2} 46n {vcm+small/2}
++                  86.67n {vcm+small/2} 87.67n {vcm+large/2} 128.33n {vcm+large/2} 129.33n {vcm-small/2})
+Vinn   inn_src 0 pwl(0 {vcm+large/2} 45n {vcm+large/2} 46n {vcm-small/2}
++                  86.67n {vcm-small/2} 87.67n {vcm-large/2} 128.33n {vcm-large/2} 129.33n {vcm+small/2})
+Rinp   inp_src inp 1k
+Rinn   inn_src inn 1k
+XCdacp inp vss cap_cmim w=24.7u l=24.7u
+XCdacn inn vss cap_cmim w=24.7u l=24.7u
+
+* clock and reset
+Vlatch latch_src 0 pulse(0 {vdd} 20n 1n 1n 19n {period})
+Rlatch latch_src latch 50
+Vpdb   pdb_src 0 pwl(0 0 4n 0 5n {vdd})
+Rpdb   pdb_src pdb 50
+
+* comparator and next-stage load
+Xdut   inp inn latch pdb cmp vdda vss runsar_comparator
+XCload cmp vss cap_cmim w=3.6u l=3.6u
+
+* analysis
+.control
+set num_threads=1
+save time i(vvdd) v(vdda) v(latch) v(cmp) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(xdut.dp) v(xdut.dn) v(xdut.tail)
+save @n.xdut.xminp1.nsg13_lv_nmos[vth] @n.xdut.xminn1.nsg13_lv_nmos[vth]
+tran 5p 170n
+write decision.raw
+.endc
+
+.end
