@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan later added R11 and R12. Each finding below changed the plan or the design, and the last column names the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The offset budget counted only ΔVT and Δβ. The kit also draws ΔL = 2 nm and ΔW = 4 nm for each instance, not scaled by area. At L = 0.13 µm the pair's ΔL/L alone is 2.2 % and about 4.4 mV of offset.
+     - high
+     - Input pair at L = 1 µm, 7 fingers of 2 µm a side, each finger its own instance so that it draws its own ΔL.
+     - ``offset_sigma``, 30 samples at typical on the schematic. The extracted run waits for the layout (pending).
+   * - R2
+     - The budget left out the cross-coupled NMOS pair, whose ΔVT is referred to the input by G = g_ds/g_m of the triode input devices. With the plan's G = 2 it added 4 mV.
+     - high
+     - G was measured on the cell by putting a 10 mV source in series with the gates of one latch half (trip moved 4.8 mV, so G = 0.48). The latch pair is 3 fingers of 3/0.35 µm a side, 3.15 µm² against 7.6·G² = 1.75 µm².
+     - ``offset_sigma``, and ``decision`` prints V_DS/V_ov of the input devices at the onset of regeneration (``vds_over_vov_onset``) and with the outputs 50 mV apart (``vds_over_vov``).
+   * - R3
+     - The sampler's time constant varies with the input, and its even part becomes HD3 of a sine. The SNDR row is judged on the model, which had no sampler term.
+     - high
+     - Bottom-plate TGs sized by weight from 3/6 µm for the MSB. A DC sweep of the TG gives 0.7 to 2.2 kΩ over 0 to 1 V at typical, so Δτ is about 0.7 ns on the MSB's 0.46 pF.
+     - Not yet covered. The sampler block simulation of Δτ at every corner and the model's sampler term come with the model (pending).
+   * - R4
+     - Each comparator output drove one NAND input whose load depends on the state that the SR latch holds, so normal and test-mode frames could trip at different points. A bench that starts from PD release would hide it.
+     - medium
+     - Each comparator output drives a matched inverter pair, which drives the NAND input nearest VSS. The testmode bench runs two frames a point and judges the second. The decision bench presets the latch to the opposite state for each polarity.
+     - ``testmode_trip`` and ``decision_time``.
+   * - R5
+     - In test mode the DAC takes the whole code at once, so TC = 255 at Vin = −1 V puts the top plates at 1.65 V and −0.15 V. A higher VCM adds to this in normal frames too.
+     - medium
+     - VCM = 0.70 V, so VCM + α·VREF/2 = 1.17 V, 0.09 V above VDDA at 1.08 V. The datasheet limits the test-mode input to within 1.0 V of the trip point of the code under test.
+     - The conversion rows at full-scale inputs. The recorded run at TC = 0 and 255 at the window edges, ss and ff hot, has not been made (pending).
+   * - R6
+     - The DAC settling line was 0.5 mV, but the MSB group is 0.51 pF at the wcs corner and the driver was not counted.
+     - low
+     - Reference drivers with matched pull-up and pull-down, about 630 Ω for the MSB at typical (τ about 0.3 ns at the wcs capacitance), inside the 17 ns window at c3.
+     - ``convert`` prints ``msb_drift_mv``, the top-plate change over the last 2 ns before the MSB comparison, at every corner.
+   * - R7
+     - The VREF energy was overstated (2.5 pJ against 1.24 pJ mean a conversion).
+     - low
+     - Budget corrected.
+     - ``supply_current``, with ``vdda_current_ua`` and ``vref_current_ua`` printed apart by ``convert``.
+   * - R8
+     - CMP was listed at the VDDD level but came straight from the SR latch on VDDA.
+     - low
+     - CMP passes through the controller without a register and leaves on a VDDD buffer.
+     - ``convert`` checks that CMP equals CODE[0] at every DONE (``cmp_mismatches``). The logic bench comes later (pending).
+   * - R9
+     - Two whole-core DC runs at each corner and a serial bisection at typical, with an unmeasured run time, could exceed the CI budget.
+     - low
+     - The time of one convert run is recorded at every corner from the sign-off report.
+     - The run times in the README's testbench table.
+   * - R10
+     - The plan's "triode input devices" must hold at the instant of regeneration, or the offset law is a StrongARM latch's.
+     - medium
+     - The input devices start each evaluation saturated and enter triode as their drains fall. G is taken at the onset of regeneration, where the decision is made.
+     - ``decision`` prints both operating points at every corner.
+   * - R11
+     - With PD high and CLK running at ff, 1.32 V, 85 °C, the controller's clock tree and some 30 flip-flops still toggle on VDDD, about 11 µA, while the power-down row measured only VDDA and VREF.
+     - high
+     - The controller gates its own clock with PD through a latch-based clock gate that reopens on release. Only the two synchroniser flip-flops see the free clock. ``convert`` adds the bench's VDDD current to ``powerdown_current_ua``.
+     - ``powerdown_current``. The routed controller's own VDDD current in power-down waits for the flow (pending).
+   * - R12
+     - VDDA and VDDD may differ by 0.24 V while VDDD-level signals drive gates on VDDA, so a high input leaves the PMOS partly on and draws static current, most of all in power-down.
+     - medium
+     - VDDA and VDDD come from one supply with at most 50 mV between them, as the port table states. Every whole-core bench runs VDDD 50 mV below VDDA.
+     - ``powerdown_current`` at ff, 1.32 V, 85 °C, and every ``convert`` corner. A hand run of the convert deck's first 600 ns (power-down, CLK running) at ff_1p32V_85C showed the case: VDDA drew 0.16 µA with VDDD 50 mV low and 0.92 µA with VDDD at 1.08 V.
+
+One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.

@@ -1,0 +1,63 @@
+# Comparator
+
+runsar_comparator (circuits/runsar_comparator.sp) is a Lewis-Gray dynamic latch with no preamplifier, followed by a NAND SR latch and an inverter onto CMP. An inverter pair buffers LATCH, so the tail switch and the four reset PMOS see the same edge whoever drives the pin. While LATCH is low every internal node and both outputs are held at VDDA. When LATCH rises the input pair discharges its drains (dp, dn), the cross-coupled NMOS pair above it turns on, and the outputs regenerate. The output that falls sets or resets the SR latch, which holds the bit until the next evaluation. CMP is 1 when V(INP) > V(INN).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | in | top plates of the DAC, common mode VCM |
+| LATCH | in | high to evaluate, low to reset |
+| PDB | in | low forces CMP to 0 |
+| CMP | out | decision, held between evaluations |
+| VDDA, VSS | supply | 1.08 to 1.32 V |
+
+## Sizes
+
+| Devices | Size | Reason |
+|---|---|---|
+| input pair | 7 fingers of 2 µm / 1 µm a side | 14 µm² for 1.5 mV ΔVT sigma, and each finger draws its own 2 nm ΔL on a 1 µm length |
+| latch NMOS pair | 3 fingers of 3 µm / 0.35 µm a side | 3.15 µm², above 7.6·G² = 1.8 µm² for the measured G = 0.48 |
+| PMOS loads | 3 fingers of 1 µm / 0.13 µm a side | pull the winning output back to VDDA quickly, which the SR latch waits for |
+| reset PMOS | 0.3 µm / 0.13 µm | a 20 ns reset phase needs little, and the outputs stay light |
+| tail switch | 4 µm / 0.13 µm, 2 fingers | keeps the tail below 0.1 V while the pair integrates |
+| isolation inverters | 0.5/1 µm, then 1/2 µm | see below |
+| NAND gates | PMOS 1 µm, NMOS 1.5 µm in a stack of three | the CMP rise waits on the three-high stack |
+
+## Operating point at regeneration
+
+The input devices start every evaluation saturated, because their drains are reset to VDDA. The pair first integrates its current difference on dp and dn, the latch NMOS turn on once dp falls a threshold below the outputs, and both outputs then fall together while their difference grows. The decision bench prints V_DS/V_ov of the input devices at two instants. At the onset of regeneration (outputs 1 mV apart) the inputs are still near the edge of saturation, and by the time the outputs are 50 mV apart they are well into triode.
+
+| Corner | V_DS/V_ov at 1 mV | V_DS/V_ov at 50 mV |
+|---|---|---|
+| tt, 1.20 V, 27 °C | 0.58 | 0.16 |
+| ss, 1.08 V, −40 °C | 1.46 | 0.04 |
+| ss, 1.08 V, 85 °C | 0.45 | 0.09 |
+| ff, 1.32 V, 85 °C | 0.70 | 0.32 |
+
+Note that g_ds/g_m of the input devices read at the 50 mV instant (20 to 80) does not describe the offset. The decision is settled well before that. We measured the latch pair's referral gain directly instead, with a 10 mV source in series with the gates of one latch half in a scratch copy of the cell. It moved the trip point by 4.8 mV, so G = 0.48, which is what g_ds/g_m gives at V_DS/V_ov of about 0.6, the onset value at typical.
+
+## Decision memory
+
+With the comparator outputs wired straight to the NANDs, the offset ramp found a band of about 0.5 mV in which the decisions alternated from one cycle to the next. The NAND PMOS that shares each output with the bottom NMOS has its drain on q or qb, so its gate load follows the held state. A matched inverter pair between each output and its NAND removes this, because the inverters see the same state before every evaluation. The trip point then has a single transition at 0.04 mV resolution. The pair costs about 0.09 ns at ss, −40 °C.
+
+## Choice of VCM
+
+The decision time was swept over VCM at ss, 1.08 V, −40 °C with 1 mV input, taking the slower polarity, in hand runs of the decision deck.
+
+| VCM (V) | 0.60 | 0.65 | 0.70 | 0.75 | 0.78 |
+|---|---|---|---|---|---|
+| decision time (ns) | 1.617 | 1.585 | 1.572 | 1.572 | 1.575 |
+
+The time stops improving at about 0.70 V. We use VCM = 0.70 V, because a lower common mode gives the input pair a smaller overdrive and therefore more gain ahead of the latch, and it keeps the top of the MSB swing, VCM + α·VREF/2 = 1.17 V with α = 0.94, within 0.09 V of VDDA at 1.08 V.
+
+## Results
+
+The figures are from `signoff run signoff/runsar.toml` (decision and offset benches, schematic). The comparator's current is the VDDA charge of one +1 mV decision, evaluation and reset, times the 16 million comparisons a second that a 2 MS/s conversion makes. In real conversions the share is lower: the whole core draws 6.06 µA from VDDA at typical in the convert bench of the same run.
+
+| Figure | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C |
+|---|---|---|---|---|
+| decision time at 1 mV (ns) | 0.94 | 1.57 | 1.49 | 0.73 |
+| VDDA current at 2 MS/s, 1 mV decisions (µA) | 6.3 | 4.9 | 5.6 | 8.2 |
+
+The offset sigma over 30 mismatch samples at typical is 2.69 mV, with a mean of 0.4 mV. The slow corners miss the 1.5 ns design goal by up to 0.07 ns. Most of that time is regeneration from a 1 mV input, and the rest is the CMP rise, which waits for the winning output to return high before the three-high NMOS stack of the reset NAND can pull qb down.

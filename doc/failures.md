@@ -1,0 +1,25 @@
+# Design failures
+
+Each entry is a failure met in simulation, with its cause and the fix that went in.
+
+## Previous decision leaking into the next through the reference drivers
+
+Seen in `signoff sim signoff/runsar.toml convert --corner tt_1p20V_27C` on the first whole core: five of the eight codes were off by 1 to 3 LSB, with a gain error of about 3.5 %. The top plates carried exactly α(V_DAC − Vin) before every comparison (α = 0.94), yet the comparator repeated its previous decision against inputs of up to 11 mV of the other sign. The comparator alone, fed through 1 kΩ, had no such memory.
+
+Cause: when LATCH rises, the comparator's tail falls from about 0.6 V to ground within 0.2 ns and the input pair pulls both top plates down by some 90 mV. That charge returns through the array and the reference drivers. The pull-up (PMOS from VREF) had about twice the resistance of the pull-down, and the two sides hold complementary codes, so the two top plates answered the kick differently. The difference depended on the code, which depends on the earlier decisions, and reached 10 to 15 mV.
+
+Fix: each driver stage has matched pull-up and pull-down resistance (MSB 4 µm PMOS against 1.1 µm NMOS, about 630 Ω each at typical), at twice the former strength. The same run then gave every code within 1 LSB.
+
+Note that the effect only showed with the tolerances that sign-off uses (method=gear, reltol=1e-4). A hand run at ngspice's default reltol of 1e-3 decided every trial correctly and hid it.
+
+## Missing controller image is not an ngspice error
+
+A hand run of the co-simulation printed "Unable to open input file" for the .vvp and "mismatched XSPICE/co-simulator input counts", left every controller output low, and still ended without an error. The cause was ngspice lowering the case of d_cosim's path. Under signoff the image is linked into each run folder. The convert post fails when it finds fewer than eight DONE pulses, and the testmode command checks that the image exists before it starts, so a missing image fails the bench instead of passing silently.
+
+## Decision memory from the SR latch's load
+
+Seen in the offset bench at typical: with each comparator output wired straight to its NAND, 10 of the first 16 mismatch samples had no single trip point, and a fine ramp alternated decisions over a band of about 0.5 mV. Cause: the NAND PMOS that shares each output with the bottom NMOS has its drain on q or qb, so its gate load follows the state that the latch holds. Fix: a matched inverter pair between each comparator output and its NAND input. Every sample then has one transition at 0.04 mV resolution, for about 0.09 ns more decision time at ss, −40 °C.
+
+## Latch-pair referral read at the wrong instant
+
+Sizing the cross-coupled NMOS pair from g_ds/g_m of the input devices read with the outputs 50 mV apart gave G of 20 to 80 and an absurd latch pair. Cause: the decision is made much earlier, at the onset of regeneration, where V_DS/V_ov of the input devices is about 0.6 at typical. Fix: G was measured on the cell with a 10 mV source in series with one latch half's gates (trip moved 4.8 mV, G = 0.48), the pair was sized from that, and the decision bench prints the operating point at both instants.
