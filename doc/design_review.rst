@@ -71,6 +71,6 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - VDDA and VDDD may differ by 0.24 V while VDDD-level signals drive gates on VDDA, so a high input leaves the PMOS partly on and draws static current, most of all in power-down.
      - medium
      - VDDA and VDDD come from one supply with at most 50 mV between them, as the port table states. Every whole-core bench runs VDDD 50 mV below VDDA.
-     - ``powerdown_current`` at ff, 1.32 V, 85 °C, and every ``convert`` corner. A hand run of the convert deck's first 600 ns (power-down, CLK running) at ff_1p32V_85C showed the case: VDDA drew 0.16 µA with VDDD 50 mV low and 0.92 µA with VDDD at 1.08 V.
+     - ``powerdown_current`` at ff, 1.32 V, 85 °C, and every ``convert`` corner. A direct ngspice run of the convert deck cut to its first 600 ns (power-down, CLK running) at ff_1p32V_85C showed the case: VDDA drew 0.16 µA with VDDD 50 mV low and 0.92 µA with VDDD at 1.08 V.
 
 One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.

@@ -35,7 +35,7 @@ The input devices start every evaluation saturated, because their drains are res
 | ss, 1.08 V, 85 °C | 0.45 | 0.09 |
 | ff, 1.32 V, 85 °C | 0.70 | 0.32 |
 
-Note that g_ds/g_m of the input devices read at the 50 mV instant (20 to 80) does not describe the offset. The decision is settled well before that. We measured the latch pair's referral gain directly instead, with a 10 mV source in series with the gates of one latch half in a scratch copy of the cell. It moved the trip point by 4.8 mV, so G = 0.48, which is what g_ds/g_m gives at V_DS/V_ov of about 0.6, the onset value at typical.
+Note that g_ds/g_m of the input devices read at the 50 mV instant (20 to 80) does not describe the offset. The decision is settled well before that. The latch pair's referral gain was measured directly instead, with a 10 mV source in series with the gates of one latch half in a scratch copy of the cell. It moved the trip point by 4.8 mV, so G = 0.48, which is what g_ds/g_m gives at V_DS/V_ov of about 0.6, the onset value at typical.
 
 ## Decision memory
 
@@ -43,13 +43,13 @@ With the comparator outputs wired straight to the NANDs, the offset ramp found a
 
 ## Choice of VCM
 
-The decision time was swept over VCM at ss, 1.08 V, −40 °C with 1 mV input, taking the slower polarity, in hand runs of the decision deck.
+The decision time was swept over VCM at ss, 1.08 V, −40 °C with 1 mV input, taking the slower polarity, in direct ngspice runs of the decision deck.
 
 | VCM (V) | 0.60 | 0.65 | 0.70 | 0.75 | 0.78 |
 |---|---|---|---|---|---|
 | decision time (ns) | 1.617 | 1.585 | 1.572 | 1.572 | 1.575 |
 
-The time stops improving at about 0.70 V. We use VCM = 0.70 V, because a lower common mode gives the input pair a smaller overdrive and therefore more gain ahead of the latch, and it keeps the top of the MSB swing, VCM + α·VREF/2 = 1.17 V with α = 0.94, within 0.09 V of VDDA at 1.08 V.
+The time stops improving at about 0.70 V. VCM is 0.70 V, because a lower common mode gives the input pair a smaller overdrive and therefore more gain ahead of the latch, and it keeps the top of the MSB swing, VCM + α·VREF/2 = 1.17 V with α = 0.94, within 0.09 V of VDDA at 1.08 V.
 
 ## Results
 

@@ -10,11 +10,11 @@ Cause: when LATCH rises, the comparator's tail falls from about 0.6 V to ground 
 
 Fix: each driver stage has matched pull-up and pull-down resistance (MSB 4 µm PMOS against 1.1 µm NMOS, about 630 Ω each at typical), at twice the former strength. The same run then gave every code within 1 LSB.
 
-Note that the effect only showed with the tolerances that sign-off uses (method=gear, reltol=1e-4). A hand run at ngspice's default reltol of 1e-3 decided every trial correctly and hid it.
+Note that the effect only showed with the tolerances that sign-off uses (method=gear, reltol=1e-4). A direct ngspice run at the default reltol of 1e-3 decided every trial correctly and hid it.
 
 ## Missing controller image is not an ngspice error
 
-A hand run of the co-simulation printed "Unable to open input file" for the .vvp and "mismatched XSPICE/co-simulator input counts", left every controller output low, and still ended without an error. The cause was ngspice lowering the case of d_cosim's path. Under signoff the image is linked into each run folder. The convert post fails when it finds fewer than eight DONE pulses, and the testmode command checks that the image exists before it starts, so a missing image fails the bench instead of passing silently.
+A direct ngspice run of the co-simulation printed "Unable to open input file" for the .vvp and "mismatched XSPICE/co-simulator input counts", left every controller output low, and still ended without an error. The cause was ngspice lowering the case of d_cosim's path. Under signoff the image is linked into each run folder. The convert post fails when it finds fewer than eight DONE pulses, and the testmode command checks that the image exists before it starts, so a missing image fails the bench instead of passing silently.
 
 ## Decision memory from the SR latch's load
 

@@ -1,6 +1,6 @@
 # Controller co-simulation
 
-In the whole-core benches the controller is its own RTL, run by Icarus inside ngspice's d_cosim model. `make rtl` compiles rtl/runsar_sar.sv and the wrapper rtl/runsar_sar_cosim.sv into build/rtl/runsar_sar.vvp, and that file must exist before a bench runs. The wrapper gives the controller one input vector and one output vector, because Verilator's flow reorders ports and we keep one wrapper for both simulators. Its bit order is tabled at the top of the wrapper.
+In the whole-core benches the controller is its own RTL, run by Icarus inside ngspice's d_cosim model. `make rtl` compiles rtl/runsar_sar.sv and the wrapper rtl/runsar_sar_cosim.sv into build/rtl/runsar_sar.vvp, and that file must exist before a bench runs. The wrapper gives the controller one input vector and one output vector, because Verilator's flow reorders ports and one wrapper serves both simulators. Its bit order is tabled at the top of the wrapper.
 
 A bench includes benches/sar_io.inc and places the subcircuit runsar_sar_io once. Every input is read by an adc_bridge with its threshold at vddd/2, and every output leaves through a dac_bridge and a kit buffer on VDDD (sg13g2_buf_1 into the core, sg13g2_buf_2 onto the macro pins). The bench sets `.param vddd`, normally to vdd − 0.05. CMPIN comes from the SR latch on VDDA, and the same threshold serves it because VDDA and VDDD share one range.
 
@@ -21,7 +21,7 @@ With these settings FIRE and DAC7 rise about 0.43 ns after CLK crosses vddd/2 at
 
 The fragment gives d_cosim `sim_args=["$ROOT/build/rtl/runsar_sar.vvp"]`. Under signoff, $ROOT becomes the project root in every deck and included file. Because ngspice lowers the case of the sim_args string, signoff also links the .vvp into each run folder (as cosimN) and points sim_args at the link, so a run folder whose path has capitals still works.
 
-By hand, ngspice reads the path as `$root/build/rtl/runsar_sar.vvp`, relative to the run folder. A link named `$root` to the project root makes that work without editing the fragment. Note that a missing .vvp is not an error in ngspice. It only prints "Unable to open input file" and "mismatched XSPICE/co-simulator input counts", and the outputs stay low. A hand run of the smoke test looks like this:
+Run directly, ngspice reads the path as `$root/build/rtl/runsar_sar.vvp`, relative to the run folder. A link named `$root` to the project root makes that work without editing the fragment. Note that a missing .vvp is not an error in ngspice. It only prints "Unable to open input file" and "mismatched XSPICE/co-simulator input counts", and the outputs stay low. A direct run of the smoke test looks like this:
 
 ```sh
 run=/tmp/sar_io_smoke
