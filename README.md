@@ -17,7 +17,7 @@ runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microco
 
 ## Results
 
-Every figure below is from `signoff run signoff/runsar.toml`, on the schematics with estimated wire loads (no block is drawn yet), at the corner named. The run ends SIGNOFF OPEN because the rows in `signoff/pending` are not built yet.
+Every figure below is from `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit afd3e9e, on the schematics with estimated wire loads (no block is drawn yet), at the corner named. The run ends SIGNOFF OPEN because the rows in `signoff/pending` are not built yet.
 
 | Figure | Value | Limit | Corner |
 |---|---|---|---|
@@ -54,12 +54,12 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 
 | Bench | Purpose | Run time of one run |
 |---|---|---|
-| decision | comparator and SR latch at ±1 mV, latch preset to the opposite state, worst polarity, operating point of the input pair | 23 to 32 s |
-| offset | one mismatch sample a run, trip point from one input ramp | 75 s |
-| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, CMP check | 6.5 to 7 min at each corner |
-| testmode | bisection over two-frame whole-core runs in normal and test mode, at typical | 15 min for both searches |
+| decision | comparator and SR latch at ±1 mV, latch preset to the opposite state, worst polarity, operating point of the input pair | 32 s tt_1p20V_27C, 29 s ss_1p08V_m40C, 24 s ss_1p08V_85C, 24 s ff_1p32V_85C |
+| offset | one mismatch sample a run, trip point from one input ramp | 63 to 83 s a sample |
+| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, CMP check | 490 s tt_1p20V_27C, 502 s ss_1p08V_m40C, 447 s ss_1p08V_85C, 469 s ff_1p32V_85C |
+| testmode | bisection over two-frame whole-core runs in normal and test mode, at typical | 16 min for both searches |
 
-Run times were taken from the run folders of the sign-off run above, made by CI on eight cores with up to seven simulations at once. The whole spec check took 20 to 22 minutes in two CI runs.
+Run times are the wall-clock times of each run folder in the sign-off run of the CI run on a fresh clone of commit afd3e9e, on eight cores with up to seven simulations at once; they grow when other simulations share the machine. That whole spec check took 1258 s, and the whole CI run 21 min.
 
 ## Use
 
