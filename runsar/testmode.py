@@ -37,14 +37,19 @@ def inline(text):
     return text.replace("$ROOT/build/rtl/runsar_sar.vvp", "runsar_sar.vvp")
 
 
+PARAMS = ".param vin=0 tm=0 code=128"
+
+
 def deck(header, netlist, vin, test_mode):
     body = inline(TEMPLATE.read_text())
     title, rest = body.split("\n", 1)
+    if PARAMS not in rest:
+        raise MeasureError(f"{TEMPLATE} has no line {PARAMS!r} to set the input and mode")
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
-        rest.replace(".param vin=0 tm=0 code=128", f".param vin={vin:.9e} tm={int(test_mode)} code=128"),
+        rest.replace(PARAMS, f".param vin={vin:.9e} tm={int(test_mode)} code=128"),
     ])
 
 

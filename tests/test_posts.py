@@ -389,3 +389,11 @@ def test_deck(vin, test_mode, line):
     assert [text for text in lines if text.startswith(".param vin")] == [line]
     assert not any("$ROOT" in text for text in lines)
     assert ".subckt runsar_core VINP VINN VCM VREF CLK PD SAMPLE FIRE" in lines
+
+
+def test_deck_without_its_param_line(tmp_path, monkeypatch):
+    template = tmp_path / "testmode.sp"
+    template.write_text("title\n.param tm=0 vin=0 code=128\n.end\n")
+    monkeypatch.setattr(testmode, "TEMPLATE", template)
+    with pytest.raises(MeasureError):
+        testmode.deck("run/params.spice", "run/runsar_core.spice", 0.0, True)
