@@ -11,37 +11,40 @@ XMclk2p  clk    latchb VDDA VDDA sg13_lv_pmos w=2u   l=0.13u ng=1  ; twice the N
 * tail switch
 XMtail   tail clk VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; keeps the tail under 0.1 V while the pair integrates
 
-* input pair
-XMinp1   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinp2   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinp3   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinp4   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinp5   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinp6   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinp7   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinn1   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinn2   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinn3   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinn4   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinn5   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinn6   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
-XMinn7   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1     ; one of 7 fingers, 14 um² for 1.5 mV pair sigma, L for 2 nm dL
+* input pair, 7 fingers of 2/1 um a side
+* 14 um² for 1.5 mV pair sigma, and each finger draws its own 2 nm dL on 1 um.
+XMinp1   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinp2   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinp3   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinp4   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinp5   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinp6   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinp7   dp   INP  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinn1   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinn2   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinn3   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinn4   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinn5   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinn6   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
+XMinn7   dn   INN  tail VSS  sg13_lv_nmos w=2u l=1u ng=1
 
-* cross-coupled NMOS
-XMlatn1  outn outp dp   VSS  sg13_lv_nmos w=3u l=0.35u ng=1  ; one of 3 fingers, 3.15 um² against 7.6*G² with G = 0.5
-XMlatn2  outn outp dp   VSS  sg13_lv_nmos w=3u l=0.35u ng=1  ; one of 3 fingers, 3.15 um² against 7.6*G² with G = 0.5
-XMlatn3  outn outp dp   VSS  sg13_lv_nmos w=3u l=0.35u ng=1  ; one of 3 fingers, 3.15 um² against 7.6*G² with G = 0.5
-XMlatp1  outp outn dn   VSS  sg13_lv_nmos w=3u l=0.35u ng=1  ; one of 3 fingers, 3.15 um² against 7.6*G² with G = 0.5
-XMlatp2  outp outn dn   VSS  sg13_lv_nmos w=3u l=0.35u ng=1  ; one of 3 fingers, 3.15 um² against 7.6*G² with G = 0.5
-XMlatp3  outp outn dn   VSS  sg13_lv_nmos w=3u l=0.35u ng=1  ; one of 3 fingers, 3.15 um² against 7.6*G² with G = 0.5
+* cross-coupled NMOS, 3 fingers of 3/0.35 um a side
+* 3.15 um² against 7.6*G² = 1.75 um² with the measured G = 0.48.
+XMlatn1  outn outp dp   VSS  sg13_lv_nmos w=3u l=0.35u ng=1
+XMlatn2  outn outp dp   VSS  sg13_lv_nmos w=3u l=0.35u ng=1
+XMlatn3  outn outp dp   VSS  sg13_lv_nmos w=3u l=0.35u ng=1
+XMlatp1  outp outn dn   VSS  sg13_lv_nmos w=3u l=0.35u ng=1
+XMlatp2  outp outn dn   VSS  sg13_lv_nmos w=3u l=0.35u ng=1
+XMlatp3  outp outn dn   VSS  sg13_lv_nmos w=3u l=0.35u ng=1
 
-* cross-coupled PMOS loads
-XMldn1   outn outp VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  ; one of 3 fingers, pulls the winning output back for the SR latch
-XMldn2   outn outp VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  ; one of 3 fingers, pulls the winning output back for the SR latch
-XMldn3   outn outp VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  ; one of 3 fingers, pulls the winning output back for the SR latch
-XMldp1   outp outn VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  ; one of 3 fingers, pulls the winning output back for the SR latch
-XMldp2   outp outn VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  ; one of 3 fingers, pulls the winning output back for the SR latch
-XMldp3   outp outn VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1  ; one of 3 fingers, pulls the winning output back for the SR latch
+* cross-coupled PMOS loads, 3 fingers of 1/0.13 um a side
+* Strong, so the winning output returns high quickly for the SR latch.
+XMldn1   outn outp VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMldn2   outn outp VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMldn3   outn outp VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMldp1   outp outn VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMldp2   outp outn VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMldp3   outp outn VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 
 * reset switches
 XMrdp    dp   clk VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1  ; small, recharges in the 20 ns low phase
