@@ -98,13 +98,16 @@ def search(run_dir, header, netlist, test_mode):
     return bisection.trip
 
 
+def setting():
+    """Run folder, corner header and netlist from signoff, and a built controller."""
+    if not VVP.exists():
+        raise MeasureError(f"{VVP} is missing; build it with make rtl")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        if not VVP.exists():
-            raise MeasureError(f"{VVP} is missing; build it with make rtl")
+        run_dir, header, netlist = setting()
         with ThreadPoolExecutor(max_workers=2) as pool:
             normal, test = pool.map(lambda mode: search(run_dir, header, netlist, mode), [False, True])
     except (KeyError, MeasureError, RawFileError, OSError, subprocess.SubprocessError) as error:

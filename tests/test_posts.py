@@ -263,8 +263,8 @@ def decision_record(rise, fall, stop=170e-9, decided=True):
         "v(xdut.dp)": np.full_like(t, 0.3),
         "v(xdut.dn)": 0.4 - 0.24 * separation / VDD,
         "v(xdut.tail)": np.full_like(t, 0.1),
-        "v(@n.xdut.xminp1.nsg13_lv_nmos[vth])": np.full_like(t, 0.35),
-        "v(@n.xdut.xminn1.nsg13_lv_nmos[vth])": np.full_like(t, 0.35),
+        "v(@n.xreplicap.nsg13_lv_nmos[vth])": np.full_like(t, 0.35),
+        "v(@n.xreplican.nsg13_lv_nmos[vth])": np.full_like(t, 0.35),
     }
 
 
@@ -397,3 +397,50 @@ def test_deck_without_its_param_line(tmp_path, monkeypatch):
     monkeypatch.setattr(testmode, "TEMPLATE", template)
     with pytest.raises(MeasureError):
         testmode.deck("run/params.spice", "run/runsar_core.spice", 0.0, True)
+
+
+# midscale: the bisection's trip, printed signed and as a size in LSB
+
+def midscale_figures(monkeypatch, capsys, trip):
+    from runsar import midscale
+    monkeypatch.setattr(testmode, "setting", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(testmode, "search", lambda run_dir, header, netlist, test_mode: trip)
+    assert midscale.main() == 0
+    return dict((name, float(value)) for name, value in
+                (line.split(" = ") for line in capsys.readouterr().out.splitlines()))
+
+
+@pytest.mark.parametrize("trip", [1.2 * STEP, -0.3 * STEP])
+def test_midscale_figures(monkeypatch, capsys, trip):
+    result = midscale_figures(monkeypatch, capsys, trip)
+    assert result["trip_normal_mv"] == pytest.approx(1e3 * trip, abs=1e-4)
+    assert result["midscale_offset_lsb"] == pytest.approx(trip / STEP, abs=1e-4)
+    assert result["midscale_error_lsb"] == pytest.approx(abs(trip) / STEP, abs=1e-4)
+
+
+def test_midscale_searches_normal_frames(monkeypatch, capsys):
+    from runsar import midscale
+    modes = []
+    monkeypatch.setattr(testmode, "setting", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(testmode, "search", lambda *args: modes.append(args[3]) or 0.0)
+    assert midscale.main() == 0
+    assert modes == [False]
+
+
+def test_midscale_fails_with_its_search(monkeypatch, capsys):
+    from runsar import midscale
+
+    def broken(*args):
+        raise MeasureError("both ends decide alike")
+
+    monkeypatch.setattr(testmode, "setting", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(testmode, "search", broken)
+    assert midscale.main() == 1
+    assert capsys.readouterr().err.startswith("midscale:")
+
+
+def test_midscale_needs_the_controller_image(monkeypatch, tmp_path, capsys):
+    from runsar import midscale
+    monkeypatch.setattr(testmode, "VVP", tmp_path / "missing.vvp")
+    assert midscale.main() == 1
+    assert "missing" in capsys.readouterr().err
