@@ -32,11 +32,24 @@ Rpdb   pdb_src pdb 50
 Xdut   inp inn latch pdb cmp vdda vss runsar_comparator
 XCload cmp vss cap_cmim w=3.6u l=3.6u
 
+* replica input fingers
+* Each copies the terminal voltages of one input finger, so its threshold is
+* that finger's at the same bias. The comparator's own devices are renumbered
+* in an extracted netlist and can't be probed by name.
+Bgatep rgatep 0 v=v(inp)
+Bdrainp rdrainp 0 v=v(xdut.dp)
+Bsourcep rsourcep 0 v=v(xdut.tail)
+Xreplicap rdrainp rgatep rsourcep vss sg13_lv_nmos w=2u l=1u ng=1
+Bgaten rgaten 0 v=v(inn)
+Bdrainn rdrainn 0 v=v(xdut.dn)
+Bsourcen rsourcen 0 v=v(xdut.tail)
+Xreplican rdrainn rgaten rsourcen vss sg13_lv_nmos w=2u l=1u ng=1
+
 * analysis
 .control
 set num_threads=1
 save time i(vvdd) v(vdda) v(latch) v(cmp) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(xdut.dp) v(xdut.dn) v(xdut.tail)
-save @n.xdut.xminp1.nsg13_lv_nmos[vth] @n.xdut.xminn1.nsg13_lv_nmos[vth]
+save @n.xreplicap.nsg13_lv_nmos[vth] @n.xreplican.nsg13_lv_nmos[vth]
 tran 5p 170n
 write decision.raw
 .endc

@@ -20,10 +20,10 @@ ONSET = 1e-3
 # eight decisions a 500 ns frame
 DECISION_RATE = 16e6
 
-# gate: drain node and threshold of one finger of each input device
+# gate: drain node and threshold of the bench's replica of one input finger
 DEVICES = {
-    "inp": ("v(xdut.dp)", "v(@n.xdut.xminp1.nsg13_lv_nmos[vth])"),
-    "inn": ("v(xdut.dn)", "v(@n.xdut.xminn1.nsg13_lv_nmos[vth])"),
+    "inp": ("v(xdut.dp)", "v(@n.xreplicap.nsg13_lv_nmos[vth])"),
+    "inn": ("v(xdut.dn)", "v(@n.xreplican.nsg13_lv_nmos[vth])"),
 }
 
 
