@@ -1,0 +1,91 @@
+"""Top-plate extremes of a test frame at the edge of the test-mode input window, and the normal frame after it."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from runsar import frames
+from runsar.measure import MeasureError, sample_at
+from runsar.rawfile import RawFileError, read_raw
+
+DAC_BITS = [f"v(dac{bit})" for bit in range(7, -1, -1)]
+PLATES = {"topp": "v(xcore.topp)", "topn": "v(xcore.topn)"}
+
+
+def dac_at(vectors, time, threshold):
+    code = 0
+    for name in DAC_BITS:
+        code = 2 * code + int(sample_at(vectors["time"], vectors[name], time) > threshold)
+    return code
+
+
+def extremes(t, v, start, stop):
+    inside = v[(t > start) & (t < stop)]
+    ends = sample_at(t, v, [start, stop])
+    values = np.concatenate((ends, inside))
+    return float(values.max()), float(values.min())
+
+
+def figures(vectors):
+    logic, analog = frames.levels()
+    step = frames.lsb()
+    t = vectors["time"]
+
+    # Frames
+    held = frames.sampling_instants(vectors, analog)
+    if len(held) < 2:
+        raise MeasureError(f"{len(held)} sampling instants, expected a test frame and a normal frame")
+    test, normal = held[0], held[1]
+
+    done = frames.done_edges(vectors, logic, after=test)
+    if done.size and done[0] < normal:
+        raise MeasureError(f"DONE at {done[0]:.4e} s in the first frame, so it was not a test frame")
+    if done.size != 1:
+        raise MeasureError(f"{done.size} DONE pulses after the normal frame's sampling instant at {normal:.4e} s, expected one")
+    if done[0] > normal + 10 * frames.PERIOD:
+        raise MeasureError(f"DONE at {done[0]:.4e} s does not follow sampling at {normal:.4e} s")
+
+    # Test frame
+    result = {}
+    result["test_code"] = dac_at(vectors, test + 1.5 * frames.PERIOD, logic)
+    expected = os.environ.get("SIGNOFF_TC")
+    if expected is not None and round(float(expected)) != result["test_code"]:
+        raise MeasureError(f"the DAC took code {result['test_code']} in the test frame, not TC = {expected}")
+    result["test_cmp"] = int(sample_at(t, vectors["v(cmp)"], test + 1.5 * frames.PERIOD) > logic)
+
+    # The plates peak as the top switches close at the end of the test frame,
+    # so the extremes are taken up to the next sampling instant.
+    for plate, name in PLATES.items():
+        result[f"{plate}_max_v"], result[f"{plate}_min_v"] = extremes(t, vectors[name], test, normal)
+    result["top_max_v"] = max(result["topp_max_v"], result["topn_max_v"])
+    result["top_min_v"] = min(result["topp_min_v"], result["topn_min_v"])
+    # positive when a plate goes past VDDA or VSS
+    result["top_excess_v"] = max(result["top_max_v"] - frames.corner_value("VDD"), -result["top_min_v"])
+
+    # Normal frame
+    vin = sample_at(t, vectors["v(vinp_source)"] - vectors["v(vinn_source)"], normal)
+    code = frames.code_at(vectors, done[0] + frames.PERIOD / 2, logic)
+    ideal = frames.ideal_code(vin, step)
+    result["vin_mv"] = 1e3 * vin
+    result["code"] = code
+    result["ideal"] = ideal
+    result["code_error_lsb"] = abs(code - ideal)
+    return result
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(read_raw(run_dir / "testmode_window.raw"))
+    except (MeasureError, RawFileError, KeyError, IndexError, ValueError) as error:
+        print(f"testmode_window: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
