@@ -76,7 +76,7 @@ CLC cmp 0 10f
 * The second frame's DONE falls near 1.25 us.
 .control
 set num_threads=1
-save v(done) v(cmp) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(done) v(cmp) v(dac7) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(xcore.top) v(xcore.latch) v(clk)
 tran 0.5n 1.3u
 write testmode.raw

@@ -38,19 +38,19 @@ def inline(text):
 
 
 PARAMS = ".param vin=0 tm=0 code=128"
+TRAN = "tran 0.5n 1.3u"
 
 
-def deck(header, netlist, vin, test_mode):
+def deck(header, netlist, vin, test_mode, stop=None):
     body = inline(TEMPLATE.read_text())
     title, rest = body.split("\n", 1)
-    if PARAMS not in rest:
-        raise MeasureError(f"{TEMPLATE} has no line {PARAMS!r} to set the input and mode")
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        rest.replace(PARAMS, f".param vin={vin:.9e} tm={int(test_mode)} code=128"),
-    ])
+    for line in (PARAMS, TRAN) if stop else (PARAMS,):
+        if line not in rest:
+            raise MeasureError(f"{TEMPLATE} has no line {line!r} to set the run")
+    rest = rest.replace(PARAMS, f".param vin={vin:.9e} tm={int(test_mode)} code=128")
+    if stop:
+        rest = rest.replace(TRAN, f"tran 0.5n {stop:.4e}")
+    return "\n".join([title, f".include {header}", f".include {netlist}", rest])
 
 
 def simulate(folder, text):
@@ -83,16 +83,37 @@ def decision(vectors, test_mode):
     return frames.code_at(vectors, done[0] + frames.PERIOD / 2, logic) >= 128
 
 
-def search(run_dir, header, netlist, test_mode):
+# DAC7 holds the MSB from the c4 edge, one period after the sampling instant
+MSB_READ = 1.5
+
+
+def msb_kept(vectors):
+    """True when the second normal frame kept its MSB trial, so its code is 128 or more."""
+    logic, analog = frames.levels()
+    held = frames.sampling_instants(vectors, analog)
+    if len(held) < 2:
+        raise MeasureError(f"{len(held)} sampling instants, expected two frames")
+    return sample_at(vectors["time"], vectors["v(dac7)"], held[1] + MSB_READ * frames.PERIOD) > logic
+
+
+def search(run_dir, header, netlist, test_mode, stop=None, decide=None, together=1):
+    """Bisect the input where the judged frame's decision changes.
+
+    With decide, each run is judged by it in place of the code or CMP, and
+    stop cuts the transient short. The two ends run together when together
+    is 2.
+    """
     step = frames.lsb()
     name = "test" if test_mode else "normal"
 
     def judge(label, vin):
-        vectors = simulate(run_dir / name / label, deck(header, netlist, vin, test_mode))
-        return decision(vectors, test_mode)
+        vectors = simulate(run_dir / name / label, deck(header, netlist, vin, test_mode, stop))
+        return decide(vectors) if decide else decision(vectors, test_mode)
 
     bisection = Bisection(-WINDOW_LSB * step, WINDOW_LSB * step, RESOLUTION_LSB * step)
-    bisection.check_ends(judge("low", bisection.low), judge("high", bisection.high))
+    with ThreadPoolExecutor(max_workers=together) as pool:
+        low, high = pool.map(judge, ["low", "high"], [bisection.low, bisection.high])
+    bisection.check_ends(low, high)
     while not bisection.done:
         bisection.update(judge(f"step{bisection.steps}", bisection.point))
     return bisection.trip
