@@ -8,7 +8,7 @@ RTL_SOURCES = rtl/runsar_sar.sv rtl/runsar_sar_cosim.sv
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: cdac rtl
+all: cdac rtl layout
 
 # The array netlist is committed; this remakes it from its generator
 cdac:
@@ -19,6 +19,20 @@ rtl: build/rtl/runsar_sar.vvp
 build/rtl/runsar_sar.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s runsar_sar_cosim -o $@ $(RTL_SOURCES)
+
+# The comparator as drawn, and its picture for the docs (not part of all)
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+.PHONY: layout layout-plot
+
+layout: build/layout/runsar_comparator.gds
+
+build/layout/runsar_comparator.gds: layout/runsar_comparator.py
+	$(KLAYOUT_RUN) $<
+
+layout-plot: build/layout/runsar_comparator.gds
+	$(KLAYOUT_RUN) layout/plot_layout.py
 
 rtl-test: build/rtl/tb_runsar_sar.vvp
 	$(VVP) -N $<
@@ -41,7 +55,38 @@ signoff: all
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: all test signoff
+# LU.b and wide-metal spacing, measured by the project itself
+.PHONY: kit-rules
+kit-rules: layout
+	$(PYTHON) layout/kit_rules.py build/layout/runsar_comparator.gds
+
+check: all test kit-rules signoff
 
 clean:
 	rm -rf build/rtl
+
+# Runs outside CI at the crossings of the supply and temperature ranges
+# The mismatch run simulates two samples at once, so at most three runs
+# share the machine to keep four simulations.
+.PHONY: crossings
+CROSSINGS_CONFIG = crossings/runsar_crossings.toml
+CROSSING_CORNERS = ff_1p08V_85C ff_1p32V_m40C ss_1p32V_85C ff_1p32V_85C_wcs ss_1p08V_m40C_bcs
+WINDOW_CORNERS = ss_1p08V_m40C ff_1p32V_85C
+CROSSING_RUNS ?= convert.mismatch midscale.mismatch \
+	$(foreach corner,$(CROSSING_CORNERS),decision.$(corner) convert.$(corner)) \
+	$(foreach corner,$(WINDOW_CORNERS),testmode_window.$(corner).0 testmode_window.$(corner).255)
+CROSSING_JOBS ?= 3
+
+crossings: rtl
+	@mkdir -p build/crossings
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P $(CROSSING_JOBS) -I RUN sh -c '\
+		run=$$1; bench=$${run%%.*}; rest=$${run#*.}; corner=$${rest%%.*}; \
+		case $$run in \
+		*.mismatch) options="--corner tt_1p20V_27C --samples 5 -j 2" ;; \
+		testmode_window.*) options="--corner $$corner --at tc=$${rest#*.} --samples 0 -j 1" ;; \
+		*) options="--corner $$corner --samples 0 -j 1" ;; \
+		esac; \
+		echo "== $$run: signoff sim $(CROSSINGS_CONFIG) $$bench $$options"; \
+		if signoff sim $(CROSSINGS_CONFIG) $$bench $$options --out build/crossings/$$run \
+			> build/crossings/$$run.log 2>&1; then echo "== $$run: done"; \
+		else echo "== $$run: FAILED, see build/crossings/$$run.log"; exit 1; fi' sh RUN

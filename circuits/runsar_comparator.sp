@@ -84,4 +84,14 @@ XMrstn3  rst2 rstb VSS VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1  ; three in series
 XMbufn   CMP qb VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1  ; 20 fF next stage
 XMbufp   CMP qb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1  ; twice the NMOS for even edges
 
+* layout dummies at the row ends, every terminal on its rail
+XMdum1   VSS  VSS  VSS  VSS  sg13_lv_nmos w=2u   l=1u    ng=1
+XMdum2   VSS  VSS  VSS  VSS  sg13_lv_nmos w=2u   l=1u    ng=1
+XMdum3   VSS  VSS  VSS  VSS  sg13_lv_nmos w=2u   l=1u    ng=1
+XMdum4   VSS  VSS  VSS  VSS  sg13_lv_nmos w=2u   l=1u    ng=1
+XMdum5   VSS  VSS  VSS  VSS  sg13_lv_nmos w=3u   l=0.35u ng=1
+XMdum6   VSS  VSS  VSS  VSS  sg13_lv_nmos w=3u   l=0.35u ng=1
+XMdum7   VDDA VDDA VDDA VDDA sg13_lv_pmos w=1u   l=0.13u ng=1
+XMdum8   VDDA VDDA VDDA VDDA sg13_lv_pmos w=1u   l=0.13u ng=1
+
 .ends runsar_comparator
