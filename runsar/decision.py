@@ -29,14 +29,28 @@ DEVICES = {
 
 def operating_point(vectors, t, start, stop, separation):
     """Larger V_DS/V_ov of the two input devices when the outputs first
-    differ by separation in [start, stop)."""
+    differ by separation in [start, stop) with both devices on.
+
+    Clock coupling can part the outputs by a millivolt before the tail
+    falls, so the search starts once both input devices conduct.
+    """
+    tail = vectors["v(xdut.tail)"]
+    overdrive = np.minimum(*(vectors[f"v({gate})"] - tail - vectors[threshold]
+                             for gate, (_, threshold) in DEVICES.items()))
+    on = np.flatnonzero((t >= start) & (t < stop) & (overdrive > 0))
+    if on.size == 0:
+        raise measure.MeasureError(f"input pair never on in [{start:g}, {stop:g})")
+
     difference = np.abs(vectors["v(xdut.outp)"] - vectors["v(xdut.outn)"])
-    times = measure.crossings(t, difference, separation, "rise")
-    times = times[(times >= start) & (times < stop)]
-    if times.size == 0:
+    apart = np.flatnonzero((t >= t[on[0]]) & (t < stop) & (difference >= separation))
+    if apart.size == 0:
         raise measure.MeasureError(f"outputs never {separation * 1e3:g} mV apart "
                                    f"in [{start:g}, {stop:g})")
-    instant = times[0]
+    index = apart[0]
+    if index == on[0] or difference[index - 1] >= separation:
+        instant = t[index]
+    else:
+        instant = measure.crossings(t[index - 1:index + 1], difference[index - 1:index + 1], separation, "rise")[0]
 
     def at(name):
         return measure.sample_at(t, vectors[name], instant)

@@ -283,6 +283,30 @@ def test_decision_times(tmp_path, capsys, rise, fall):
     assert result["comparator_current_ua"] == pytest.approx(50 * 41.667e-9 * 16e6, rel=1e-3)
 
 
+def test_decision_skips_coupling_before_the_tail_falls(tmp_path, capsys):
+    record = decision_record(1.1e-9, 1.35e-9)
+    t = record["time"]
+
+    # the tail sits at its reset level until 80 ps after each LATCH edge, while
+    # clock coupling parts the outputs by 2 mV and lets them meet again
+    record["v(xdut.tail)"] = 0.1 + 0.54 * pulses(t, LATCH - 1e-9, 1.08e-9, 1.0, edge=10e-12)
+    record["v(xdut.outp)"] = record["v(xdut.outp)"] - pwl(t, [point for edge in LATCH for point in
+                                                              [(edge + 0.02e-9, 0), (edge + 0.04e-9, 2e-3), (edge + 0.06e-9, 0)]])
+    write_raw(tmp_path / "decision.raw", record)
+    assert decision.main() == 0
+    result = printed(capsys.readouterr().out)
+    assert result["vds_over_vov_onset"] == pytest.approx(1.1992, abs=2e-4)
+    assert result["vds_over_vov"] == pytest.approx(1.16, abs=2e-4)
+
+
+def test_decision_needs_the_pair_on(tmp_path, capsys):
+    record = decision_record(1.1e-9, 1.35e-9)
+    record["v(xdut.tail)"] = np.full_like(record["time"], 0.64)
+    write_raw(tmp_path / "decision.raw", record)
+    assert decision.main() == 1
+    assert "never on" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("record", [
     {"decided": False},
     {"stop": 140e-9},
