@@ -60,6 +60,9 @@ def figures(vectors):
         residuals.append(abs(sample_at(t, vdiff, fire - 0.3e-9) - sample_at(t, vdiff, fire - 2.3e-9)))
 
     result["code_error_lsb"] = max(errors)
+
+    # Top-plate excursions over the conversions, drive edges included
+    result.update(frames.plate_extremes(vectors, held[0], done[-1]))
     result["cmp_mismatches"] = cmp_mismatches
     result["msb_drift_mv"] = 1e3 * max(residuals)
 

@@ -57,3 +57,21 @@ def average(t, v, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([sample_at(t, v, start)], v[inside], [sample_at(t, v, stop)]))
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+PLATES = {"topp": "v(xcore.topp)", "topn": "v(xcore.topn)"}
+
+
+def plate_extremes(vectors, start, stop):
+    """Each top plate's extremes over [start, stop], and how far the plates
+    go past VDDA or VSS (top_excess_v, negative while they stay inside)."""
+    t = vectors["time"]
+    result = {}
+    for plate, name in PLATES.items():
+        inside = vectors[name][(t > start) & (t < stop)]
+        values = np.concatenate((sample_at(t, vectors[name], [start, stop]), inside))
+        result[f"{plate}_max_v"], result[f"{plate}_min_v"] = float(values.max()), float(values.min())
+    result["top_max_v"] = max(result["topp_max_v"], result["topn_max_v"])
+    result["top_min_v"] = min(result["topp_min_v"], result["topn_min_v"])
+    result["top_excess_v"] = max(result["top_max_v"] - corner_value("VDD"), -result["top_min_v"])
+    return result

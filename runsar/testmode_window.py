@@ -4,14 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from runsar import frames
 from runsar.measure import MeasureError, sample_at
 from runsar.rawfile import RawFileError, read_raw
 
 DAC_BITS = [f"v(dac{bit})" for bit in range(7, -1, -1)]
-PLATES = {"topp": "v(xcore.topp)", "topn": "v(xcore.topn)"}
 
 
 def dac_at(vectors, time, threshold):
@@ -19,13 +16,6 @@ def dac_at(vectors, time, threshold):
     for name in DAC_BITS:
         code = 2 * code + int(sample_at(vectors["time"], vectors[name], time) > threshold)
     return code
-
-
-def extremes(t, v, start, stop):
-    inside = v[(t > start) & (t < stop)]
-    ends = sample_at(t, v, [start, stop])
-    values = np.concatenate((ends, inside))
-    return float(values.max()), float(values.min())
 
 
 def figures(vectors):
@@ -57,12 +47,7 @@ def figures(vectors):
 
     # The plates peak as the top switches close at the end of the test frame,
     # so the extremes are taken up to the next sampling instant.
-    for plate, name in PLATES.items():
-        result[f"{plate}_max_v"], result[f"{plate}_min_v"] = extremes(t, vectors[name], test, normal)
-    result["top_max_v"] = max(result["topp_max_v"], result["topn_max_v"])
-    result["top_min_v"] = min(result["topp_min_v"], result["topn_min_v"])
-    # positive when a plate goes past VDDA or VSS
-    result["top_excess_v"] = max(result["top_max_v"] - frames.corner_value("VDD"), -result["top_min_v"])
+    result.update(frames.plate_extremes(vectors, test, normal))
 
     # Normal frame
     vin = sample_at(t, vectors["v(vinp_source)"] - vectors["v(vinn_source)"], normal)

@@ -194,6 +194,26 @@ def test_convert_currents():
     assert result["powerdown_current_ua"] == pytest.approx(2.2, abs=1e-3)
 
 
+@pytest.mark.parametrize("high, low, excess", [(1.35, 0.2, 0.15), (1.25, -0.1, 0.1)])
+def test_convert_plate_excursions(high, low, excess):
+    vectors = convert_record()
+    t = vectors["time"]
+
+    # spikes on TOPN in two frames, and one on TOPP before PD release
+    spike = pulses(t, [HELD[3] + 20e-9], 1e-9, 1.0, edge=0.2e-9)
+    vectors["v(xcore.topn)"] = vectors["v(xcore.topn)"] + (high - 0.7) * spike
+    vectors["v(xcore.topn)"] = vectors["v(xcore.topn)"] + (low - 0.7) * pulses(t, [HELD[5] + 20e-9], 1e-9, 1.0, edge=0.2e-9)
+    vectors["v(xcore.topp)"] = vectors["v(xcore.topp)"] + pulses(t, [RELEASE - 100e-9], 1e-9, 1.0, edge=0.2e-9)
+
+    result = convert.figures(vectors)
+    assert result["topn_max_v"] == pytest.approx(high, abs=1e-6)
+    assert result["topn_min_v"] == pytest.approx(low, abs=1e-6)
+    assert result["topp_max_v"] < 0.75
+    assert result["top_max_v"] == pytest.approx(high, abs=1e-6)
+    assert result["top_min_v"] == pytest.approx(low, abs=1e-6)
+    assert result["top_excess_v"] == pytest.approx(excess, abs=1e-6)
+
+
 @pytest.mark.parametrize("flipped", [0, 5])
 def test_convert_cmp_mismatch(flipped):
     assert convert.figures(convert_record(flipped=flipped))["cmp_mismatches"] == 1
