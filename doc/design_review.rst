@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan later added R11 and R12. Each finding below changed the plan or the design, and the last column names the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan later added R11 and R12, and a reading of the first landed circuit and its waveforms added R13 to R15. Each finding below changed the plan or the design, and the last column names the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The offset budget counted only ΔVT and Δβ. The kit also draws ΔL = 2 nm and ΔW = 4 nm for each instance, not scaled by area. At L = 0.13 µm the pair's ΔL/L alone is 2.2 % and about 4.4 mV of offset.
      - high
      - Input pair at L = 1 µm, 7 fingers of 2 µm a side, each finger its own instance so that it draws its own ΔL.
-     - ``offset_sigma``, 30 samples at typical on the schematic. The extracted run waits for the layout (pending).
+     - ``offset_sigma``, 30 samples at typical on the extracted comparator (``signoff run signoff/runsar.toml``).
    * - R2
      - The budget left out the cross-coupled NMOS pair, whose ΔVT is referred to the input by G = g_ds/g_m of the triode input devices. With the plan's G = 2 it added 4 mV.
      - high
@@ -72,5 +72,21 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - VDDA and VDDD come from one supply with at most 50 mV between them, as the port table states. Every whole-core bench runs VDDD 50 mV below VDDA.
      - ``powerdown_current`` at ff, 1.32 V, 85 °C, and every ``convert`` corner. A direct ngspice run of the convert deck cut to its first 600 ns (power-down, CLK running) at ff_1p32V_85C showed the case: VDDA drew 0.16 µA with VDDD 50 mV low and 0.92 µA with VDDD at 1.08 V.
+
+   * - R13
+     - The converter decided wrong where the comparator alone did not. At tt, 1.20 V, 27 °C an input of +0.5 LSB read 127 with −3.7 mV on the top plates in favour of the MSB, and the 127/128 transition sat at +4.03 mV. The decision bench feeds the comparator through equal 1 kΩ resistors and cannot see it.
+     - medium
+     - The comparator's kick returns through the array to the bottom plates, and the small bits' minimum-width pull-ups gave way more than their pull-downs, so at the MSB trial the two top plates moved apart by about 4 mV while the input pair integrated. Bits 4 to 0 and the dummies now have 0.3 µm NMOS and 0.9 µm PMOS drivers (doc/failures.md).
+     - ``midscale``, a bisection over normal frames at every corner, prints ``trip_normal_mv``, and the project's own row ``midscale_transition`` holds it within 0.5 LSB. The five-sample mismatch run is in doc/crossings.md.
+   * - R14
+     - At ss, 1.08 V, −40 °C the input devices are still saturated when the outputs first differ by 1 mV (``vds_over_vov_onset`` = 1.46, 0.58 at typical), so the offset law there may not be the one the sizing assumed.
+     - medium
+     - No change. Raising VCM to the R5 ceiling of 0.76 V only moved the figure to 1.16 and left the decision time unchanged. The latch pair's referral G was measured at that corner instead, with 10 mV in series with one latch half's gates, in direct ngspice runs of the offset deck with nominal models. G is 0.56 there against 0.48 at typical, so the latch pair stays above 7.6·G² = 2.4 µm² and the offset budget holds. The offset rows are judged at typical, where the onset is in triode.
+     - ``decision`` prints both operating points at every corner and at the crossings (doc/crossings.md). The G runs are described in doc/comparator.md.
+   * - R15
+     - The MSB bottom-plate gate's on-resistance rises from 250 Ω at 0 V to 11.5 kΩ at 0.5 to 0.6 V at ss, 1.08 V, −40 °C, so the sampling time constant moves by about 5 ns over the input range there and HD3 reaches about −42 dBc by hand. The SNDR row is judged at typical only.
+     - medium
+     - The model takes the sampler's τ against input from a block simulation at every corner, and the datasheet gives the model's SNDR at the slow corners beside the typical row. The sampler is mended if it falls under 46 dB there.
+     - Not yet covered. The sampler block simulation and the model come later (pending ``sampler_tau`` and ``model``).
 
 One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.

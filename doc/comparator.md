@@ -37,6 +37,8 @@ The input devices start every evaluation saturated, because their drains are res
 
 Note that g_ds/g_m of the input devices read at the 50 mV instant (20 to 80) does not describe the offset. The decision is settled well before that. The latch pair's referral gain was measured directly instead, with a 10 mV source in series with the gates of one latch half in a scratch copy of the cell. It moved the trip point by 4.8 mV, so G = 0.48, which is what g_ds/g_m gives at V_DS/V_ov of about 0.6, the onset value at typical.
 
+At ss, 1.08 V, −40 °C the inputs are still saturated when the outputs are 1 mV apart (1.46), because the slow devices separate the outputs early in the discharge, and they are deep in triode (0.04) by 50 mV. Raising VCM to the R5 ceiling (0.76 V) only brought the onset figure to 1.16, with no change in decision time (1.5726 ns against 1.5723 ns), so VCM stays at 0.70 V. What matters for the offset is how much the latch pair's mismatch is referred to the input, so G was measured at that corner in the same way. Direct ngspice runs of the offset deck with nominal models (the schematic, and a copy with 10 mV in series with the gates of XMlatn1 to XMlatn3) moved the trip point from +0.19 mV to −5.41 mV at ss, 1.08 V, −40 °C, so G = 0.56, against −4.60 mV and G = 0.48 at typical from the same pair of runs. At the crossing ff, 1.32 V, −40 °C, where the onset figure is 2.08 (doc/crossings.md), the same pair of runs gave +0.20 mV and −3.40 mV, so G = 0.36. The input pair's ΔVT is referred one to one whichever region it is in, and the latch pair's 3.15 µm² stays above 7.6·G² = 2.4 µm² at the slow corner, so the offset budget holds there. The offset rows themselves are judged at typical, where the onset is in triode.
+
 ## Decision memory
 
 With the comparator outputs wired straight to the NANDs, the offset ramp found a band of about 0.5 mV in which the decisions alternated from one cycle to the next. The NAND PMOS that shares each output with the bottom NMOS has its drain on q or qb, so its gate load follows the held state. A matched inverter pair between each output and its NAND removes this, because the inverters see the same state before every evaluation. The trip point then has a single transition at 0.04 mV resolution. The pair costs about 0.09 ns at ss, −40 °C.

@@ -23,3 +23,9 @@ Seen in the offset bench at typical: with each comparator output wired straight 
 ## Latch-pair referral read at the wrong instant
 
 Sizing the cross-coupled NMOS pair from g_ds/g_m of the input devices read with the outputs 50 mV apart gave G of 20 to 80 and an absurd latch pair. Cause: the decision is made much earlier, at the onset of regeneration, where V_DS/V_ov of the input devices is about 0.6 at typical. Fix: G was measured on the cell with a 10 mV source in series with one latch half's gates (trip moved 4.8 mV, G = 0.48), the pair was sized from that, and the decision bench prints the operating point at both instants.
+
+## Converter offset from the comparator's kick on unequal bottom plates
+
+Seen in the convert and testmode benches at typical: the 127/128 transition sat at +4.03 mV in both modes, an input of +0.5 LSB read 127, and an input 0.2 LSB above the transition read 127 at tt_1p20V_27C and ss_1p08V_m40C. The comparator alone, fed through 1 kΩ in the decision bench, had no such offset. Direct ngspice runs of the testmode deck in normal mode, with the top and bottom plates saved, showed the cause. Before the MSB decision the top plates carried −3.7 mV with the sign that keeps the MSB. When LATCH rose, the tail fell from 0.64 V to 0.08 V in about 0.2 ns, the input pair's channel charge pulled both top plates down by some 75 mV, and the charge returned through the array to the bottom plates. At the MSB trial the P side holds the MSB at VREF and bits 6 to 0 at ground, and the N side the opposite. The small bits' minimum-width pull-ups from VREF gave way more than their pull-downs (bit 4 bounced 47 mV on its pull-up against 38 mV on its pull-down), so the N top plate fell further than the P one. For the 0.2 ns in which the input pair integrates, the comparator saw +0.25 mV in place of the −3.7 mV on the plates, and it resolved the wrong way.
+
+Fix: the drivers of bits 4 to 0 and of both dummies are 0.3 µm NMOS and 0.9 µm PMOS. A first try at 0.15/0.55 µm, which matches their resistance at DC, halved the error but left 1.3 to 2.2 mV during the integration, and 0.3/1.5 µm overshot to +2.4 mV. With 0.3/0.9 µm the kick changes the top-plate difference by at most 0.17 mV at 0.2 ns after LATCH at all four sign-off corners (0.75 mV at most over 0.15 to 0.3 ns), and an input of +1.5 mV (0.19 LSB) keeps its MSB at each of them. The midscale bench now bisects the converter's own 127/128 transition in normal frames at every corner.
