@@ -1,14 +1,9 @@
 """Figures of the convert bench: codes, currents and MSB settling."""
 
-import os
 import sys
-from pathlib import Path
-
-import numpy as np
 
 from runsar import frames
 from runsar.measure import MeasureError, crossings, sample_at
-from runsar.rawfile import RawFileError, read_raw
 
 CONVERSIONS = 8
 
@@ -87,15 +82,7 @@ def figures(vectors):
 
 
 def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read_raw(run_dir / "convert.raw"))
-    except (MeasureError, RawFileError, KeyError, IndexError) as error:
-        print(f"convert: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return frames.post("convert", figures)
 
 
 if __name__ == "__main__":

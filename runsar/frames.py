@@ -1,10 +1,13 @@
 """Frame decoding shared by the whole-core benches."""
 
 import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
 from runsar.measure import MeasureError, crossings, sample_at
+from runsar.rawfile import RawFileError, read_raw
 
 PERIOD = 1 / 24e6
 CODE_BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
@@ -75,3 +78,16 @@ def plate_extremes(vectors, start, stop):
     result["top_min_v"] = min(result["topp_min_v"], result["topn_min_v"])
     result["top_excess_v"] = max(result["top_max_v"] - corner_value("VDD"), -result["top_min_v"])
     return result
+
+
+def post(bench, figures):
+    """Print the figures of BENCH.raw in the run folder, and return the exit status."""
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(read_raw(run_dir / f"{bench}.raw"))
+    except (MeasureError, RawFileError, KeyError, IndexError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -2,11 +2,9 @@
 
 import os
 import sys
-from pathlib import Path
 
 from runsar import frames
 from runsar.measure import MeasureError, sample_at
-from runsar.rawfile import RawFileError, read_raw
 
 DAC_BITS = [f"v(dac{bit})" for bit in range(7, -1, -1)]
 
@@ -61,15 +59,7 @@ def figures(vectors):
 
 
 def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read_raw(run_dir / "testmode_window.raw"))
-    except (MeasureError, RawFileError, KeyError, IndexError, ValueError) as error:
-        print(f"testmode_window: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return frames.post("testmode_window", figures)
 
 
 if __name__ == "__main__":
