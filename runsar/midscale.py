@@ -7,14 +7,11 @@ from runsar import frames, testmode
 from runsar.measure import MeasureError
 from runsar.rawfile import RawFileError
 
-# The second frame's MSB is registered near 0.92 us
-STOP = 0.96e-6
-
 
 def main():
     try:
         run_dir, header, netlist = testmode.setting()
-        trip = testmode.search(run_dir, header, netlist, False, stop=STOP, decide=testmode.msb_kept, together=2)
+        trip = testmode.search(run_dir, header, netlist, False)
     except (KeyError, MeasureError, RawFileError, OSError, subprocess.SubprocessError) as error:
         print(f"midscale: {error}", file=sys.stderr)
         return 1

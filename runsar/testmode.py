@@ -38,19 +38,19 @@ def inline(text):
 
 
 PARAMS = ".param vin=0 tm=0 code=128"
-TRAN = "tran 0.5n 1.3u"
 
 
-def deck(header, netlist, vin, test_mode, stop=None):
+def deck(header, netlist, vin, test_mode):
     body = inline(TEMPLATE.read_text())
     title, rest = body.split("\n", 1)
-    for line in (PARAMS, TRAN) if stop else (PARAMS,):
-        if line not in rest:
-            raise MeasureError(f"{TEMPLATE} has no line {line!r} to set the run")
-    rest = rest.replace(PARAMS, f".param vin={vin:.9e} tm={int(test_mode)} code=128")
-    if stop:
-        rest = rest.replace(TRAN, f"tran 0.5n {stop:.4e}")
-    return "\n".join([title, f".include {header}", f".include {netlist}", rest])
+    if PARAMS not in rest:
+        raise MeasureError(f"{TEMPLATE} has no line {PARAMS!r} to set the input and mode")
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        rest.replace(PARAMS, f".param vin={vin:.9e} tm={int(test_mode)} code=128"),
+    ])
 
 
 def simulate(folder, text):
@@ -68,50 +68,33 @@ def simulate(folder, text):
     return read_raw(folder / "testmode.raw")
 
 
+# The judged decision is read 1.5 periods after the second sampling instant,
+# after the c4 edge: CMP holds the test comparison, and DAC7 holds the MSB
+# that a normal frame registered there, which decides between 127 and 128.
+READ = 1.5
+
+
 def decision(vectors, test_mode):
     """True when the second frame found the input above the code-128 level."""
     logic, analog = frames.levels()
     held = frames.sampling_instants(vectors, analog)
     if len(held) < 2:
         raise MeasureError(f"{len(held)} sampling instants, expected two frames")
-    if test_mode:
-        after_compare = held[1] + 1.5 * frames.PERIOD
-        return sample_at(vectors["time"], vectors["v(cmp)"], after_compare) > logic
-    done = frames.done_edges(vectors, logic, after=held[1])
-    if len(done) != 1:
-        raise MeasureError(f"{len(done)} DONE pulses after the second sampling instant, expected one")
-    return frames.code_at(vectors, done[0] + frames.PERIOD / 2, logic) >= 128
+    judged = vectors["v(cmp)"] if test_mode else vectors["v(dac7)"]
+    return sample_at(vectors["time"], judged, held[1] + READ * frames.PERIOD) > logic
 
 
-# DAC7 holds the MSB from the c4 edge, one period after the sampling instant
-MSB_READ = 1.5
-
-
-def msb_kept(vectors):
-    """True when the second normal frame kept its MSB trial, so its code is 128 or more."""
-    logic, analog = frames.levels()
-    held = frames.sampling_instants(vectors, analog)
-    if len(held) < 2:
-        raise MeasureError(f"{len(held)} sampling instants, expected two frames")
-    return sample_at(vectors["time"], vectors["v(dac7)"], held[1] + MSB_READ * frames.PERIOD) > logic
-
-
-def search(run_dir, header, netlist, test_mode, stop=None, decide=None, together=1):
-    """Bisect the input where the judged frame's decision changes.
-
-    With decide, each run is judged by it in place of the code or CMP, and
-    stop cuts the transient short. The two ends run together when together
-    is 2.
-    """
+def search(run_dir, header, netlist, test_mode):
     step = frames.lsb()
     name = "test" if test_mode else "normal"
 
     def judge(label, vin):
-        vectors = simulate(run_dir / name / label, deck(header, netlist, vin, test_mode, stop))
-        return decide(vectors) if decide else decision(vectors, test_mode)
+        vectors = simulate(run_dir / name / label, deck(header, netlist, vin, test_mode))
+        return decision(vectors, test_mode)
 
+    # both ends at once, then one point at a time
     bisection = Bisection(-WINDOW_LSB * step, WINDOW_LSB * step, RESOLUTION_LSB * step)
-    with ThreadPoolExecutor(max_workers=together) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         low, high = pool.map(judge, ["low", "high"], [bisection.low, bisection.high])
     bisection.check_ends(low, high)
     while not bisection.done:

@@ -376,23 +376,36 @@ def test_offset_without_transition(tmp_path, capsys):
 FRAMES = 150e-9 + 500e-9 * np.arange(2)
 
 
-def two_frames(codes=(127, 128), above=True, held=FRAMES, done=FRAMES + 9 * PERIOD):
-    t = np.arange(0, 1.3e-6, 0.2e-9)
+def two_frames(above=True, held=FRAMES):
+    t = np.arange(0, 0.96e-6, 0.2e-9)
 
     # CMP holds the judged level only from one to two periods after the second sampling instant
     cmp = pulses(t, [FRAMES[1] + PERIOD], PERIOD, VDD - 0.05)
     return {
         "time": t,
-        "v(done)": pulses(t, done, PERIOD, VDD - 0.05),
         "v(cmp)": cmp if above else VDD - 0.05 - cmp,
-        **code_bits(t, done - 2e-9, [0, *codes], VDD - 0.05),
         "v(xcore.top)": pulses(t, held - 40e-9, 40e-9, VDD),
     }
 
 
-@pytest.mark.parametrize("codes, above", [((127, 128), True), ((128, 127), False), ((0, 255), True)])
-def test_testmode_normal_decision(codes, above):
-    assert testmode.decision(two_frames(codes=codes), False) is above
+def msb_frames(kept, held=FRAMES):
+    # DAC7 rises with each MSB trial and falls at the c4 edge where the trial is dropped
+    record = two_frames(held=held)
+    t = record["time"]
+    points = [(0.0, 0.0)]
+    for index, instant in enumerate(held):
+        keep = kept if index == len(held) - 1 else not kept
+        points += [(instant + 1e-9, 0.0), (instant + 2e-9, VDD - 0.05)]
+        if not keep:
+            points += [(instant + PERIOD + 1e-9, VDD - 0.05), (instant + PERIOD + 2e-9, 0.0)]
+        points += [(instant + 9 * PERIOD, VDD - 0.05 if keep else 0.0), (instant + 9 * PERIOD + 1e-9, 0.0)]
+    record["v(dac7)"] = pwl(t, points)
+    return record
+
+
+@pytest.mark.parametrize("kept", [True, False])
+def test_testmode_normal_decision(kept):
+    assert testmode.decision(msb_frames(kept), False) is kept
 
 
 @pytest.mark.parametrize("above", [True, False])
@@ -403,13 +416,15 @@ def test_testmode_test_decision(above):
 @pytest.mark.parametrize("test_mode", [False, True])
 def test_testmode_one_sampling_instant(test_mode):
     with pytest.raises(MeasureError):
-        testmode.decision(two_frames(held=FRAMES[:1]), test_mode)
+        testmode.decision(msb_frames(True, held=FRAMES[:1]), test_mode)
 
 
-def test_testmode_two_done_pulses():
-    done = np.append(FRAMES + 9 * PERIOD, FRAMES[1] + 11 * PERIOD)
+@pytest.mark.parametrize("test_mode", [False, True])
+def test_testmode_run_cut_before_the_judged_edge(test_mode):
+    record = msb_frames(True)
+    keep = record["time"] < FRAMES[1] + 1.2 * PERIOD
     with pytest.raises(MeasureError):
-        testmode.decision(two_frames(codes=(127, 128, 128), done=done), False)
+        testmode.decision({name: values[keep] for name, values in record.items()}, test_mode)
 
 
 def test_inline():
@@ -448,7 +463,7 @@ def test_deck_without_its_param_line(tmp_path, monkeypatch):
 def midscale_figures(monkeypatch, capsys, trip):
     from runsar import midscale
     monkeypatch.setattr(testmode, "setting", lambda: ("run", "header", "netlist"))
-    monkeypatch.setattr(testmode, "search", lambda run_dir, header, netlist, test_mode, **options: trip)
+    monkeypatch.setattr(testmode, "search", lambda run_dir, header, netlist, test_mode: trip)
     assert midscale.main() == 0
     return dict((name, float(value)) for name, value in
                 (line.split(" = ") for line in capsys.readouterr().out.splitlines()))
@@ -466,15 +481,15 @@ def test_midscale_searches_normal_frames(monkeypatch, capsys):
     from runsar import midscale
     modes = []
     monkeypatch.setattr(testmode, "setting", lambda: ("run", "header", "netlist"))
-    monkeypatch.setattr(testmode, "search", lambda *args, **options: modes.append((args[3], options)) or 0.0)
+    monkeypatch.setattr(testmode, "search", lambda *args: modes.append(args[3]) or 0.0)
     assert midscale.main() == 0
-    assert modes == [(False, {"stop": midscale.STOP, "decide": testmode.msb_kept, "together": 2})]
+    assert modes == [False]
 
 
 def test_midscale_fails_with_its_search(monkeypatch, capsys):
     from runsar import midscale
 
-    def broken(*args, **options):
+    def broken(*args):
         raise MeasureError("both ends decide alike")
 
     monkeypatch.setattr(testmode, "setting", lambda: ("run", "header", "netlist"))
@@ -488,44 +503,3 @@ def test_midscale_needs_the_controller_image(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(testmode, "VVP", tmp_path / "missing.vvp")
     assert midscale.main() == 1
     assert "missing" in capsys.readouterr().err
-
-
-def msb_frames(kept, held=FRAMES):
-    # DAC7 rises with each MSB trial and falls at the c4 edge where the trial is dropped
-    record = two_frames(held=held)
-    t = record["time"]
-    points = [(0.0, 0.0)]
-    for index, instant in enumerate(held):
-        keep = kept if index == len(held) - 1 else not kept
-        points += [(instant + 1e-9, 0.0), (instant + 2e-9, VDD - 0.05)]
-        if not keep:
-            points += [(instant + PERIOD + 1e-9, VDD - 0.05), (instant + PERIOD + 2e-9, 0.0)]
-        points += [(instant + 9 * PERIOD, VDD - 0.05 if keep else 0.0), (instant + 9 * PERIOD + 1e-9, 0.0)]
-    record["v(dac7)"] = pwl(t, points)
-    return record
-
-
-@pytest.mark.parametrize("kept", [True, False])
-def test_msb_kept(kept):
-    assert testmode.msb_kept(msb_frames(kept)) is kept
-
-
-def test_msb_kept_needs_two_frames():
-    with pytest.raises(MeasureError):
-        testmode.msb_kept(msb_frames(True, held=FRAMES[:1]))
-
-
-def test_deck_cuts_the_transient():
-    text = testmode.deck("header.spice", "cells.spice", 1e-3, False, stop=0.96e-6)
-    assert "tran 0.5n 9.6000e-07" in text
-    assert "tran 0.5n 1.3u" not in text
-    assert ".param vin=1.000000000e-03 tm=0 code=128" in text
-    assert "tran 0.5n 1.3u" in testmode.deck("header.spice", "cells.spice", 0.0, True)
-
-
-def test_deck_without_its_transient_line(monkeypatch, tmp_path):
-    template = tmp_path / "testmode.sp"
-    template.write_text(testmode.TEMPLATE.read_text().replace("tran 0.5n 1.3u", "tran 0.5n 1.2u"))
-    monkeypatch.setattr(testmode, "TEMPLATE", template)
-    with pytest.raises(MeasureError, match="tran"):
-        testmode.deck("header.spice", "cells.spice", 0.0, False, stop=0.96e-6)
