@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - In test mode the DAC takes the whole code at once, so TC = 255 at Vin = −1 V puts the top plates at 1.65 V and −0.15 V. A higher VCM adds to this in normal frames too.
      - medium
      - VCM = 0.70 V, so VCM + α·VREF/2 = 1.17 V, 0.09 V above VDDA at 1.08 V. The datasheet limits the test-mode input to within 1.0 V of the trip point of the code under test.
-     - The conversion rows at full-scale inputs. The recorded run at TC = 0 and 255 at the window edges, ss and ff hot, has not been made (pending).
+     - The test-mode window runs at TC = 0 and 255 at the window edges, at ss_1p08V_m40C and ff_1p32V_85C (doc/crossings.md): the plates reach 1.207 V, 0.127 V above VDDA, and the normal frame after each test frame converts within 1 LSB. ``convert`` prints ``top_max_v`` and ``top_excess_v`` at every corner. In normal frames the MSB trial of a full-scale input overshoots for about 1 ns, to 1.40 V at the crossing ff_1p08V_85C, which is still open (pending ``msb_drive_overshoot``).
    * - R6
      - The DAC settling line was 0.5 mV, but the MSB group is 0.51 pF at the wcs corner and the driver was not counted.
      - low

@@ -63,7 +63,7 @@ Run times are the wall-clock times of each run folder in the sign-off run of the
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus Verilog, KLayout 0.30 and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Set up and run a conversion at typical:
 
@@ -77,7 +77,9 @@ Run the tests, the RTL test and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` builds the DAC netlist and the controller image from source, runs the directed RTL test and pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make check` builds the DAC netlist, the controller image and the comparator's GDS from source, runs the directed RTL test and pytest, counts the comparator's LU.b and wide-metal spacing violations with the project's own script (`make kit-rules`, which fails on any), then runs `signoff run` on every configuration in `signoff/` (signoff/comparator.toml, then signoff/runsar.toml) and prints `signoff/pending`.
+
+Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the supply and temperature ranges, the test-mode window runs and the five-sample mismatch runs (doc/crossings.md), and `make layout-plot` redraws doc/runsar_comparator_layout.png from the built GDS.
 
 ## Layout of the repository
 
@@ -88,6 +90,8 @@ make check
 | rtl/ | the controller and its co-simulation wrapper |
 | benches/ | ngspice decks and the co-simulation fragment |
 | runsar/ | measurement code and the benches' post scripts |
-| tests/ | pytest tests, the RTL test, and test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, its limits and the pending list |
-| doc/ | design notes, the design review and the design failures |
+| layout/ | the comparator's KLayout script, its picture script and the kit-rule script |
+| tests/ | pytest tests, the RTL test, test inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, their limits and the pending list |
+| crossings/ | the configuration of the runs at the crossings, outside CI |
+| doc/ | design notes, the crossings, the design review and the design failures |

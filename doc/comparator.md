@@ -53,6 +53,16 @@ The decision time was swept over VCM at ss, 1.08 V, −40 °C with 1 mV input, t
 
 The time stops improving at about 0.70 V. VCM is 0.70 V, because a lower common mode gives the input pair a smaller overdrive and therefore more gain ahead of the latch, and it keeps the top of the MSB swing, VCM + α·VREF/2 = 1.17 V with α = 0.94, within 0.09 V of VDDA at 1.08 V.
 
+## Layout
+
+The cell is drawn by layout/runsar_comparator.py, which places the kit's sg13_lv_nmos and sg13_lv_pmos PCells one at a time and draws its own wires on Metal1 to Metal3. `make layout` writes build/layout/runsar_comparator.gds, 24.54 µm × 35.21 µm (864 µm²).
+
+![runsar_comparator](runsar_comparator_layout.png)
+
+From the bottom up the cell holds the tail switch, the input pair in two rows, the latch NMOS pair, the PMOS loads and resets, and a row of the clock buffer, isolation inverters, NAND SR latch and output buffer. The input pair's fourteen fingers sit in two rows of seven, ABBAABB over BAABBAA (A on INP, B on INN), with a dummy finger at each row end. With seven fingers a side the two centroids can't coincide exactly, and they are 1/7 of the row pitch apart in y. The latch pair and the loads are mirrored about the cell's vertical axis with a dummy at each outer end, and dp/dn and outp/outn run as mirror images of equal length. The two places where outp and outn cross each run between VDDA shields, so both nets see the same neighbours. A ptap ring surrounds the cell and ntap bands at least 1 µm wide enclose the PMOS rows. Every port and the inner nets dp, dn, outp, outn and tail are labelled on metal in the top cell, so the benches can probe them on the extracted netlist. The eight dummies are in the schematic too, every terminal on its rail, so LVS matches device for device.
+
+signoff/comparator.toml signs the cell off alone: the kit's DRC deck, LVS against circuits/runsar_comparator.sp, and the decision bench on the extracted netlist (capacitance only) at the four sign-off corners. layout/kit_rules.py measures the kit's LU.b rule and the wide-metal spacing rules on the same GDS. After extraction the clock couples 1.152 fF onto outp and 1.159 fF onto outn, and the loads on outp and outn differ by 0.3 %.
+
 ## Results
 
 The figures are from `signoff run signoff/runsar.toml` (decision and offset benches, schematic). The comparator's current is the VDDA charge of one +1 mV decision, evaluation and reset, times the 16 million comparisons a second that a 2 MS/s conversion makes. In real conversions the share is lower: the whole core draws 6.06 µA from VDDA at typical in the convert bench of the same run.

@@ -18,7 +18,7 @@ In the first three the passives follow the transistors as in sign-off (bcs with 
 make crossings
 ```
 
-The target builds the controller image if needed and runs, one bench at one corner each: decision and convert at the five crossings, the test-mode window at TC = 0 and 255 at ss_1p08V_m40C and ff_1p32V_85C, and a five-sample mismatch run of convert at typical. Each run writes build/crossings/NAME.log and its run folder build/crossings/NAME/. The target fails when any run fails or misses a row, after all of them have finished. The mismatch run simulates two samples at once and the others one each, with at most three runs going, so no more than four simulations share the machine. We expect the whole target to take about half an hour on an idle machine, most of it in the convert runs (about 8 minutes each at the sign-off corners).
+The target builds the controller image if needed and runs, one bench at one corner each: decision and convert at the five crossings, the test-mode window at TC = 0 and 255 at ss_1p08V_m40C and ff_1p32V_85C, and five-sample mismatch runs of convert and midscale at typical. Each run writes build/crossings/NAME.log and its run folder build/crossings/NAME/. The target fails when any run fails or misses a row, after all of them have finished. The mismatch run simulates two samples at once and the others one each, with at most three runs going, so no more than four simulations share the machine. We expect the whole target to take about half an hour on an idle machine, most of it in the convert runs (about 8 minutes each at the sign-off corners).
 
 A subset is run by naming it, for example:
 
@@ -63,58 +63,64 @@ The extremes run up to the next sampling instant rather than the end of the test
 
 ## Results
 
-Every figure below is from one run of
-
-```sh
-make crossings CROSSING_JOBS=2 CROSSING_RUNS="decision.ff_1p08V_85C decision.ff_1p32V_m40C decision.ss_1p32V_85C decision.ff_1p32V_85C_wcs decision.ss_1p08V_m40C_bcs testmode_window.ss_1p08V_m40C.0 testmode_window.ss_1p08V_m40C.255 testmode_window.ff_1p32V_85C.0 testmode_window.ff_1p32V_85C.255"
-```
-
-on commit 604b598 with uncommitted changes. The uncommitted changes included edits to benches/decision.sp and runsar/decision.py (replica input fingers for the operating-point figures) and the files of these runs themselves. All figures are on the schematics with estimated wire loads. Run times are the wall-clock times of each run folder, with two of our runs and up to four other simulations on the machine.
+The runs below were made with `make crossings`, a few runs at a time by naming them in CROSSING_RUNS, or with the `signoff sim` line that the target prints for a run. Each table names the commit that was checked out when its runs started. The comparator is its extracted layout from commit 605e774 on, and its schematic before that, as the table says. Every other block is a schematic with estimated wire loads.
 
 ### Comparator: decision
 
-The limit is at most 3 ns from the clock edge to the SR latch output at 1 mV. For reference, the worst sign-off corner is ss_1p08V_m40C at 1.57 ns (README).
+Extracted comparator, commit fd0dd01, `make crossings CROSSING_JOBS=2 CROSSING_RUNS="decision.ff_1p08V_85C decision.ff_1p32V_m40C decision.ss_1p32V_85C decision.ff_1p32V_85C_wcs decision.ss_1p08V_m40C_bcs"`. The limit is 3 ns from the clock edge to the SR latch output at 1 mV.
 
-| Corner | Decision time | Rising | Falling | Comparator current | V_DS/V_ov, outputs 50 mV apart | V_DS/V_ov, outputs 1 mV apart | Run time | Result |
-|---|---|---|---|---|---|---|---|---|
-| ff_1p08V_85C | 0.968 ns | 0.968 ns | 0.903 ns | 6.89 µA | 0.161 | 0.403 | 36 s | met |
-| ff_1p32V_m40C | 0.638 ns | 0.638 ns | 0.608 ns | 7.04 µA | 0.236 | 2.083 | 45 s | met |
-| ss_1p32V_85C | 0.998 ns | 0.998 ns | 0.960 ns | 6.63 µA | 0.235 | 0.782 | 39 s | met |
-| ff_1p32V_85C_wcs | 0.736 ns | 0.736 ns | 0.704 ns | 8.31 µA | 0.313 | 0.684 | 39 s | met |
-| ss_1p08V_m40C_bcs | 1.565 ns | 1.565 ns | 1.503 ns | 4.80 µA | 0.044 | 1.458 | 37 s | met |
+| Corner | Decision time | Rising | Falling | Comparator current | V_DS/V_ov, outputs 50 mV apart | V_DS/V_ov, outputs 1 mV apart | Result |
+|---|---|---|---|---|---|---|---|
+| ff_1p08V_85C | 1.112 ns | 1.112 ns | 1.033 ns | 7.46 µA | 0.169 | 0.666 | met |
+| ff_1p32V_m40C | 0.746 ns | 0.746 ns | 0.697 ns | 7.71 µA | 0.258 | 1.260 | met |
+| ss_1p32V_85C | 1.200 ns | 1.200 ns | 1.129 ns | 7.41 µA | 0.258 | 1.283 | met |
+| ff_1p32V_85C_wcs | 0.857 ns | 0.857 ns | 0.800 ns | 8.98 µA | 0.332 | 1.040 | met |
+| ss_1p08V_m40C_bcs | 1.788 ns | 1.788 ns | 1.657 ns | 5.48 µA | 0.050 | 0.921 | met |
 
-The slowest crossing is ss_1p08V_m40C_bcs at 1.565 ns, about the same as ss_1p08V_m40C, and it is the only one that misses the 1.5 ns stretch goal.
+The slowest crossing is ss_1p08V_m40C_bcs at 1.79 ns, the same as the sign-off corner ss_1p08V_m40C on the extracted layout, and it is the only crossing over the 1.5 ns stretch goal. The same five runs on the schematic (commit 604b598 with the replica fingers of the decision bench not yet committed) gave 0.97, 0.64, 1.00, 0.74 and 1.57 ns. The largest onset figure is 2.08 on the schematic at ff_1p32V_m40C. The latch pair's referral there was measured as at slow and cold (doc/comparator.md), and is G = 0.36, lower than at typical.
 
 ### Sampler, array, drivers and timing: convert
 
-Not yet run. These runs wait for the reference drivers that are being changed, and will be made with `make crossings`.
+`make crossings CROSSING_JOBS=2 CROSSING_RUNS="convert.mismatch convert.ff_1p08V_85C ..."`, and for the last three corners the `signoff sim crossings/runsar_crossings.toml convert --corner CORNER --samples 0 -j 1` line of the target. The first two corners ran on commit a76d24b (the reference drivers as mended, the comparator as its schematic) and the last three on fd0dd01 (the comparator extracted). The top-plate figures of the first corner come from the convert post of commit 396d501 run again on that run's raw file, because the post of a76d24b did not print them.
 
-| Corner | Worst code error (at most 3 LSB) | CMP mismatches | MSB drift | VDDA + VREF converting | Power-down current | Result |
-|---|---|---|---|---|---|---|
-| ff_1p08V_85C | not yet run | | | | | |
-| ff_1p32V_m40C | not yet run | | | | | |
-| ss_1p32V_85C | not yet run | | | | | |
-| ff_1p32V_85C_wcs | not yet run | | | | | |
-| ss_1p08V_m40C_bcs | not yet run | | | | | |
+| Corner | Worst code error (at most 3 LSB) | Codes against ideal | Highest top plate (past VDDA) | Lowest top plate | VDDA + VREF converting | Power-down | Result |
+|---|---|---|---|---|---|---|---|
+| ff_1p08V_85C | 2 LSB | 169/170, 3/1, 252/254, 84/83, 128/128, 41/40, 212/213, 127/127 | 1.401 V (+0.321 V) | 0.160 V | 9.20 µA | 0.28 µA | met |
+| ff_1p32V_m40C | 0 LSB | all eight equal | 1.295 V (−0.025 V) | 0.181 V | 9.37 µA | 0.01 µA | met |
+| ss_1p32V_85C | 1 LSB | 0/1, 255/254, 39/40, 214/213, the rest equal | 1.240 V (−0.080 V) | 0.149 V | 10.26 µA | 0.01 µA | met |
+| ff_1p32V_85C_wcs | 1 LSB | 2/1, 253/254, 212/213, the rest equal | 1.274 V (−0.046 V) | 0.198 V | 11.77 µA | 0.32 µA | met |
+| ss_1p08V_m40C_bcs | not measured | the first seven equal, 170, 1, 254, 83, 128, 40, 213 | | | | | failed |
+
+Every run had zero CMP mismatches. The fast crossings lose gain (codes pulled toward mid-scale by 1 to 2 LSB at full scale) and ss_1p32V_85C gains 1 LSB at full scale, all inside the 3 LSB row.
+
+At ff_1p08V_85C the rising top plate reaches 1.40 V, 0.32 V above VDDA, for about 1 ns each time the drivers turn on for the MSB trial of a full-scale input. The MSB's bottom plate is held while the other half of the array moves by a full 1 V, and the top-plate kick pushes it up by some 0.6 V before its driver catches it. A direct ngspice run of the testmode deck in normal mode at +0.99 V at the same corner gave 1.36 V with the earlier small-bit drivers and 1.40 V with the present ones. This exceeds the 0.15 V allowance of design review R5, and it is listed in signoff/pending (msb_drive_overshoot) until it is mended.
+
+At ss_1p08V_m40C_bcs ngspice stopped with "timestep too small" at 4.480 µs, just before the third comparison of the eighth conversion, so the post found seven DONE pulses and the run gave no figures. The seven conversions that finished are exact. The run's deck (run.sp with its cells.spice) was then run directly in ngspice twice with one option added. With rshunt=1e12 it stopped in the same way at 3.896 µs. With gmin=1e-13 (ngspice's default is 1e-12) it finished, all eight codes were exact, the highest top plate was 1.361 V (0.281 V above VDDA) and VDDA + VREF drew 8.18 µA. The sign-off options are not changed for one crossing, so the case stays open in signoff/pending (crossing_ss_1p08V_m40C_bcs).
 
 ### Test-mode window
 
-The top plates should stay within the rails plus about 0.15 V, and the normal frame after the test frame must be within 3 LSB.
+Extracted comparator, commit 605e774 (the two ff runs started on 92a8092, whose changes do not touch this bench), `make crossings CROSSING_JOBS=2 CROSSING_RUNS="testmode_window.ss_1p08V_m40C.0 testmode_window.ss_1p08V_m40C.255 testmode_window.ff_1p32V_85C.0 testmode_window.ff_1p32V_85C.255"`. The top plates should stay within the rails plus about 0.15 V, and the normal frame after the test frame must be within 3 LSB.
 
-| Corner | TC | Vin | DAC code seen | CMP | High plate max | Low plate min | Past a rail | Normal frame CODE / ideal | Error | Run time | Result |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_1p08V_m40C | 255 | −7.8 mV | 255 | 0 | 1.210 V (TOPP) | 0.207 V (TOPN) | 0.130 V above VDDA | 127 / 127 | 0 LSB | 156 s | met |
-| ss_1p08V_m40C | 0 | 0 V | 0 | 1 | 1.211 V (TOPN) | 0.208 V (TOPP) | 0.131 V above VDDA | 127 / 128 | 1 LSB | 157 s | met |
-| ff_1p32V_85C | 255 | −7.8 mV | 255 | 0 | 1.221 V (TOPP) | 0.199 V (TOPN) | inside, 0.099 V below VDDA | 127 / 127 | 0 LSB | 138 s | met |
-| ff_1p32V_85C | 0 | 0 V | 0 | 1 | 1.222 V (TOPN) | 0.199 V (TOPP) | inside, 0.098 V below VDDA | 127 / 128 | 1 LSB | 158 s | met |
+| Corner | TC | Vin | DAC code seen | CMP | High plate max | Low plate min | Past a rail | Normal frame CODE / ideal | Error | Result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_1p08V_m40C | 255 | −7.8 mV | 255 | 0 | 1.205 V (TOPP) | 0.215 V (TOPN) | 0.125 V above VDDA | 126 / 127 | 1 LSB | met |
+| ss_1p08V_m40C | 0 | 0 V | 0 | 1 | 1.207 V (TOPN) | 0.215 V (TOPP) | 0.127 V above VDDA | 128 / 128 | 0 LSB | met |
+| ff_1p32V_85C | 255 | −7.8 mV | 255 | 0 | 1.215 V (TOPP) | 0.207 V (TOPN) | inside, 0.105 V below VDDA | 126 / 127 | 1 LSB | met |
+| ff_1p32V_85C | 0 | 0 V | 0 | 1 | 1.218 V (TOPN) | 0.207 V (TOPP) | inside, 0.103 V below VDDA | 127 / 128 | 1 LSB | met |
 
-The high plate's minimum and the low plate's maximum lie between 0.65 and 0.75 V, around VCM, in every run. During the test frame the high plate sits at 1.178 V at ss_1p08V_m40C and 1.177 V at ff_1p32V_85C, which is the VCM + α·VREF/2 of R5, and peaks 32 to 45 mV higher as the top switches close. The low plate dips 19 to 33 mV below its level of 0.23 V about 20 ns into the frame. At ss_1p08V_m40C the high plate is 0.10 V above VDDA for the 335 ns of the test frame and 0.13 V at the peak, inside the 0.15 V allowance but close to it. At 0 V input the normal frame gives 127 against the ideal 128. The input lies exactly on the 127/128 transition, so either code is correct there.
+Both window edges put the input exactly on a code transition (−7.8125 mV is the 126/127 transition and 0 V the 127/128 one), so either neighbouring code is correct there, and the 1 LSB entries are of that kind. In a test frame every bit moves at once, so the test frame does not show the MSB-trial overshoot of the convert runs. At ss_1p08V_m40C the high plate stays 0.10 V above VDDA for the 335 ns of the test frame and peaks at 0.13 V as the top switches close, inside the 0.15 V allowance. An earlier set of the same four runs on 604b598, before the small-bit drivers were mended and with the comparator's schematic, gave 1.210 to 1.222 V at the high plate and 127 in every normal frame.
 
-### Mismatch: convert at typical, five samples
+### Mismatch at typical, five samples
 
-Not yet run, for the same reason as the convert crossings.
+Convert: commit a76d24b (comparator schematic), `signoff sim crossings/runsar_crossings.toml convert --corner tt_1p20V_27C --samples 5 -j 2`. Midscale: commit fd0dd01 (comparator extracted), `signoff sim crossings/runsar_crossings.toml midscale --corner tt_1p20V_27C --samples 5 -j 6`. Both use the fixed seeds of signoff's samples 1 to 5.
 
-| Sample | Worst code error (at most 3 LSB) | Result |
-|---|---|---|
-| nominal | not yet run | |
-| 1 to 5 | not yet run | |
+| Sample | Worst code error of the eight conversions (at most 3 LSB) | Mid-scale transition | Result |
+|---|---|---|---|
+| nominal | 0 LSB | −0.12 mV (−0.016 LSB) | met |
+| 1 | 1 LSB | +5.74 mV (+0.73 LSB) | met |
+| 2 | 1 LSB | +3.78 mV (+0.48 LSB) | met |
+| 3 | 1 LSB | +1.34 mV (+0.17 LSB) | met |
+| 4 | 1 LSB | −0.12 mV (−0.016 LSB) | met |
+| 5 | 0 LSB | +1.83 mV (+0.23 LSB) | met |
+
+The mid-scale transition follows the comparator's own offset in each sample, whose sigma over 30 samples is in the README. The bisection resolves 0.05 LSB (0.39 mV), so sample 4 and the nominal run share a grid point.
