@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - In test mode the DAC takes the whole code at once, so TC = 255 at Vin = −1 V puts the top plates at 1.65 V and −0.15 V. A higher VCM adds to this in normal frames too.
      - medium
      - VCM = 0.70 V, so VCM + α·VREF/2 = 1.17 V, 0.09 V above VDDA at 1.08 V. The datasheet limits the test-mode input to within 1.0 V of the trip point of the code under test.
-     - The test-mode window runs at TC = 0 and 255 at the window edges, at ss_1p08V_m40C and ff_1p32V_85C (doc/crossings.md): the plates reach 1.207 V, 0.127 V above VDDA, and the normal frame after each test frame converts within 1 LSB. ``convert`` prints ``top_max_v`` and ``top_excess_v`` at every corner. In normal frames the MSB trial of a full-scale input overshoots for about 1 ns, to 1.40 V at the crossing ff_1p08V_85C, which is still open (pending ``msb_drive_overshoot``).
+     - The test-mode window runs at TC = 0 and 255 at the window edges, at ss_1p08V_m40C and ff_1p32V_85C (doc/crossings.md): the plates reach 1.207 V, 0.127 V above VDDA, and the normal frame after each test frame converts within 1 LSB. ``convert`` prints ``top_max_v`` and ``top_excess_v`` at every corner. In normal frames the MSB trial of a full-scale input overshoots for about 1 ns, to 1.376 V (0.296 V above VDDA) at ss_1p08V_m40C in the CI run on fd0dd01 and to 1.40 V at the crossing ff_1p08V_85C, which is still open (pending ``msb_drive_overshoot``).
    * - R6
      - The DAC settling line was 0.5 mV, but the MSB group is 0.51 pF at the wcs corner and the driver was not counted.
      - low
@@ -82,7 +82,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ss, 1.08 V, −40 °C the input devices are still saturated when the outputs first differ by 1 mV (``vds_over_vov_onset`` = 1.46, 0.58 at typical), so the offset law there may not be the one the sizing assumed.
      - medium
      - No change. Raising VCM to the R5 ceiling of 0.76 V only moved the figure to 1.16 and left the decision time unchanged. The latch pair's referral G was measured at that corner instead, with 10 mV in series with one latch half's gates, in direct ngspice runs of the offset deck with nominal models. G is 0.56 there against 0.48 at typical, so the latch pair stays above 7.6·G² = 2.4 µm² and the offset budget holds. The offset rows are judged at typical, where the onset is in triode.
-     - ``decision`` prints both operating points at every corner and at the crossings (doc/crossings.md). The G runs are described in doc/comparator.md.
+     - ``decision`` prints both operating points at every corner and at the crossings (doc/crossings.md). On the extracted comparator the onset figure is 0.90 at ss, 1.08 V, −40 °C and 0.80 to 1.06 at the other corners (CI run on fd0dd01). The G runs are described in doc/comparator.md.
    * - R15
      - The MSB bottom-plate gate's on-resistance rises from 250 Ω at 0 V to 11.5 kΩ at 0.5 to 0.6 V at ss, 1.08 V, −40 °C, so the sampling time constant moves by about 5 ns over the input range there and HD3 reaches about −42 dBc by hand. The SNDR row is judged at typical only.
      - medium

@@ -17,18 +17,24 @@ runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microco
 
 ## Results
 
-Every figure below is from `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit afd3e9e, on the schematics with estimated wire loads (no block is drawn yet), at the corner named. The run ends SIGNOFF OPEN because the rows in `signoff/pending` are not built yet.
+The comparator and SR latch are drawn (doc/comparator.md) and every comparator figure is simulated on their extracted netlist. The other blocks are schematics with estimated wire loads. Unless the row says otherwise, each figure is from `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit fd0dd01, at the corner named. That run ends SIGNOFF OPEN because the rows in `signoff/pending` are not built yet. `signoff run signoff/comparator.toml` in the same CI run ends SIGNOFF PASS.
 
-| Figure | Value | Limit | Corner |
-|---|---|---|---|
-| Decision time at 1 mV, clock edge to SR output | 1.57 ns | at most 3 ns | ss_1p08V_m40C (worst of four) |
-| Decision time at the slow corners (stretch) | 1.57 ns, missed | at most 1.5 ns | ss_1p08V_m40C |
-| Comparator offset sigma, 30 fixed-seed samples | 2.69 mV | at most 4 mV (stretch 3 mV) | tt_1p20V_27C |
-| Worst code error, eight DC conversions from PD release | 1 LSB | at most 3 LSB | tt_1p20V_27C and ff_1p32V_85C (0 LSB at both ss corners) |
-| VDDA plus VREF current converting at 2 MS/s | 8.87 µA (VDDA 6.06, VREF 2.82) | at most 30 µA | tt_1p20V_27C |
-| Power-down current, VDDA plus VREF plus VDDD buffers | 0.32 µA | at most 2 µA | ff_1p32V_85C |
-| Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at 4.03 mV, 0.05 LSB resolution) | at most 0.5 LSB | tt_1p20V_27C |
-| SNDR at −1 dBFS (model) | not built | at least 46 dB | |
+| Figure | Value | Limit | Corner | Source |
+|---|---|---|---|---|
+| Decision time at 1 mV, clock edge to SR output | 1.79 ns (tt 1.11, ss hot 1.76, ff 0.86) | at most 3 ns | ss_1p08V_m40C (worst of four) | extracted |
+| Decision time at the slow corners (stretch) | 1.79 ns, missed | at most 1.5 ns | ss_1p08V_m40C | extracted |
+| Comparator offset sigma, 30 fixed-seed samples | 2.28 mV | at most 4 mV (stretch 3 mV, met) | tt_1p20V_27C | extracted |
+| Worst code error, eight DC conversions from PD release | 1 LSB | at most 3 LSB | ff_1p32V_85C (0 LSB at the other three) | extracted comparator, other blocks schematic |
+| The converter's own 127/128 transition (midscale bench, the project's own row) | 0.047 LSB (−0.37 mV at both ss corners, +0.37 mV at ff, −0.12 mV at tt) | at most 0.5 LSB | ss_1p08V_m40C (worst of four) | extracted comparator, other blocks schematic |
+| VDDA plus VREF current converting at 2 MS/s | 9.58 µA (VDDA 6.72, VREF 2.85) | at most 30 µA | tt_1p20V_27C | extracted comparator, other blocks schematic |
+| Power-down current, VDDA plus VREF plus VDDD buffers | 0.32 µA | at most 2 µA | ff_1p32V_85C | extracted comparator, other blocks schematic |
+| Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at −0.12 mV, 0.05 LSB resolution) | at most 0.5 LSB | tt_1p20V_27C | extracted comparator, other blocks schematic |
+| Highest top plate during the conversions | 1.376 V, 0.296 V above VDDA for about 1 ns (pending msb_drive_overshoot) | VDDA + 0.15 V (design review R5) | ss_1p08V_m40C | extracted comparator, other blocks schematic |
+| Comparator layout | 0 DRC errors, LVS match, 864 µm² | | | `signoff run signoff/comparator.toml`, same CI run |
+| LU.b and wide-metal spacing, the project's own script | 0 violations | 0 | | `make kit-rules`, same CI run |
+| SNDR at −1 dBFS (model) | not built | at least 46 dB | | |
+
+The test-mode searches were changed after fd0dd01 so that each run stops at the judged edge. `signoff sim signoff/runsar.toml testmode --corner tt_1p20V_27C` on commit 89da9b8 gave the same figures as the CI run (both transitions at −0.12 mV, 0 LSB apart). The runs at the crossings of the ranges, the test-mode window and the five-sample mismatch runs are in doc/crossings.md.
 
 ## Ports
 
@@ -54,12 +60,13 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 
 | Bench | Purpose | Run time of one run |
 |---|---|---|
-| decision | comparator and SR latch at ±1 mV, latch preset to the opposite state, worst polarity, operating point of the input pair | 32 s tt_1p20V_27C, 29 s ss_1p08V_m40C, 24 s ss_1p08V_85C, 24 s ff_1p32V_85C |
-| offset | one mismatch sample a run, trip point from one input ramp | 63 to 83 s a sample |
-| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, CMP check | 490 s tt_1p20V_27C, 502 s ss_1p08V_m40C, 447 s ss_1p08V_85C, 469 s ff_1p32V_85C |
-| testmode | bisection over two-frame whole-core runs in normal and test mode, at typical | 16 min for both searches |
+| decision | comparator and SR latch at ±1 mV, latch preset to the opposite state, worst polarity, operating point of the input pair from replica fingers in the bench | 69 s tt_1p20V_27C, 69 s ss_1p08V_m40C, 65 s ss_1p08V_85C, 57 s ff_1p32V_85C |
+| offset | one mismatch sample a run, trip point from one input ramp | 139 to 177 s a sample |
+| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, top-plate excursions, CMP check | 903 s tt_1p20V_27C, 904 s ss_1p08V_m40C, 869 s ss_1p08V_85C, 909 s ff_1p32V_85C |
+| midscale | the converter's own 127/128 transition, bisected over two-frame whole-core runs in normal mode, every corner | 1186 s tt_1p20V_27C, 1192 s ss_1p08V_m40C, 1114 s ss_1p08V_85C, 916 s ff_1p32V_85C |
+| testmode | bisection over two-frame whole-core runs in normal and test mode, at typical | 1685 s for both searches |
 
-Run times are the wall-clock times of each run folder in the sign-off run of the CI run on a fresh clone of commit afd3e9e, on eight cores with up to seven simulations at once; they grow when other simulations share the machine. That whole spec check took 1258 s, and the whole CI run 21 min.
+Run times are the wall-clock times of each run folder in the sign-off run of the CI run on a fresh clone of commit fd0dd01, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. In that run the spec check of signoff/runsar.toml took 2342 s, its planted fault 549 s (one convert run at typical), signoff/comparator.toml about 2 minutes, and the whole CI run 49.5 minutes, over the 30 minutes that CI aims at. The midscale bench at four corners and the fault's convert run are what was added. After that run the test-mode searches were changed to run both ends of a search at once and to stop each run after the judged edge near 0.96 µs in place of 1.3 µs, which shortens the testmode and midscale benches.
 
 ## Use
 

@@ -65,11 +65,14 @@ signoff/comparator.toml signs the cell off alone: the kit's DRC deck, LVS agains
 
 ## Results
 
-The figures are from `signoff run signoff/runsar.toml` (decision and offset benches, schematic). The comparator's current is the VDDA charge of one +1 mV decision, evaluation and reset, times the 16 million comparisons a second that a 2 MS/s conversion makes. In real conversions the share is lower: the whole core draws 6.06 µA from VDDA at typical in the convert bench of the same run.
+The extracted figures are from `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit fd0dd01 (decision and offset benches on the extracted netlist). The schematic figures are from the earlier CI run on afd3e9e. The comparator's current is the VDDA charge of one +1 mV decision, evaluation and reset, times the 16 million comparisons a second that a 2 MS/s conversion makes. In real conversions the share is lower: the whole core draws 6.72 µA from VDDA at typical in the convert bench of the fd0dd01 run.
 
 | Figure | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C |
 |---|---|---|---|---|
-| decision time at 1 mV (ns) | 0.94 | 1.57 | 1.49 | 0.73 |
-| VDDA current at 2 MS/s, 1 mV decisions (µA) | 6.3 | 4.9 | 5.6 | 8.2 |
+| decision time at 1 mV, extracted (ns) | 1.11 | 1.79 | 1.76 | 0.86 |
+| decision time at 1 mV, schematic (ns) | 0.94 | 1.57 | 1.49 | 0.73 |
+| V_DS/V_ov at the onset (outputs 1 mV apart), extracted | 1.00 | 0.90 | 0.80 | 1.06 |
+| V_DS/V_ov with the outputs 50 mV apart, extracted | 0.17 | 0.05 | 0.10 | 0.34 |
+| VDDA current at 2 MS/s, 1 mV decisions, extracted (µA) | 6.9 | 5.5 | 6.2 | 8.9 |
 
-The offset sigma over 30 mismatch samples at typical is 2.69 mV, with a mean of 0.4 mV. The slow corners miss the 1.5 ns design goal by up to 0.07 ns. Most of that time is regeneration from a 1 mV input, and the rest is the CMP rise, which waits for the winning output to return high before the three-high NMOS stack of the reset NAND can pull qb down.
+The offset sigma over 30 mismatch samples at typical is 2.28 mV on the extracted netlist (2.69 mV on the schematic), with a mean of 0.28 mV. Wiring adds about 0.22 ns at ss, 1.08 V, −40 °C. Direct runs of the decision deck at that corner, with the wiring capacitance taken out of the extracted netlist one group of nets at a time, showed where it goes: the SR latch, isolation and buffer nets 0.16 ns, clk and latchb 0.14 ns, outp and outn 0.13 ns, and dp, dn and tail 0.08 ns. Without any wiring the drawn cell is faster than the schematic (1.33 ns), because the drawn diffusions are smaller than the model's defaults. The slow corners miss the 1.5 ns design goal, which the schematic already missed by 0.07 ns. Most of that time is regeneration from a 1 mV input, and the rest is the CMP rise, which waits for the winning output to return high before the three-high NMOS stack of the reset NAND can pull qb down. On the extracted netlist the onset figure is 0.80 to 1.06 at the four corners, near the edge of triode, where the schematic gave 0.45 to 1.46.
