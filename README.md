@@ -66,7 +66,7 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 | midscale | the converter's own 127/128 transition, bisected over two-frame whole-core runs in normal mode, every corner | 1186 s tt_1p20V_27C, 1192 s ss_1p08V_m40C, 1114 s ss_1p08V_85C, 916 s ff_1p32V_85C |
 | testmode | bisection over two-frame whole-core runs in normal and test mode, at typical | 1685 s for both searches |
 
-Run times are the wall-clock times of each run folder in the sign-off run of the CI run on a fresh clone of commit fd0dd01, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. In that run the spec check of signoff/runsar.toml took 2342 s, its planted fault 549 s (one convert run at typical), signoff/comparator.toml about 2 minutes, and the whole CI run 49.5 minutes, over the 30 minutes that CI aims at. The midscale bench at four corners and the fault's convert run are what was added. After that run the test-mode searches were changed to run both ends of a search at once and to stop each run after the judged edge near 0.96 µs in place of 1.3 µs, which shortens the testmode and midscale benches.
+Run times are the wall-clock times of each run folder in the sign-off run of the CI run on a fresh clone of commit fd0dd01, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. In that run the spec check of signoff/runsar.toml took 2342 s, its planted fault 549 s (one convert run at typical), the checks of signoff/comparator.toml 64 s together, and the whole CI run 49.5 minutes, over the 30 minutes that CI aims at. The midscale bench at four corners and the fault's convert run are what was added. After that run the test-mode searches were changed to run both ends of a search at once and to stop each run after the judged edge near 0.96 µs in place of 1.3 µs, which shortens the testmode and midscale benches.
 
 ## Use
 
