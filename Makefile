@@ -66,8 +66,9 @@ clean:
 	rm -rf build/rtl
 
 # Runs outside CI at the crossings of the supply and temperature ranges
-# The mismatch run simulates two samples at once, so at most three runs
-# share the machine to keep four simulations.
+# The mismatch runs simulate two samples at once, and a midscale search
+# starts with both ends of its bisection together, so three runs keep the
+# machine at four to eight simulations.
 .PHONY: crossings
 CROSSINGS_CONFIG = crossings/runsar_crossings.toml
 CROSSING_CORNERS = ff_1p08V_85C ff_1p32V_m40C ss_1p32V_85C ff_1p32V_85C_wcs ss_1p08V_m40C_bcs
