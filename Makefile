@@ -20,7 +20,7 @@ build/rtl/runsar_sar.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s runsar_sar_cosim -o $@ $(RTL_SOURCES)
 
-# The comparator as drawn, and its picture for the docs (not part of all)
+# The comparator as drawn, and its picture for the docs (layout-plot, not part of all)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r

@@ -11,6 +11,7 @@ from runsar.rawfile import RawFileError, read_raw
 
 PERIOD = 1 / 24e6
 CODE_BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
+DAC_BITS = [f"v(dac{bit})" for bit in range(7, -1, -1)]
 
 
 def corner_value(name):
@@ -34,10 +35,10 @@ def ideal_code(vin, step):
     return int(np.clip(np.floor(vin / step) + 128, 0, 255))
 
 
-def code_at(vectors, time, threshold):
+def code_at(vectors, time, threshold, bits=CODE_BITS):
     t = vectors["time"]
     code = 0
-    for name in CODE_BITS:
+    for name in bits:
         code = 2 * code + int(sample_at(t, vectors[name], time) > threshold)
     return code
 

@@ -6,16 +6,6 @@ import sys
 from runsar import frames
 from runsar.measure import MeasureError, sample_at
 
-DAC_BITS = [f"v(dac{bit})" for bit in range(7, -1, -1)]
-
-
-def dac_at(vectors, time, threshold):
-    code = 0
-    for name in DAC_BITS:
-        code = 2 * code + int(sample_at(vectors["time"], vectors[name], time) > threshold)
-    return code
-
-
 def figures(vectors):
     logic, analog = frames.levels()
     step = frames.lsb()
@@ -37,7 +27,7 @@ def figures(vectors):
 
     # Test frame
     result = {}
-    result["test_code"] = dac_at(vectors, test + 1.5 * frames.PERIOD, logic)
+    result["test_code"] = frames.code_at(vectors, test + 1.5 * frames.PERIOD, logic, frames.DAC_BITS)
     expected = os.environ.get("SIGNOFF_TC")
     if expected is not None and round(float(expected)) != result["test_code"]:
         raise MeasureError(f"the DAC took code {result['test_code']} in the test frame, not TC = {expected}")
