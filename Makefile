@@ -91,3 +91,32 @@ crossings: rtl
 		if signoff sim $(CROSSINGS_CONFIG) $$bench $$options --out build/crossings/$$run \
 			> build/crossings/$$run.log 2>&1; then echo "== $$run: done"; \
 		else echo "== $$run: FAILED, see build/crossings/$$run.log"; exit 1; fi' sh RUN
+
+# The controller through the kit's OpenROAD flow, and its own VDDD current in
+# power-down at ff, 1.32 V, 85 C on the routed netlist (neither is part of all)
+.PHONY: flow powerdown
+FLOW_NETLIST = build/flow/results/ihp-sg13g2/runsar_sar/base/6_final.v
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+powerdown: flow
+	$(PYTHON) flow/powerdown.py --netlist $(FLOW_NETLIST)
+
+# Datasheet plots in doc/, from fresh runs in build/datasheet (not part of all or check)
+.PHONY: datasheet-plots
+DATASHEET = build/datasheet
+DATASHEET_CONFIG = signoff/runsar.toml
+# below about 0.5 mV the comparator's own offset can flip one polarity
+DATASHEET_LEVELS = 0.5m,1m,2m,5m,10m,20m,50m,100m
+
+datasheet-plots: rtl layout
+	rm -rf $(DATASHEET)
+	signoff sim $(DATASHEET_CONFIG) model --corner tt_1p20V_27C --samples 0 --out $(DATASHEET)/model
+	signoff sim $(DATASHEET_CONFIG) decision --corner tt_1p20V_27C --at small=$(DATASHEET_LEVELS) \
+		--samples 0 -j 4 --out $(DATASHEET)/decision_tt
+	signoff sim $(DATASHEET_CONFIG) decision --corner ss_1p08V_m40C --at small=$(DATASHEET_LEVELS) \
+		--samples 0 -j 4 --out $(DATASHEET)/decision_ss
+	signoff sim $(DATASHEET_CONFIG) offset --corner tt_1p20V_27C --samples 30 -j 4 --out $(DATASHEET)/offset
+	$(PYTHON) scripts/plot_datasheet.py --model $(DATASHEET)/model/spec/model/tt_1p20V_27C \
+		--decision $(DATASHEET)/decision_tt $(DATASHEET)/decision_ss --offset $(DATASHEET)/offset --doc doc

@@ -5,6 +5,8 @@ runsar comparator decision time
 .param period=41.667n
 .param large=0.9
 .param small=1m
+* bias cancels a mismatch sample's own offset when the model asks for it
+.param bias=0
 
 * supply
 Vvdd   vdd_src 0 {vdd}
@@ -13,10 +15,10 @@ Vvss   vss 0 0
 
 * inputs, each through 1 kOhm onto the DAC capacitance
 * Large opposite inputs preset the SR latch before each 1 mV evaluation.
-Vinp   inp_src 0 pwl(0 {vcm-large/2} 45n {vcm-large/2} 46n {vcm+small/2}
-+                  86.67n {vcm+small/2} 87.67n {vcm+large/2} 128.33n {vcm+large/2} 129.33n {vcm-small/2})
-Vinn   inn_src 0 pwl(0 {vcm+large/2} 45n {vcm+large/2} 46n {vcm-small/2}
-+                  86.67n {vcm-small/2} 87.67n {vcm-large/2} 128.33n {vcm-large/2} 129.33n {vcm+small/2})
+Vinp   inp_src 0 pwl(0 {vcm+bias/2-large/2} 45n {vcm+bias/2-large/2} 46n {vcm+bias/2+small/2}
++                  86.67n {vcm+bias/2+small/2} 87.67n {vcm+bias/2+large/2} 128.33n {vcm+bias/2+large/2} 129.33n {vcm+bias/2-small/2})
+Vinn   inn_src 0 pwl(0 {vcm-bias/2+large/2} 45n {vcm-bias/2+large/2} 46n {vcm-bias/2-small/2}
++                  86.67n {vcm-bias/2-small/2} 87.67n {vcm-bias/2-large/2} 128.33n {vcm-bias/2-large/2} 129.33n {vcm-bias/2+small/2})
 Rinp   inp_src inp 1k
 Rinn   inn_src inn 1k
 XCdacp inp vss cap_cmim w=24.7u l=24.7u

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The sampler's time constant varies with the input, and its even part becomes HD3 of a sine. The SNDR row is judged on the model, which had no sampler term.
      - high
      - Bottom-plate TGs sized by weight from 3/6 µm for the MSB. A DC sweep of the TG gives 0.7 to 2.2 kΩ over 0 to 1 V at typical, so Δτ is about 0.7 ns on the MSB's 0.46 pF.
-     - Not yet covered. The sampler block simulation of Δτ at every corner and the model's sampler term come with the model (pending).
+     - The model's sampler block simulation (``model_sampler``) reads each bottom plate's delay behind its input at 1 MHz over 0 to 1 V. The ``model`` bench prints ``sampler_delta_tau_ns`` and the model's HD3 (``harmonic_dbc``) at typical for every mismatch sample, and ``agreement`` prints both at every corner. The datasheet's Δτ table comes from those runs.
    * - R4
      - Each comparator output drove one NAND input whose load depends on the state that the SR latch holds, so normal and test-mode frames could trip at different points. A bench that starts from PD release would hide it.
      - medium
@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - CMP was listed at the VDDD level but came straight from the SR latch on VDDA.
      - low
      - CMP passes through the controller without a register and leaves on a VDDD buffer.
-     - ``convert`` checks that CMP equals CODE[0] at every DONE (``cmp_mismatches``). The logic bench comes later (pending).
+     - ``convert`` checks that CMP equals CODE[0] at every DONE (``cmp_mismatches``), and the ``logic`` bench checks CMP_OUT against the comparator input at every step of every frame (``logic_bench``).
    * - R9
      - Two whole-core DC runs at each corner and a serial bisection at typical, with an unmeasured run time, could exceed the CI budget.
      - low
      - The time of one convert run is recorded at every corner from the sign-off report.
-     - The run times in the README's testbench table.
+     - The run times in the README's testbench table. The ``agreement`` bench keeps its own DC run, which adds one convert run at each corner to CI, and the CI time is recorded there.
    * - R10
      - The plan's "triode input devices" must hold at the instant of regeneration, or the offset law is a StrongARM latch's.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With PD high and CLK running at ff, 1.32 V, 85 °C, the controller's clock tree and some 30 flip-flops still toggle on VDDD, about 11 µA, while the power-down row measured only VDDA and VREF.
      - high
      - The controller gates its own clock with PD through a latch-based clock gate that reopens on release. Only the two synchroniser flip-flops see the free clock. ``convert`` adds the bench's VDDD current to ``powerdown_current_ua``.
-     - ``powerdown_current``. The routed controller's own VDDD current in power-down waits for the flow (pending).
+     - ``powerdown_current``, and the synthesised controller on the kit's standard-cell netlists in power-down at ff_1p32V_85C (``controller_pd``, see the datasheet).
    * - R12
      - VDDA and VDDD may differ by 0.24 V while VDDD-level signals drive gates on VDDA, so a high input leaves the PMOS partly on and draws static current, most of all in power-down.
      - medium
@@ -87,6 +87,6 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The MSB bottom-plate gate's on-resistance rises from 250 Ω at 0 V to 11.5 kΩ at 0.5 to 0.6 V at ss, 1.08 V, −40 °C, so the sampling time constant moves by about 5 ns over the input range there and HD3 reaches about −42 dBc by hand. The SNDR row is judged at typical only.
      - medium
      - The model takes the sampler's τ against input from a block simulation at every corner, and the datasheet gives the model's SNDR at the slow corners beside the typical row. The sampler is mended if it falls under 46 dB there.
-     - Not yet covered. The sampler block simulation and the model come later (pending ``sampler_tau`` and ``model``).
+     - ``agreement`` prints the model's SNDR (``sndr_db``) and ``sampler_delta_tau_ns`` at every corner, from that corner's own sampler block simulation, and the datasheet gives them beside the typical ``sndr`` row.
 
 One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.

@@ -44,6 +44,7 @@ def figures(vectors):
         errors.append(abs(code - ideal))
         result[f"code_{index}"] = code
         result[f"ideal_{index}"] = ideal
+        result[f"vin_{index}_mv"] = 1e3 * vin
 
         # CMP holds the bit-0 decision through DONE
         if int(sample_at(t, vectors["v(cmp)"], middle) > logic) != code & 1:

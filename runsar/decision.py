@@ -27,9 +27,9 @@ DEVICES = {
 }
 
 
-def operating_point(vectors, t, start, stop, separation):
-    """Larger V_DS/V_ov of the two input devices when the outputs first
-    differ by separation in [start, stop) with both devices on.
+def onset(vectors, t, start, stop, separation):
+    """First instant in [start, stop) with both input devices on and the
+    outputs separation apart.
 
     Clock coupling can part the outputs by a millivolt before the tail
     falls, so the search starts once both input devices conduct.
@@ -48,9 +48,14 @@ def operating_point(vectors, t, start, stop, separation):
                                    f"in [{start:g}, {stop:g})")
     index = apart[0]
     if index == on[0] or difference[index - 1] >= separation:
-        instant = t[index]
-    else:
-        instant = measure.crossings(t[index - 1:index + 1], difference[index - 1:index + 1], separation, "rise")[0]
+        return t[index]
+    return measure.crossings(t[index - 1:index + 1], difference[index - 1:index + 1], separation, "rise")[0]
+
+
+def operating_point(vectors, t, start, stop, separation):
+    """Larger V_DS/V_ov of the two input devices when the outputs first
+    differ by separation in [start, stop) with both devices on."""
+    instant = onset(vectors, t, start, stop, separation)
 
     def at(name):
         return measure.sample_at(t, vectors[name], instant)
@@ -65,54 +70,80 @@ def operating_point(vectors, t, start, stop, separation):
     return max(ratios)
 
 
+def integration(vectors):
+    """The +1 mV cycle's integration: time from LATCH to the onset of
+    regeneration, and the tail and mean drain voltage of the input pair there."""
+    t = vectors["time"]
+    level = float(np.median(vectors["v(vdda)"])) / 2
+    edges = measure.crossings(t, vectors["v(latch)"], level, "rise")
+    if edges.size < CYCLES:
+        raise measure.MeasureError(f"{edges.size} LATCH edges, {CYCLES} expected")
+    start, stop = edges[RISE_CYCLE], edges[RISE_CYCLE + 1]
+    instant = onset(vectors, t, start, stop, ONSET)
+    drains = [measure.sample_at(t, vectors[drain], instant) for drain, _ in DEVICES.values()]
+    return {
+        "time": instant - start,
+        "tail": measure.sample_at(t, vectors["v(xdut.tail)"], instant),
+        "drain": float(np.mean(drains)),
+    }
+
+
+def figures(vectors):
+    """Decision times of both polarities, the input pair's V_DS/V_ov, and
+    the comparator's current."""
+    t = vectors["time"]
+    latch = vectors["v(latch)"]
+    cmp = vectors["v(cmp)"]
+    level = float(np.median(vectors["v(vdda)"])) / 2
+
+    edges = measure.crossings(t, latch, level, "rise")
+    if edges.size < CYCLES:
+        raise measure.MeasureError(f"{edges.size} LATCH edges, {CYCLES} expected")
+    bounds = list(edges[:CYCLES]) + [t[-1]]
+
+    # each timed cycle must start from the opposite state and end in its own
+    before_rise = measure.sample_at(t, cmp, bounds[RISE_CYCLE])
+    before_fall = measure.sample_at(t, cmp, bounds[FALL_CYCLE])
+    after_rise = measure.sample_at(t, cmp, bounds[RISE_CYCLE + 1])
+    after_fall = measure.sample_at(t, cmp, bounds[FALL_CYCLE + 1])
+    if not (before_rise < level < after_rise and after_fall < level < before_fall):
+        raise measure.MeasureError(
+            f"wrong decisions: CMP {before_rise:.3f}, {after_rise:.3f}, "
+            f"{before_fall:.3f}, {after_fall:.3f} V at the cycle bounds")
+
+    times = {}
+    points = []
+    for name, cycle in (("rise", RISE_CYCLE), ("fall", FALL_CYCLE)):
+        start, stop = bounds[cycle], bounds[cycle + 1]
+        times[name] = measure.decision_time(t, latch, cmp, level, level, start, stop)
+        points.append((operating_point(vectors, t, start, stop, SEPARATION),
+                       operating_point(vectors, t, start, stop, ONSET)))
+
+    # the +1 mV cycle, evaluation and reset
+    window = (t >= bounds[RISE_CYCLE]) & (t <= bounds[RISE_CYCLE + 1])
+    charge = -np.trapezoid(vectors["i(vvdd)"][window], t[window])
+
+    _, worst_time = measure.worst(times)
+    return {
+        "decision_time_ns": worst_time * 1e9,
+        "decision_time_rise_ns": times["rise"] * 1e9,
+        "decision_time_fall_ns": times["fall"] * 1e9,
+        # the least triode device and polarity
+        "vds_over_vov": max(p[0] for p in points),
+        "vds_over_vov_onset": max(p[1] for p in points),
+        "comparator_current_ua": charge * DECISION_RATE * 1e6,
+    }
+
+
 def main():
     raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / "decision.raw"
     try:
-        vectors = rawfile.read_raw(raw)
-        t = vectors["time"]
-        latch = vectors["v(latch)"]
-        cmp = vectors["v(cmp)"]
-        level = float(np.median(vectors["v(vdda)"])) / 2
-
-        edges = measure.crossings(t, latch, level, "rise")
-        if edges.size < CYCLES:
-            raise measure.MeasureError(f"{edges.size} LATCH edges, {CYCLES} expected")
-        bounds = list(edges[:CYCLES]) + [t[-1]]
-
-        # each timed cycle must start from the opposite state and end in its own
-        before_rise = measure.sample_at(t, cmp, bounds[RISE_CYCLE])
-        before_fall = measure.sample_at(t, cmp, bounds[FALL_CYCLE])
-        after_rise = measure.sample_at(t, cmp, bounds[RISE_CYCLE + 1])
-        after_fall = measure.sample_at(t, cmp, bounds[FALL_CYCLE + 1])
-        if not (before_rise < level < after_rise and after_fall < level < before_fall):
-            raise measure.MeasureError(
-                f"wrong decisions: CMP {before_rise:.3f}, {after_rise:.3f}, "
-                f"{before_fall:.3f}, {after_fall:.3f} V at the cycle bounds")
-
-        times = {}
-        points = []
-        for name, cycle in (("rise", RISE_CYCLE), ("fall", FALL_CYCLE)):
-            start, stop = bounds[cycle], bounds[cycle + 1]
-            times[name] = measure.decision_time(t, latch, cmp, level, level, start, stop)
-            points.append((operating_point(vectors, t, start, stop, SEPARATION),
-                           operating_point(vectors, t, start, stop, ONSET)))
-
-        # the +1 mV cycle, evaluation and reset
-        window = (t >= bounds[RISE_CYCLE]) & (t <= bounds[RISE_CYCLE + 1])
-        charge = -np.trapezoid(vectors["i(vvdd)"][window], t[window])
+        result = figures(rawfile.read_raw(raw))
     except (rawfile.RawFileError, measure.MeasureError, KeyError) as error:
         print(f"decision: {error}", file=sys.stderr)
         return 1
-
-    _, worst_time = measure.worst(times)
-    print(f"decision_time_ns = {worst_time * 1e9:.4f}")
-    print(f"decision_time_rise_ns = {times['rise'] * 1e9:.4f}")
-    print(f"decision_time_fall_ns = {times['fall'] * 1e9:.4f}")
-
-    # the least triode device and polarity
-    print(f"vds_over_vov = {max(p[0] for p in points):.4f}")
-    print(f"vds_over_vov_onset = {max(p[1] for p in points):.4f}")
-    print(f"comparator_current_ua = {charge * DECISION_RATE * 1e6:.4f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

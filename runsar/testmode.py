@@ -53,7 +53,7 @@ def deck(header, netlist, vin, test_mode):
     ])
 
 
-def simulate(folder, text):
+def simulate(folder, text, raw="testmode.raw"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     link = folder / "runsar_sar.vvp"
@@ -65,7 +65,7 @@ def simulate(folder, text):
     output = (folder / "run.log").read_text()
     if status.returncode != 0 or ERROR.search(output):
         raise MeasureError(f"ngspice failed in {folder}")
-    return read_raw(folder / "testmode.raw")
+    return read_raw(folder / raw)
 
 
 # The judged decision is read 1.5 periods after the second sampling instant,

@@ -1,0 +1,15 @@
+// Synthesis view of the controller's clock gate, the kit's latch-based cell
+
+module runsar_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+    sg13g2_lgcp_1 gate (
+        .CLK (clk),
+        .GATE(enable),
+        .GCLK(gated_clk)
+    );
+
+endmodule

@@ -1,0 +1,273 @@
+"""Block simulations that give the behavioural model its parameters."""
+
+import math
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from runsar import decision, frames, offset, testmode
+from runsar.measure import MeasureError, crossings, sample_at
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+BOLTZMANN = 1.380649e-23
+
+
+def deck(template, header, netlist, params=None):
+    """A bench deck with the corner's header and cells, and .param lines replaced."""
+    body = testmode.inline((BENCHES / template).read_text())
+    title, rest = body.split("\n", 1)
+    for name, value in (params or {}).items():
+        rest, count = re.subn(rf"^\.param {name}=\S+", f".param {name}={value}", rest, flags=re.M)
+        if count != 1:
+            raise MeasureError(f"{template} has no line '.param {name}=...' to set")
+    return "\n".join([title, f".include {header}", f".include {netlist}", rest])
+
+
+def log_of(folder, text):
+    """Simulate a deck that prints its figures, and return what it printed.
+
+    ngspice's notes go to stderr and would split printed lines, so they
+    are kept apart in run.err.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=notes,
+                                stdin=subprocess.DEVNULL, timeout=1200)
+    output = (folder / "run.log").read_text()
+    if status.returncode != 0 or testmode.ERROR.search(output + (folder / "run.err").read_text()):
+        raise MeasureError(f"ngspice failed in {folder}")
+    return output
+
+
+# Capacitor array with its drivers
+
+BIT_STEPS = 8
+
+
+@dataclass
+class Array:
+    """The array's levels in input volts.
+
+    gain is the top-plate difference per volt of held input, weights[i]
+    the input-referred weight of bit i (bit 0 first), and midscale the
+    input at which the top plates balance at code 128 while the comparator
+    integrates, with its kick included.
+    """
+    gain: float
+    weights: np.ndarray
+    midscale: float
+
+    def level(self, code):
+        """Input at which the top plates balance at DAC code (scalar or array)."""
+        code = np.asarray(code)
+        bits = (code[..., None] >> np.arange(8)) & 1
+        delta = bits - (np.arange(8) == 7)
+        return self.midscale + delta @ self.weights
+
+
+# integration window read after LATCH rises, and the read before each step
+INTEGRATION = 0.2e-9
+BEFORE = 1e-9
+
+
+def array_levels(vectors, vref):
+    t = vectors["time"]
+    difference = vectors["v(xcore.topn)"] - vectors["v(xcore.topp)"]
+    _, analog = frames.levels()
+    held = frames.sampling_instants(vectors, analog)
+    if len(held) != 1:
+        raise MeasureError(f"{len(held)} sampling instants, expected one")
+    latch = crossings(t, vectors["v(xcore.latch)"], analog, "rise")
+    latch = latch[latch > held[0]]
+    if len(latch) != 1:
+        raise MeasureError(f"{len(latch)} LATCH pulses after sampling, expected one")
+
+    # settled reads: 128 before the latch, then 0, then 128 plus each bit below
+    ends = [latch[0] - BEFORE] + [held[0] + (step + 2) * frames.PERIOD - BEFORE for step in range(BIT_STEPS)]
+    if ends[-1] > t[-1]:
+        raise MeasureError("run ends before the last code step")
+    settled = sample_at(t, difference, ends)
+    steps = np.empty(8)
+    steps[7] = settled[1] - settled[0]
+    steps[6::-1] = settled[0] - settled[2:]
+    if np.any(steps <= 0):
+        raise MeasureError(f"top-plate steps not all of one sign: {steps}")
+
+    # the dummy unit samples the input too, so 256 units carry it and 255 the code
+    gain = 256 / 255 * steps.sum() / (2 * vref)
+    midscale = -sample_at(t, difference, latch[0] + INTEGRATION) / gain
+    return Array(gain=gain, weights=steps / gain, midscale=midscale)
+
+
+def array(folder, header, netlist):
+    vectors = testmode.simulate(folder, deck("model_array.sp", header, netlist), "model_array.raw")
+    return array_levels(vectors, frames.corner_value("VREF"))
+
+
+# Sampler delay and the top plates' sampled noise
+
+DELAY = re.compile(r"^delay\s+(\S+)\s+([pn])([0-7d])\s+(\S+)\s*$", re.M)
+NOISE = re.compile(r"^onoise_total\s*=\s*(\S+)\s*$", re.M)
+PLATES = ["7", "6", "5", "4", "3", "2", "1", "0", "d"]
+
+
+@dataclass
+class Sampler:
+    """Each bottom plate's delay behind its input against the P-side input
+    (0 to 1 V; the N side is at 1 V minus it), and the sampled noise on
+    the top-plate difference in volts rms."""
+    inputs: np.ndarray
+    delay_p: dict
+    delay_n: dict
+    noise: float
+
+
+def sampler_figures(log):
+    table = {}
+    for match in DELAY.finditer(log):
+        point, side, plate, value = match.groups()
+        table.setdefault((side, plate), {})[float(point)] = float(value)
+    noise = NOISE.findall(log)
+    if len(noise) != 1:
+        raise MeasureError(f"{len(noise)} onoise_total lines in the sampler log, expected one")
+    inputs = None
+    delays = {"p": {}, "n": {}}
+    for side in "pn":
+        for plate in PLATES:
+            points = table.get((side, plate))
+            if not points:
+                raise MeasureError(f"no delays for plate {side}{plate}")
+            grid = np.array(sorted(points))
+            if inputs is None:
+                inputs = grid
+            elif not np.array_equal(grid, inputs):
+                raise MeasureError(f"plate {side}{plate} has another input grid")
+            values = np.array([points[v] for v in grid])
+            if not np.all(np.isfinite(values)) or np.any(values <= 0):
+                raise MeasureError(f"plate {side}{plate} has a delay that is not positive")
+            delays[side][plate] = values
+    if inputs.size < 5 or inputs[0] > 0 or inputs[-1] < 1:
+        raise MeasureError("the delays do not span 0 to 1 V")
+    return Sampler(inputs=inputs, delay_p=delays["p"], delay_n=delays["n"], noise=float(noise[0]))
+
+
+def sampler(folder, header, netlist):
+    return sampler_figures(log_of(folder, deck("model_sampler.sp", header, netlist)))
+
+
+# Comparator: offset, decision time against input, noise
+
+def comparator_offset(folder, header, netlist):
+    vectors = testmode.simulate(folder, deck("offset.sp", header, netlist), "offset.raw")
+    return offset.trip(vectors)
+
+
+def decision_run(folder, header, netlist, level, bias=0.0):
+    """Decision time at a differential input of level, and the integration
+    of that run (decision.integration)."""
+    text = deck("decision.sp", header, netlist, {"small": f"{level:.6g}", "bias": f"{bias:.6e}"})
+    vectors = testmode.simulate(folder, text, "decision.raw")
+    return 1e-9 * decision.figures(vectors)["decision_time_ns"], decision.integration(vectors)
+
+
+@dataclass
+class Regeneration:
+    """Decision time t(v) = delay + tau * ln(reference / |v|) of the
+    comparator for a differential input v at its gates."""
+    delay: float
+    tau: float
+    reference: float
+
+    def time(self, v):
+        v = np.maximum(np.abs(v), 1e-300)
+        return self.delay + self.tau * np.log(self.reference / v)
+
+
+def regeneration(points):
+    """Fit of (input, time) pairs at two or more levels."""
+    levels = np.array([level for level, _ in points])
+    times = np.array([time for _, time in points])
+    if levels.size < 2 or np.any(levels <= 0) or np.unique(levels).size != levels.size:
+        raise MeasureError("need decision times at two or more distinct positive levels")
+    slope, intercept = np.polyfit(np.log(levels.max() / levels), times, 1)
+    if slope <= 0:
+        raise MeasureError(f"decision time does not grow as the input falls (slope {slope:.3g} s)")
+    return Regeneration(delay=float(intercept), tau=float(slope), reference=float(levels.max()))
+
+
+def comparator_noise(folder, header, netlist, balance, bias):
+    """Input-referred noise of the comparator in volts rms, an estimate.
+
+    ngspice has no periodic noise analysis, so the input pair is taken at
+    its bias at the onset of regeneration (bias from decision.integration),
+    and its .noise spectrum at the gates is integrated from the frame rate
+    to 1/(2 T), T being the time from LATCH to that onset.
+    """
+    params = {"vbalance": f"{balance:.6e}", "vtail": f"{bias['tail']:.6g}", "vdrain": f"{bias['drain']:.6g}"}
+    output = log_of(folder, deck("model_noise.sp", header, netlist, params))
+    currents = [float(value) for value in re.findall(r"^i\(vsense[pn]\)\s*=\s*(\S+)", output, re.M)]
+    if len(currents) != 2 or min(currents) <= 0:
+        raise MeasureError(f"the input pair does not conduct at its onset bias: {currents}")
+    try:
+        spectrum = np.loadtxt(folder / "model_noise.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"no noise spectrum: {error}") from error
+    if spectrum.shape[1] != 2 or spectrum.shape[0] < 10:
+        raise MeasureError("the noise spectrum is not two columns of ten or more rows")
+    frequency, density = spectrum[:, 0], spectrum[:, 1]
+    low, high = FRAME_RATE, 1 / (2 * bias["time"])
+    band = (frequency >= low) & (frequency <= high)
+    if frequency[0] > low or frequency[-1] < high or band.sum() < 3:
+        raise MeasureError(f"the noise spectrum does not cover {low:.3g} to {high:.3g} Hz")
+    return float(math.sqrt(np.trapezoid(density[band] ** 2, frequency[band])))
+
+
+FRAME_RATE = 2e6
+
+# decision time is fitted between these differential inputs at the gates
+DECISION_LEVELS = (10e-3, 1e-3)
+
+
+@dataclass
+class Blocks:
+    array: Array
+    sampler: "Sampler | None"
+    comparator_offset: float
+    comparator_noise: float
+    regeneration: Regeneration
+    integration: dict = None
+
+
+def simulate_blocks(run_dir, header, netlist, with_sampler=True):
+    """Every block simulation of the model at this run's corner and sample.
+
+    The array and sampler runs go beside the comparator's, which need its
+    offset first.
+    """
+    def comparator():
+        offset_value = comparator_offset(run_dir / "offset", header, netlist)
+        runs = [decision_run(run_dir / f"decision_{index}", header, netlist, level, offset_value)
+                for index, level in enumerate(DECISION_LEVELS)]
+        fit = regeneration([(level, time) for level, (time, _) in zip(DECISION_LEVELS, runs)])
+        bias = runs[-1][1]
+        noise = comparator_noise(run_dir / "noise", header, netlist, offset_value, bias)
+        return offset_value, noise, fit, bias
+
+    def passives():
+        levels = array(run_dir / "array", header, netlist)
+        delays = sampler(run_dir / "sampler", header, netlist) if with_sampler else None
+        return levels, delays
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        comparator_job = pool.submit(comparator)
+        passive_job = pool.submit(passives)
+        offset_value, noise, fit, bias = comparator_job.result()
+        levels, delays = passive_job.result()
+    return Blocks(array=levels, sampler=delays, comparator_offset=offset_value,
+                  comparator_noise=noise, regeneration=fit, integration=bias)

@@ -1,0 +1,204 @@
+import math
+
+import numpy as np
+import pytest
+
+from runsar import blocks, measure, model
+from runsar.measure import MeasureError
+
+LSB = 2.0 / 256
+PLATES = ["7", "6", "5", "4", "3", "2", "1", "0", "d"]
+
+
+def ideal_blocks(offset=0.0, noise=0.0, delays=None, tau=50e-12, gain=0.9):
+    array = blocks.Array(gain=gain, weights=LSB * 2.0 ** np.arange(8), midscale=0.0)
+    sampler = None
+    if delays is not None:
+        inputs = np.linspace(0, 1, 21)
+        table = {plate: delays(inputs) for plate in PLATES}
+        sampler = blocks.Sampler(inputs=inputs, delay_p=table, delay_n=table, noise=0.0)
+    regeneration = blocks.Regeneration(delay=1e-9, tau=tau, reference=10e-3)
+    return blocks.Blocks(array=array, sampler=sampler, comparator_offset=offset,
+                         comparator_noise=noise, regeneration=regeneration)
+
+
+# SAR search
+
+def test_search_gives_the_ideal_code():
+    for vin in np.linspace(-1.1, 1.1, 1501):
+        code, trials = model.sar_search(lambda dac: vin >= (dac - 128) * LSB)
+        assert code == model.ideal_code(vin, LSB)
+        assert len(trials) == 8
+        assert trials[0][0] == 128
+
+
+def test_test_frame_fires_once_at_the_code():
+    code, trials = model.sar_search(lambda dac: dac < 40, test_code=37)
+    assert code is None
+    assert trials == [(37, True)]
+
+
+# Converter
+
+def test_ideal_converter_matches_the_ideal_code():
+    converter = model.Converter(ideal_blocks(), noise=False)
+    for vin in np.linspace(-0.99, 0.99, 301):
+        assert converter.convert(vin) == model.ideal_code(vin, LSB)
+
+
+@pytest.mark.parametrize("offset_lsb", [0.6, -1.4])
+def test_offset_moves_the_transitions(offset_lsb):
+    gain = 0.9
+    converter = model.Converter(ideal_blocks(offset=gain * offset_lsb * LSB, gain=gain), noise=False)
+    transitions = converter.transitions()
+    ideal = (np.arange(1, 256) - 128) * LSB
+    assert np.allclose(transitions - ideal, offset_lsb * LSB, atol=LSB / 64)
+
+
+def test_wide_bit_shows_in_the_linearity():
+    parts = ideal_blocks()
+    parts.array.weights[7] *= 1.01
+    result = measure.linearity(model.Converter(parts, noise=False).transitions(), LSB)
+    # codes under 128 move down by 1.28 LSB, so code 127 is that much wider
+    assert result.dnl_worst_code == 127
+    assert result.dnl_raw[127] == pytest.approx(1.28, abs=0.05)
+
+
+def test_metastable_decision_keeps_the_latch():
+    # a comparator this slow never decides within half a period
+    parts = ideal_blocks()
+    parts.regeneration = blocks.Regeneration(delay=30e-9, tau=50e-12, reference=10e-3)
+    converter = model.Converter(parts, noise=False)
+    converter.latched = True
+    assert converter.convert(-0.5) == 255
+    assert converter.metastable == 8
+    converter.latched = False
+    assert converter.convert(0.5) == 0
+
+
+def test_constant_delay_does_not_distort():
+    converter = model.Converter(ideal_blocks(delays=lambda v: np.full_like(v, 2e-9)), noise=False)
+    tone = measure.coherent_tone(1e6, model.SAMPLE_RATE, 4096)
+    codes = model.sine_record(converter, 4096, tone.frequency, 10 ** (-1 / 20))
+    result = measure.spectrum(codes, model.SAMPLE_RATE, tone_bin=tone.bin, count=4096)
+    assert result.sndr_db > 48.5
+
+
+def test_delay_varying_with_input_distorts():
+    # an even delay law, longest at mid-range, gives odd harmonics
+    def delays(v):
+        return 2e-9 + 20e-9 * (1 - (2 * v - 1) ** 2)
+
+    converter = model.Converter(ideal_blocks(delays=delays), noise=False)
+    tone = measure.coherent_tone(1e6, model.SAMPLE_RATE, 4096)
+    codes = model.sine_record(converter, 4096, tone.frequency, 10 ** (-1 / 20))
+    result = measure.spectrum(codes, model.SAMPLE_RATE, tone_bin=tone.bin, count=4096)
+    assert result.sndr_db < 40
+    assert result.harmonic_order == 3
+
+
+def test_noise_lowers_the_sndr():
+    tone = measure.coherent_tone(1e6, model.SAMPLE_RATE, 4096)
+    figures = []
+    for noise in (0.0, 4e-3):
+        converter = model.Converter(ideal_blocks(noise=noise), seed=3)
+        codes = model.sine_record(converter, 4096, tone.frequency, 10 ** (-1 / 20))
+        figures.append(measure.spectrum(codes, model.SAMPLE_RATE, tone_bin=tone.bin, count=4096).sndr_db)
+    # 4 mV at the gates is 4.4 mV at the input against 2.26 mV of quantisation
+    expected = figures[0] - 10 * math.log10(1 + (4e-3 / 0.9) ** 2 / (LSB ** 2 / 12))
+    assert figures[1] == pytest.approx(expected, abs=1.0)
+
+
+# Block figures
+
+def sampler_log(values=None, skip=None, noise="1.5e-04"):
+    lines = []
+    for point in ("0.00", "0.50", "1.00", "0.25", "0.75"):
+        for side in "pn":
+            for plate in PLATES:
+                if (side + plate) == skip:
+                    continue
+                lines.append(f"delay {point} {side}{plate} {values or 1.2e-9}")
+    if noise is not None:
+        lines.append(f"onoise_total = {noise}")
+    return "\n".join(lines)
+
+
+def test_sampler_figures_read_every_plate():
+    result = blocks.sampler_figures(sampler_log())
+    assert list(result.inputs) == [0.0, 0.25, 0.5, 0.75, 1.0]
+    assert result.delay_n["d"][2] == pytest.approx(1.2e-9)
+    assert result.noise == pytest.approx(1.5e-4)
+
+
+@pytest.mark.parametrize("log", [sampler_log(skip="n3"), sampler_log(noise=None), sampler_log(values="-1e-9"),
+                                 sampler_log().replace("delay 1.00", "delay 0.90")])
+def test_sampler_figures_refuse(log):
+    with pytest.raises(MeasureError):
+        blocks.sampler_figures(log)
+
+
+def test_regeneration_fit():
+    tau, delay = 60e-12, 0.9e-9
+    points = [(level, delay + tau * math.log(10e-3 / level)) for level in (10e-3, 1e-3)]
+    fit = blocks.regeneration(points)
+    assert fit.tau == pytest.approx(tau)
+    assert fit.time(1e-4) == pytest.approx(delay + tau * math.log(100))
+
+
+@pytest.mark.parametrize("points", [[(1e-3, 1e-9)], [(1e-3, 1e-9), (1e-3, 2e-9)],
+                                    [(10e-3, 2e-9), (1e-3, 1e-9)]])
+def test_regeneration_refuses(points):
+    with pytest.raises(MeasureError):
+        blocks.regeneration(points)
+
+
+def array_record(steps, midscale_top=0.0, kick=0.0):
+    """Top-plate difference of the array bench: held at 250 ns, LATCH at 271 ns."""
+    period = 1 / 24e6
+    held, latch = 250e-9, 271e-9
+    t = np.arange(0, held + 10 * period, 0.25e-9)
+    base = 0.7
+    difference = np.full_like(t, 0.0)
+    after = t > held
+    difference[after] = -midscale_top
+    levels = [steps[7]] + [-steps[bit] for bit in range(6, -1, -1)]
+    for step, level in enumerate(levels):
+        inside = t > held + (step + 1) * period
+        difference[inside] = -midscale_top + level
+    integrate = (t > latch) & (t < held + period)
+    difference[integrate] -= kick
+    vdd = 1.2
+    top = np.where(t < held, vdd, 0.0)
+    latch_wave = np.where((t > latch) & (t < held + period), vdd, 0.0)
+    return {"time": t, "v(xcore.topn)": base + difference / 2, "v(xcore.topp)": base - difference / 2,
+            "v(xcore.top)": top, "v(xcore.latch)": latch_wave}
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+
+
+def test_array_levels(corner):
+    gain = 0.93
+    steps = gain * LSB * 2.0 ** np.arange(8) * np.array([1, 1, 1, 1, 1.01, 1, 1, 0.99])
+    result = blocks.array_levels(array_record(steps, midscale_top=0.5e-3, kick=0.2e-3), 1.0)
+    assert result.gain == pytest.approx(256 / 255 * steps.sum() / 2)
+    assert result.weights * result.gain == pytest.approx(steps)
+    assert result.midscale == pytest.approx(0.7e-3 / result.gain)
+
+
+def test_array_levels_refuse_a_swapped_plate(corner):
+    record = array_record(LSB * 2.0 ** np.arange(8))
+    record["v(xcore.topn)"], record["v(xcore.topp)"] = record["v(xcore.topp)"], record["v(xcore.topn)"]
+    with pytest.raises(MeasureError):
+        blocks.array_levels(record, 1.0)
+
+
+def test_array_levels_refuse_a_short_run(corner):
+    record = array_record(LSB * 2.0 ** np.arange(8))
+    keep = record["time"] < 500e-9
+    with pytest.raises(MeasureError):
+        blocks.array_levels({name: values[keep] for name, values in record.items()}, 1.0)

@@ -29,3 +29,7 @@ Sizing the cross-coupled NMOS pair from g_ds/g_m of the input devices read with 
 Seen in the convert and testmode benches at typical: the 127/128 transition sat at +4.03 mV in both modes, an input of +0.5 LSB read 127, and an input 0.2 LSB above the transition read 127 at tt_1p20V_27C and ss_1p08V_m40C. The comparator alone, fed through 1 kΩ in the decision bench, had no such offset. Direct ngspice runs of the testmode deck in normal mode, with the top and bottom plates saved, showed the cause. Before the MSB decision the top plates carried −3.7 mV with the sign that keeps the MSB. When LATCH rose, the tail fell from 0.64 V to 0.08 V in about 0.2 ns, the input pair's channel charge pulled both top plates down by some 75 mV, and the charge returned through the array to the bottom plates. At the MSB trial the P side holds the MSB at VREF and bits 6 to 0 at ground, and the N side the opposite. The small bits' minimum-width pull-ups from VREF gave way more than their pull-downs (bit 4 bounced 47 mV on its pull-up against 38 mV on its pull-down), so the N top plate fell further than the P one. For the 0.2 ns in which the input pair integrates, the comparator saw +0.25 mV in place of the −3.7 mV on the plates, and it resolved the wrong way.
 
 Fix: the drivers of bits 4 to 0 and of both dummies are 0.3 µm NMOS and 0.9 µm PMOS. A first try at 0.15/0.55 µm, which matches their resistance at DC, halved the error but left 1.3 to 2.2 mV during the integration, and 0.3/1.5 µm overshot to +2.4 mV. With 0.3/0.9 µm the kick changes the top-plate difference by at most 0.17 mV at 0.2 ns after LATCH at all four sign-off corners (0.75 mV at most over 0.15 to 0.3 ns), and an input of +1.5 mV (0.19 LSB) keeps its MSB at each of them. The midscale bench now bisects the converter's own 127/128 transition in normal frames at every corner.
+
+## Comparator noise estimated at the latch's balance point
+
+The model's first noise estimate ran .noise on the whole comparator with LATCH held high, at the DC point where the two latch outputs balance (0.51 V each at tt_1p20V_27C), and integrated the gate-referred spectrum from 2 MHz to 500 MHz. It gave 1.94 mV rms at the gates, more than twice the 0.8 mV budget, and the model's SNDR fell to 45.97 to 46.16 dB over four mismatch samples (`signoff sim signoff/runsar.toml model --samples 10`, stopped after four). Cause: at that balance point the input devices sit deep in triode under a fully on latch, so their gain to the outputs is small and the latch devices' own noise is referred to the gates by a gain far above the G = 0.48 measured at the onset of regeneration. The input is never integrated there. Fix: the estimate now takes the input pair at its bias at the onset of regeneration (tail 74 mV, drains 0.37 V at typical, read from the model's own decision run), and integrates up to 1/(2T), with T = 0.50 ns the time from LATCH to that onset. That gives 0.13 mV at typical. The latch devices' noise, referred by G, is left out of it, and the datasheet calls the figure an estimate.
