@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan later added R11 and R12, and a reading of the first landed circuit and its waveforms added R13 to R15. Each finding below changed the plan or the design, and the last column names the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan later added R11 and R12, a reading of the first landed circuit and its waveforms added R13 to R15, and the routed controller's power-down run added R16. Each finding below changed the plan or the design, and the last column names the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R11
      - With PD high and CLK running at ff, 1.32 V, 85 °C, the controller's clock tree and some 30 flip-flops still toggle on VDDD, about 11 µA, while the power-down row measured only VDDA and VREF.
      - high
-     - The controller gates its own clock with PD through a latch-based clock gate that reopens on release. Only the two synchroniser flip-flops see the free clock. ``convert`` adds the bench's VDDD current to ``powerdown_current_ua``.
-     - ``powerdown_current``, and the synthesised controller on the kit's standard-cell netlists in power-down at ff_1p32V_85C (``controller_pd``, see the datasheet).
+     - PD itself closes a latch-based root clock gate, which is the only cell the free clock reaches in power-down. Behind it the two-flop synchroniser releases PD and opens a second gate for the frame logic (R16 has how the first fix fell short). ``convert`` adds the bench's VDDD current to ``powerdown_current_ua``.
+     - ``powerdown_current`` for the analog core and the bench's interface buffers, and ``make powerdown``, which simulates the routed controller on the kit's standard-cell netlists in power-down at ff_1p32V_85C. Their sum is over the limit and stays open (pending ``controller_powerdown_vddd``).
    * - R12
      - VDDA and VDDD may differ by 0.24 V while VDDD-level signals drive gates on VDDA, so a high input leaves the PMOS partly on and draws static current, most of all in power-down.
      - medium
@@ -77,7 +77,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The converter decided wrong where the comparator alone did not. At tt, 1.20 V, 27 °C an input of +0.5 LSB read 127 with −3.7 mV on the top plates in favour of the MSB, and the 127/128 transition sat at +4.03 mV. The decision bench feeds the comparator through equal 1 kΩ resistors and cannot see it.
      - medium
      - The comparator's kick returns through the array to the bottom plates, and the small bits' minimum-width pull-ups gave way more than their pull-downs, so at the MSB trial the two top plates moved apart by about 4 mV while the input pair integrated. Bits 4 to 0 and the dummies now have 0.3 µm NMOS and 0.9 µm PMOS drivers (doc/failures.md).
-     - ``midscale``, a bisection over normal frames at every corner, prints ``trip_normal_mv``, and the project's own row ``midscale_transition`` holds it within 0.5 LSB. The five-sample mismatch run is in doc/crossings.md.
+     - ``midscale``, a bisection over normal frames at every corner, prints ``trip_normal_mv``, and the project's own row ``midscale_transition`` holds it within 0.5 LSB. The five-sample mismatch run is in doc/crossings.md. The model takes the array's share of the offset, with the comparator's kick, from its own array block simulation (``midscale_offset_mv``).
    * - R14
      - At ss, 1.08 V, −40 °C the input devices are still saturated when the outputs first differ by 1 mV (``vds_over_vov_onset`` = 1.46, 0.58 at typical), so the offset law there may not be the one the sizing assumed.
      - medium
@@ -88,5 +88,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - The model takes the sampler's τ against input from a block simulation at every corner, and the datasheet gives the model's SNDR at the slow corners beside the typical row. The sampler is mended if it falls under 46 dB there.
      - ``agreement`` prints the model's SNDR (``sndr_db``) and ``sampler_delta_tau_ns`` at every corner, from that corner's own sampler block simulation, and the datasheet gives them beside the typical ``sndr`` row.
+   * - R16
+     - The first fix of R11 left the two synchroniser flip-flops and the clock gate on the free clock. On the routed netlist the clock-tree step put buffers and two delay cells ahead of the gate to balance those flip-flops, and the controller drew 11.04 µA on VDDD in power-down at ff, 1.32 V, 85 °C (1.46 µA of it leakage).
+     - high
+     - PD closes a root clock gate ahead of the synchroniser, the ports are left unbuffered, and the clock tree uses buf_2. The controller now draws 1.90 µA (1.26 µA of leakage and about 0.64 µA in the root gate's own clock inverters). With the analog core's 0.16 µA that is 2.06 µA, and 2.22 µA with the bench's interface buffers, against 2 µA, so the row is not met yet. An OR gate in place of the root latch gate gave 1.21 µA but sends a runt clock pulse to the frame logic when PD rises, and was not taken.
+     - ``make powerdown`` on the routed netlist (the attempts are listed under ``controller_powerdown_vddd`` in ``signoff/pending``), ``rtl-test``, ``logic`` and ``reset`` on the changed controller, and ``flow``.
 
 One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.

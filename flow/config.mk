@@ -21,13 +21,21 @@ export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY = 0.4
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 
+# Ports
+# The ports are left unbuffered, because every buffer leaks in power-down and
+# the SDC already gives the driver and load seen at each pin.
+export DONT_BUFFER_PORTS = 1
+
 # Clock tree
 # The Liberty fanout limit of 8 binds the tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# buf_2 leaks about half of what the default buf_4 does, and at 24 MHz with at
+# most eight sinks a buffer its slew and latency are ample.
+export CTS_BUF_LIST = sg13g2_buf_2
 
 # Timing repair
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.05
 
 # Routing
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl

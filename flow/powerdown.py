@@ -25,6 +25,7 @@ LOAD_FARADS = 10e-15
 SUPPLY_DROP = 0.05
 
 CLOCK = "clk"
+CLOCK_GATES = 2
 HIGH_INPUTS = ["pd"]
 
 
@@ -150,17 +151,20 @@ class Nets:
             return "VDD"
         root = self.find(net)
         if root not in self.names:
-            base = re.sub(r"\W", "_", root.lstrip("\\")).strip("_") or "net"
-            if base[0].isdigit():
-                base = f"n{base}"
-            name = base
-            suffix = 1
-            while name.upper() in self.used:
-                suffix += 1
-                name = f"{base}_{suffix}"
-            self.used.add(name.upper())
-            self.names[root] = name
+            self.names[root] = self.unique(root)
         return self.names[root]
+
+    def unique(self, net):
+        base = re.sub(r"\W", "_", net.lstrip("\\")).strip("_") or "net"
+        if base[0].isdigit():
+            base = f"n{base}"
+        name = base
+        suffix = 1
+        while name.upper() in self.used:
+            suffix += 1
+            name = f"{base}_{suffix}"
+        self.used.add(name.upper())
+        return name
 
 
 def to_spice(verilog, pins):
@@ -170,10 +174,19 @@ def to_spice(verilog, pins):
     nets.used.update({"VDD", "VSS"})
     for left, right in assigns:
         nets.merge(left, right)
-    for port in ports:
-        nets.node(port)
 
-    lines = [f".subckt {module} {' '.join(nets.node(port) for port in ports)} VDD VSS"]
+    # Ports joined by an assignment (CMP_OUT is CMP) each keep their own
+    # subcircuit pin, tied to the shared net through a small resistor.
+    port_nodes, ties = [], []
+    for port in ports:
+        node = nets.node(port)
+        if node in port_nodes:
+            own = nets.unique(port)
+            ties.append(f"R{own} {own} {node} 1m")
+            node = own
+        port_nodes.append(node)
+
+    lines = [f".subckt {module} {' '.join(port_nodes)} VDD VSS", *ties]
     counts = {}
     for cell, name, connections in instances:
         if cell not in pins:
@@ -310,8 +323,8 @@ def main():
 
     # Verilog to the kit's subcircuits
     module, ports, directions, subcircuit, counts = to_spice(netlist, cell_pins(CELL_SPICE))
-    if counts.get("sg13g2_lgcp_1") != 1:
-        raise PowerDownError(f"expected one sg13g2_lgcp_1 in {netlist}")
+    if counts.get("sg13g2_lgcp_1") != CLOCK_GATES:
+        raise PowerDownError(f"expected {CLOCK_GATES} sg13g2_lgcp_1 in {netlist}")
     subcircuit_path = folder / "controller.spice"
     subcircuit_path.write_text(f"* {module} from {netlist.name}\n" + subcircuit)
     print(f"cells = {sum(counts.values())}")

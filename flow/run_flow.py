@@ -16,6 +16,8 @@ FLOW_DIR = ROOT / "flow"
 RTL = ROOT / "rtl" / "runsar_sar.sv"
 DESIGN = "runsar_sar"
 PLATFORM = "ihp-sg13g2"
+# The root gate and the frame gate
+CLOCK_GATES = 2
 CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -73,11 +75,11 @@ def run_orfs(work, flow_home, log_path):
         raise FlowError("the flow failed:\n" + "\n".join(tail))
 
 
-def check_clock_gate(netlist):
+def check_clock_gates(netlist):
     text = netlist.read_text()
     gates = re.findall(r"^\s*sg13g2_lgcp_1\s", text, re.M)
-    if len(gates) != 1:
-        raise FlowError(f"expected one sg13g2_lgcp_1 in {netlist}, found {len(gates)}")
+    if len(gates) != CLOCK_GATES:
+        raise FlowError(f"expected {CLOCK_GATES} sg13g2_lgcp_1 in {netlist}, found {len(gates)}")
 
 
 def count_cells(netlist):
@@ -160,7 +162,7 @@ def main():
             raise FlowError(f"the flow left no {name} in {results}")
 
     netlist = results / "6_final.v"
-    check_clock_gate(netlist)
+    check_clock_gates(netlist)
     setup, hold = corner_slacks(work, results, reports, platform_dir)
     violations = route_violations(logs, reports)
 

@@ -4,8 +4,10 @@
 // tracked in c11 to c2, sampled at the c3 edge, and resolved MSB first over
 // c3 to c10, with CODE and a one-clock DONE at the c11 edge. A test-mode frame
 // drives TC onto the DAC at c3 and fires the comparator once. PD is the only
-// reset: it forces tracking at once, and stops every register but a two-flop
-// synchroniser whose output gates the clock.
+// reset: it forces tracking at once and closes a root clock gate, so in
+// power-down that gate is the only cell the free-running clock reaches. Behind
+// it a two-flop synchroniser releases PD and opens a second gate, which passes
+// the third clock edge after release to the frame logic.
 
 module runsar_sar (
     input  logic       clk,
@@ -25,6 +27,7 @@ module runsar_sar (
     localparam logic [3:0] LAST_TRIAL = 4'd10;
     localparam logic [3:0] LAST_CYCLE = 4'd11;
 
+    logic       awake_clk;
     logic       pd_meta;
     logic       pd_sync;
     logic       gated_clk;
@@ -36,8 +39,20 @@ module runsar_sar (
     // Comparator bit, no register
     assign cmp_out = cmp;
 
+    // Root clock gate
+    // PD can fall just before a rising CLK edge while the gate's latch is
+    // still transparent, so the first awake_clk pulse may be a runt or late.
+    // That pulse reaches only the synchroniser, which resolves it like any
+    // PD release, and the frame gate, whose enable stays low until pd_sync
+    // falls at least a clock later.
+    runsar_clock_gate root_gate (
+        .clk      (clk),
+        .enable   (~pd),
+        .gated_clk(awake_clk)
+    );
+
     // PD release synchroniser
-    always_ff @(posedge clk or posedge pd)
+    always_ff @(posedge awake_clk or posedge pd)
         if (pd) begin
             pd_meta <= 1'b1;
             pd_sync <= 1'b1;
@@ -46,8 +61,9 @@ module runsar_sar (
             pd_sync <= pd_meta;
         end
 
+    // Frame clock gate
     runsar_clock_gate clock_gate (
-        .clk      (clk),
+        .clk      (awake_clk),
         .enable   (~pd_sync),
         .gated_clk(gated_clk)
     );

@@ -125,7 +125,7 @@ class Converter:
 
     # static transfer
 
-    def transitions(self, resolution=1 / 64):
+    def transitions(self, resolution=1 / 256):
         """Inputs of the 255 code transitions, noise left out, from a fine ramp."""
         saved, self.noise = self.noise, False
         try:

@@ -503,3 +503,19 @@ def test_midscale_needs_the_controller_image(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(testmode, "VVP", tmp_path / "missing.vvp")
     assert midscale.main() == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_decision_integration():
+    # outputs part at VDD per ns from 0.1 ns after LATCH crosses VDD/2
+    result = decision.integration(decision_record(1.1e-9, 1.35e-9))
+    # the 10 ps grid blurs the knee of the sampled edge by up to a step
+    assert result["time"] == pytest.approx(0.1e-9 + 1e-3 / VDD * 1e-9, abs=10e-12)
+    assert result["tail"] == pytest.approx(0.1)
+    assert result["drain"] == pytest.approx((0.3 + 0.4 - 0.24 * 1e-3 / VDD) / 2, abs=1e-6)
+
+
+def test_decision_integration_needs_the_outputs_apart():
+    record = decision_record(1.1e-9, 1.35e-9)
+    record["v(xdut.outp)"] = record["v(xdut.outn)"] = np.full_like(record["time"], VDD)
+    with pytest.raises(MeasureError):
+        decision.integration(record)

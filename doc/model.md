@@ -1,0 +1,43 @@
+# Behavioural model
+
+runsar/model.py describes the converter by its equations, and runsar/blocks.py gets every parameter of those equations from short simulations of the blocks, made in the bench that uses the model, at that bench's corner and mismatch sample. Nothing is typed in and nothing is cached between runs. Two command benches use it. `model` judges the SNDR row on ten mismatch samples at typical, and `agreement` compares the model's codes with the transistors' on the eight-conversion DC run at every corner.
+
+## Equations
+
+The differential input v(t) is tracked on eighteen bottom plates. Plate k follows its own input with a delay τ_k that depends on the voltage on that input, and the array holds the capacitance-weighted mean of the plates when the top switches open:
+
+    v_held = Σ_k c_k · (v(t_s − τ_k,p) + v(t_s − τ_k,n)) / 2 + n_top
+
+Here c_k are the plates' shares of the array, taken from the measured bit weights (the dummy counts as one unit), τ_k,p and τ_k,n are the P-side and N-side delays at the voltages on VINP and VINN, and n_top is the top plates' sampled noise referred to the input.
+
+At DAC code D the comparator sees
+
+    v_gate = A · (v_held − L(D)),   L(D) = L_128 + Σ_i w_i · (d_i − [i = 7])
+
+where A is the array's gain from the held input to the top plates, w_i the input-referred weight of bit i, and L_128 the input at which the top plates balance at code 128 while the comparator integrates, so the comparator's kick on the array is part of it. The comparator decides high when v_gate + n_cmp exceeds its offset V_os. Its decision time is
+
+    t_d(v) = t_10mV + τ_regen · ln(10 mV / |v|)
+
+and a decision with t_d longer than half a clock period (20.8 ns) is metastable, in which case the SR latch keeps the decision it held. The SAR search and the test mode are the controller's own: eight trials from the MSB, or one at TC.
+
+## Block simulations
+
+| Parameter | Block simulation | Deck |
+|---|---|---|
+| A, w_i, L_128 | the whole core with its controller lines driven by sources, one held input of 0 V: the comparator fires once at code 128, then the code steps to 0 and to 128 plus each lower bit, one period each | benches/model_array.sp |
+| τ_k against input, n_top | the core held in its tracking state by PD, an .ac at 1 MHz at 21 input levels from 0 to 1 V on VINP (VINN mirrored), then .noise of the top-plate difference | benches/model_sampler.sp |
+| V_os | the offset deck on the sample's own mismatch | benches/offset.sp |
+| t_10mV, τ_regen | the decision deck at 10 mV and 1 mV, with the sample's offset added to the inputs | benches/decision.sp |
+| n_cmp | .noise of the input pair at its bias at the onset of regeneration, read from the 1 mV decision run | benches/model_noise.sp |
+
+The gain A is the sum of the measured top-plate steps scaled by 256/255, because the dummy unit samples the input but takes no code. The weights and A both come from one held sample, so the top-plate parasitic and the array's mismatch are in both.
+
+The two noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator's is integrated from 2 MHz to 1/(2T), where T is the time from LATCH to the onset of regeneration in the decision run. The latch devices' own noise is left out. An earlier estimate at the latch's DC balance point gave ten times more, and doc/failures.md says why that point was the wrong one.
+
+## What the model leaves out
+
+The model has no DAC settling error (the MSB residue before each decision is printed by `convert` as `msb_drift_mv`), no charge lost at the top plates' junctions when a full-scale MSB trial overshoots VDDA (pending `msb_drive_overshoot`), and no supply or reference noise. The first is under 0.4 mV by the convert bench. At ff_1p32V_85C the transistors read the inputs near both ends of the range 1 LSB toward mid-scale (codes 2, 253 and 212 for inputs at the centres of 1, 254 and 213), where the model reads the ideal codes, so `model_agreement` is 1 LSB there. The overshoot is the likely cause, but that has not been shown.
+
+## Outputs
+
+`model` prints the SNDR, ENOB, SFDR, the largest harmonic and THD of a −1 dBFS coherent sine at 999.5 kHz (4096 samples), the worst INL and DNL from the static transfer without noise (transitions found on a ramp of 1/256 LSB steps, end-point fit), the number of metastable decisions, and every block figure. It writes model_spectrum.txt and model_linearity.txt into its run folder, which the datasheet's plots read. `agreement` prints both sets of codes, model_error_lsb, and the same dynamic figures at its corner.
