@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R15
      - The MSB bottom-plate gate's on-resistance rises from 250 Ω at 0 V to 11.5 kΩ at 0.5 to 0.6 V at ss, 1.08 V, −40 °C, so the sampling time constant moves by about 5 ns over the input range there and HD3 reaches about −42 dBc by hand. The SNDR row is judged at typical only.
      - medium
-     - The model takes the sampler's τ against input from a block simulation at every corner, and the datasheet gives the model's SNDR at the slow corners beside the typical row. The sampler is mended if it falls under 46 dB there.
+     - The model takes the sampler's τ against input from a block simulation at every corner, and the datasheet gives the model's SNDR at the slow corners beside the typical row. The sampler is mended if it falls under 46 dB there. It does, at 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C (CI run on commit 88dd835), and wider gates alone do not reach 46 dB, so the mend is open (pending ``sampler_slow_corners``).
      - ``agreement`` prints the model's SNDR (``sndr_db``) and ``sampler_delta_tau_ns`` at every corner, from that corner's own sampler block simulation, and the datasheet gives them beside the typical ``sndr`` row.
    * - R16
      - The first fix of R11 left the two synchroniser flip-flops and the clock gate on the free clock. On the routed netlist the clock-tree step put buffers and two delay cells ahead of the gate to balance those flip-flops, and the controller drew 11.04 µA on VDDD in power-down at ff, 1.32 V, 85 °C (1.46 µA of it leakage).

@@ -33,3 +33,11 @@ Fix: the drivers of bits 4 to 0 and of both dummies are 0.3 µm NMOS and 0.9 µm
 ## Comparator noise estimated at the latch's balance point
 
 The model's first noise estimate ran .noise on the whole comparator with LATCH held high, at the DC point where the two latch outputs balance (0.51 V each at tt_1p20V_27C), and integrated the gate-referred spectrum from 2 MHz to 500 MHz. It gave 1.94 mV rms at the gates, more than twice the 0.8 mV budget, and the model's SNDR fell to 45.97 to 46.16 dB over four mismatch samples (`signoff sim signoff/runsar.toml model --samples 10`, stopped after four). Cause: at that balance point the input devices sit deep in triode under a fully on latch, so their gain to the outputs is small and the latch devices' own noise is referred to the gates by a gain far above the G = 0.48 measured at the onset of regeneration. The input is never integrated there. Fix: the estimate now takes the input pair at its bias at the onset of regeneration (tail 74 mV, drains 0.37 V at typical, read from the model's own decision run), and integrates up to 1/(2T), with T = 0.50 ns the time from LATCH to that onset. That gives 0.13 mV at typical. The latch devices' noise, referred by G, is left out of it, and the datasheet calls the figure an estimate.
+
+## Controller clock tree running in power-down
+
+Seen in `make powerdown` on the first routed controller (commit e010839): 11.04 µA on VDDD with PD high at ff, 1.32 V, 85 °C, of which only 1.46 µA was leakage. Cause: the two synchroniser flip-flops and the clock gate sat on the free clock, and the flow's clock-tree step put buffers and two delay cells ahead of the gate to balance those flip-flops, so all of them toggled at 24 MHz in power-down. Fix: PD itself closes a latch-based root clock gate ahead of the synchroniser, so the free clock reaches that one cell. With the ports unbuffered and buf_2 in the clock tree the controller draws 1.90 µA. That is still too much with the analog core's share (design review R16, pending `controller_powerdown_vddd`).
+
+## Sampler gates starved near mid-range at the slow corners
+
+Seen in the agreement bench at ss_1p08V_m40C (CI run on commit 88dd835): the model's SNDR is 32.7 dB, with HD3 at −36 dBc, against 48.5 dB at typical. Cause: at 1.08 V and −40 °C a bottom-plate gate has little drive on either device for inputs near 0.5 V, so the plates of the middle bits lag their input by up to 20 ns there and by 1.3 ns near the rails. Not fixed yet: gates twice and four times as wide gave 40.1 and 41.0 dB in the model, so the mend needs more gate drive near mid-range (pending `sampler_slow_corners`).
