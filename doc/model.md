@@ -32,7 +32,7 @@ and a decision with t_d longer than half a clock period (20.8 ns) is metastable,
 
 The gain A is the sum of the measured top-plate steps scaled by 256/255, because the dummy unit samples the input but takes no code. The weights and A both come from one held sample, so the top-plate parasitic and the array's mismatch are in both.
 
-The two noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator's is integrated from 2 MHz to 1/(2T), where T is the time from LATCH to the onset of regeneration in the decision run. The latch devices' own noise is left out. An earlier estimate at the latch's DC balance point gave ten times more, and doc/failures.md says why that point was the wrong one.
+The two noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator's is integrated from 2 MHz to 1/(2T), where T is the time from LATCH to the onset of regeneration in the decision run. The latch devices' own noise is left out. An earlier estimate at the latch's DC balance point gave about fifteen times more (1.94 mV against 0.13 mV at typical), and doc/failures.md says why that point was the wrong one.
 
 ## What the model leaves out
 
