@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,6 @@ from runsar.measure import MeasureError, crossings, sample_at
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-BOLTZMANN = 1.380649e-23
 
 
 def deck(template, header, netlist, params=None):
@@ -26,23 +24,6 @@ def deck(template, header, netlist, params=None):
         if count != 1:
             raise MeasureError(f"{template} has no line '.param {name}=...' to set")
     return "\n".join([title, f".include {header}", f".include {netlist}", rest])
-
-
-def log_of(folder, text):
-    """Simulate a deck that prints its figures, and return what it printed.
-
-    ngspice's notes go to stderr and would split printed lines, so they
-    are kept apart in run.err.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=notes,
-                                stdin=subprocess.DEVNULL, timeout=1200)
-    output = (folder / "run.log").read_text()
-    if status.returncode != 0 or testmode.ERROR.search(output + (folder / "run.err").read_text()):
-        raise MeasureError(f"ngspice failed in {folder}")
-    return output
 
 
 # Capacitor array with its drivers
@@ -158,7 +139,7 @@ def sampler_figures(log):
 
 
 def sampler(folder, header, netlist):
-    return sampler_figures(log_of(folder, deck("model_sampler.sp", header, netlist)))
+    return sampler_figures(testmode.run_ngspice(folder, deck("model_sampler.sp", header, netlist)))
 
 
 # Comparator: offset, decision time against input, noise
@@ -210,7 +191,7 @@ def comparator_noise(folder, header, netlist, balance, bias):
     to 1/(2 T), T being the time from LATCH to that onset.
     """
     params = {"vbalance": f"{balance:.6e}", "vtail": f"{bias['tail']:.6g}", "vdrain": f"{bias['drain']:.6g}"}
-    output = log_of(folder, deck("model_noise.sp", header, netlist, params))
+    output = testmode.run_ngspice(folder, deck("model_noise.sp", header, netlist, params))
     currents = [float(value) for value in re.findall(r"^i\(vsense[pn]\)\s*=\s*(\S+)", output, re.M)]
     if len(currents) != 2 or min(currents) <= 0:
         raise MeasureError(f"the input pair does not conduct at its onset bias: {currents}")

@@ -70,14 +70,20 @@ def operating_point(vectors, t, start, stop, separation):
     return max(ratios)
 
 
+def latch_edges(vectors):
+    """Half the supply, and the rising LATCH crossings of it (at least CYCLES)."""
+    level = float(np.median(vectors["v(vdda)"])) / 2
+    edges = measure.crossings(vectors["time"], vectors["v(latch)"], level, "rise")
+    if edges.size < CYCLES:
+        raise measure.MeasureError(f"{edges.size} LATCH edges, {CYCLES} expected")
+    return level, edges
+
+
 def integration(vectors):
     """The +1 mV cycle's integration: time from LATCH to the onset of
     regeneration, and the tail and mean drain voltage of the input pair there."""
     t = vectors["time"]
-    level = float(np.median(vectors["v(vdda)"])) / 2
-    edges = measure.crossings(t, vectors["v(latch)"], level, "rise")
-    if edges.size < CYCLES:
-        raise measure.MeasureError(f"{edges.size} LATCH edges, {CYCLES} expected")
+    _, edges = latch_edges(vectors)
     start, stop = edges[RISE_CYCLE], edges[RISE_CYCLE + 1]
     instant = onset(vectors, t, start, stop, ONSET)
     drains = [measure.sample_at(t, vectors[drain], instant) for drain, _ in DEVICES.values()]
@@ -94,11 +100,7 @@ def figures(vectors):
     t = vectors["time"]
     latch = vectors["v(latch)"]
     cmp = vectors["v(cmp)"]
-    level = float(np.median(vectors["v(vdda)"])) / 2
-
-    edges = measure.crossings(t, latch, level, "rise")
-    if edges.size < CYCLES:
-        raise measure.MeasureError(f"{edges.size} LATCH edges, {CYCLES} expected")
+    level, edges = latch_edges(vectors)
     bounds = list(edges[:CYCLES]) + [t[-1]]
 
     # each timed cycle must start from the opposite state and end in its own

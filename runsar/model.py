@@ -43,10 +43,6 @@ def sar_search(above, test_code=None):
     return dac, trials
 
 
-def ideal_code(vin, lsb):
-    return int(np.clip(np.floor(vin / lsb) + MIDSCALE, 0, CODES - 1))
-
-
 # The converter
 
 class Converter:

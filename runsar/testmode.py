@@ -53,18 +53,28 @@ def deck(header, netlist, vin, test_mode):
     ])
 
 
-def simulate(folder, text, raw="testmode.raw"):
+def run_ngspice(folder, text):
+    """Simulate a deck in folder, and return what ngspice printed.
+
+    ngspice's notes go to stderr and would split printed lines, so they
+    are kept apart in run.err. Both are searched for errors.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     link = folder / "runsar_sar.vvp"
     if not link.exists():
         link.symlink_to(VVP)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=notes,
                                 stdin=subprocess.DEVNULL, timeout=1200)
     output = (folder / "run.log").read_text()
-    if status.returncode != 0 or ERROR.search(output):
+    if status.returncode != 0 or ERROR.search(output + (folder / "run.err").read_text()):
         raise MeasureError(f"ngspice failed in {folder}")
+    return output
+
+
+def simulate(folder, text, raw="testmode.raw"):
+    run_ngspice(folder, text)
     return read_raw(folder / raw)
 
 

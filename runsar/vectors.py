@@ -5,7 +5,8 @@ import sys
 from dataclasses import dataclass
 from typing import Optional
 
-from runsar.model import BITS, MIDSCALE, ideal_code, sar_search
+from runsar.frames import ideal_code
+from runsar.model import BITS, MIDSCALE, sar_search
 
 # Inputs are integers in sixteenths of an LSB, so the bench compares exactly
 STEPS = 16

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from runsar import blocks, measure, model
+from runsar import blocks, frames, measure, model
 from runsar.measure import MeasureError
 
 LSB = 2.0 / 256
@@ -27,7 +27,7 @@ def ideal_blocks(offset=0.0, noise=0.0, delays=None, tau=50e-12, gain=0.9):
 def test_search_gives_the_ideal_code():
     for vin in np.linspace(-1.1, 1.1, 1501):
         code, trials = model.sar_search(lambda dac: vin >= (dac - 128) * LSB)
-        assert code == model.ideal_code(vin, LSB)
+        assert code == frames.ideal_code(vin, LSB)
         assert len(trials) == 8
         assert trials[0][0] == 128
 
@@ -43,7 +43,7 @@ def test_test_frame_fires_once_at_the_code():
 def test_ideal_converter_matches_the_ideal_code():
     converter = model.Converter(ideal_blocks(), noise=False)
     for vin in np.linspace(-0.99, 0.99, 301):
-        assert converter.convert(vin) == model.ideal_code(vin, LSB)
+        assert converter.convert(vin) == frames.ideal_code(vin, LSB)
 
 
 @pytest.mark.parametrize("offset_lsb", [0.6, -1.4])
