@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from runsar import decision, frames, offset, testmode
+from runsar import decision, frames, offset, runner
 from runsar.measure import MeasureError, crossings, sample_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +17,7 @@ BENCHES = ROOT / "benches"
 
 def deck(template, header, netlist, params=None):
     """A bench deck with the corner's header and cells, and .param lines replaced."""
-    body = testmode.inline((BENCHES / template).read_text())
+    body = runner.inline((BENCHES / template).read_text())
     title, rest = body.split("\n", 1)
     for name, value in (params or {}).items():
         rest, count = re.subn(rf"^\.param {name}=\S+", f".param {name}={value}", rest, flags=re.M)
@@ -87,7 +87,7 @@ def array_levels(vectors, vref):
 
 
 def array(folder, header, netlist):
-    vectors = testmode.simulate(folder, deck("model_array.sp", header, netlist), "model_array.raw")
+    vectors = runner.simulate(folder, deck("model_array.sp", header, netlist), "model_array.raw")
     return array_levels(vectors, frames.corner_value("VREF"))
 
 
@@ -139,20 +139,20 @@ def sampler_figures(log):
 
 
 def sampler(folder, header, netlist):
-    return sampler_figures(testmode.run_ngspice(folder, deck("model_sampler.sp", header, netlist)))
+    return sampler_figures(runner.run_ngspice(folder, deck("model_sampler.sp", header, netlist)))
 
 
 # Comparator: offset, decision time against input, noise
 
 def comparator_offset(folder, header, netlist):
-    return offset.trip(testmode.run_ngspice(folder, deck("offset.sp", header, netlist)))
+    return offset.trip(runner.run_ngspice(folder, deck("offset.sp", header, netlist)))
 
 
 def decision_run(folder, header, netlist, level, bias=0.0):
     """Decision time at a differential input of level, and the integration
     of that run (decision.integration)."""
     text = deck("decision.sp", header, netlist, {"small": f"{level:.6g}", "bias": f"{bias:.6e}"})
-    vectors = testmode.simulate(folder, text, "decision.raw")
+    vectors = runner.simulate(folder, text, "decision.raw")
     return 1e-9 * decision.figures(vectors)["decision_time_ns"], decision.integration(vectors)
 
 
@@ -190,7 +190,7 @@ def comparator_noise(folder, header, netlist, balance, bias):
     to 1/(2 T), T being the time from LATCH to that onset.
     """
     params = {"vbalance": f"{balance:.6e}", "vtail": f"{bias['tail']:.6g}", "vdrain": f"{bias['drain']:.6g}"}
-    output = testmode.run_ngspice(folder, deck("model_noise.sp", header, netlist, params))
+    output = runner.run_ngspice(folder, deck("model_noise.sp", header, netlist, params))
     currents = [float(value) for value in re.findall(r"^i\(vsense[pn]\)\s*=\s*(\S+)", output, re.M)]
     if len(currents) != 2 or min(currents) <= 0:
         raise MeasureError(f"the input pair does not conduct at its onset bias: {currents}")

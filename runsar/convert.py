@@ -5,7 +5,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from runsar import blocks, frames, model, sndr, testmode, usage
+from runsar import blocks, frames, model, runner, sndr, usage
 from runsar.measure import MeasureError, crossings, sample_at
 from runsar.rawfile import RawFileError
 
@@ -88,7 +88,7 @@ def figures(vectors):
 
 def transistor_run(run_dir, header, netlist):
     text = blocks.deck("convert.sp", header, netlist)
-    return figures(testmode.simulate(run_dir / "convert", text, "convert.raw"))
+    return figures(runner.simulate(run_dir / "convert", text, "convert.raw"))
 
 
 def model_figures(measured, parts, run_dir):
@@ -111,7 +111,7 @@ def model_figures(measured, parts, run_dir):
 
 def main():
     try:
-        run_dir, header, netlist = testmode.setting()
+        run_dir, header, netlist = runner.setting()
         with ThreadPoolExecutor(max_workers=2) as pool:
             transistors = pool.submit(transistor_run, run_dir, header, netlist)
             parts = pool.submit(blocks.simulate_blocks, run_dir, header, netlist)

@@ -3,14 +3,14 @@
 import subprocess
 import sys
 
-from runsar import frames, testmode, usage
+from runsar import frames, runner, testmode, usage
 from runsar.measure import MeasureError
 from runsar.rawfile import RawFileError
 
 
 def main():
     try:
-        run_dir, header, netlist = testmode.setting()
+        run_dir, header, netlist = runner.setting()
         trip = testmode.search(run_dir, header, netlist, False)
     except (KeyError, MeasureError, RawFileError, OSError, subprocess.SubprocessError) as error:
         print(f"midscale: {error}", file=sys.stderr)

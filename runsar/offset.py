@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from runsar import frames, measure
+from runsar import frames, measure, trips
 
 FIGURES = ("offset_span_mv", "offset_resolution_mv", "offset_steps")
 FIGURE = re.compile(r"^(offset_\w+)\s*=\s*(\S+)\s*$", re.M)
@@ -86,7 +86,7 @@ def trip(text):
         levels.append(level)
         bits.append(int(judged > vdd / 2))
     resolution = printed["offset_resolution_mv"] * 1e-3
-    return measure.search_trip(levels, bits, resolution + 2 * ROUNDING * half_span)
+    return trips.search_trip(levels, bits, resolution + 2 * ROUNDING * half_span)
 
 
 def main():

@@ -1,45 +1,26 @@
 """Test-mode trip point at code 128 against the normal 127/128 transition, on the whole core."""
 
-import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 from typing import NamedTuple
 
-from runsar import frames, usage
-from runsar.measure import MeasureError, TripSearch, crossings, sample_at
-from runsar.rawfile import RawFileError, read_raw
+from runsar import frames, runner, usage
+from runsar.measure import MeasureError, crossings, sample_at
+from runsar.rawfile import RawFileError
+from runsar.trips import TripSearch
 
-ROOT = Path(__file__).resolve().parents[1]
-TEMPLATE = ROOT / "benches" / "testmode.sp"
-VVP = ROOT / "build" / "rtl" / "runsar_sar.vvp"
+TEMPLATE = runner.ROOT / "benches" / "testmode.sp"
 WINDOW_LSB = 2.0
 RESOLUTION_LSB = 0.05
 RUNS = 16
 SIMULATIONS = 2
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
-
-
-def inline(text):
-    """Write out $ROOT includes, and point d_cosim at a copy of the logic in the run folder.
-
-    ngspice lowers the case of d_cosim's path, so the logic is linked into
-    each run folder under a lower-case name.
-    """
-    def include(match):
-        return inline((ROOT / match.group(1)).read_text())
-
-    text = re.sub(r"^\.include \$ROOT/(\S+)\s*$", include, text, flags=re.M)
-    return text.replace("$ROOT/build/rtl/runsar_sar.vvp", "runsar_sar.vvp")
-
 
 PARAMS = ".param vin=0 tm=0 code=128"
 
 
 def deck(header, netlist, vin, test_mode):
-    body = inline(TEMPLATE.read_text())
+    body = runner.inline(TEMPLATE.read_text())
     title, rest = body.split("\n", 1)
     if PARAMS not in rest:
         raise MeasureError(f"{TEMPLATE} has no line {PARAMS!r} to set the input and mode")
@@ -49,31 +30,6 @@ def deck(header, netlist, vin, test_mode):
         f".include {netlist}",
         rest.replace(PARAMS, f".param vin={vin:.9e} tm={int(test_mode)} code=128"),
     ])
-
-
-def run_ngspice(folder, text):
-    """Simulate a deck in folder, and return what ngspice printed.
-
-    ngspice's notes go to stderr and would split printed lines, so they
-    are kept apart in run.err. Both are searched for errors.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    link = folder / "runsar_sar.vvp"
-    if not link.exists():
-        link.symlink_to(VVP)
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=notes,
-                                stdin=subprocess.DEVNULL, timeout=1200)
-    output = (folder / "run.log").read_text()
-    if status.returncode != 0 or ERROR.search(output + (folder / "run.err").read_text()):
-        raise MeasureError(f"ngspice failed in {folder}")
-    return output
-
-
-def simulate(folder, text, raw="testmode.raw"):
-    run_ngspice(folder, text)
-    return read_raw(folder / raw)
 
 
 # The judged decision is read 1.5 periods after the second sampling instant,
@@ -134,7 +90,7 @@ def search(run_dir, header, netlist, test_mode, pool=None):
                        start=0.0, max_runs=RUNS)
 
     def judge(label, vin):
-        vectors = simulate(folder / label, deck(header, netlist, vin, test_mode))
+        vectors = runner.simulate(folder / label, deck(header, netlist, vin, test_mode), "testmode.raw")
         return decision(vectors, test_mode), plates(vectors)
 
     own = pool is None
@@ -156,16 +112,9 @@ def search(run_dir, header, netlist, test_mode, pool=None):
     return Trip(trips.low, trips.high, trips.runs)
 
 
-def setting():
-    """Run folder, corner header and netlist from signoff, and a built controller."""
-    if not VVP.exists():
-        raise MeasureError(f"{VVP} is missing; build it with make rtl")
-    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-
-
 def main():
     try:
-        run_dir, header, netlist = setting()
+        run_dir, header, netlist = runner.setting()
 
         # both searches share one pool, so at most two simulations run at once
         with ThreadPoolExecutor(max_workers=SIMULATIONS) as pool, ThreadPoolExecutor(max_workers=2) as modes:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from runsar import blocks, convert, sndr, testmode
+from runsar import blocks, convert, runner, sndr
 from runsar.measure import MeasureError
 from test_model import ideal_blocks
 from test_posts import CODES, STEP, convert_record, corner, printed, write_raw  # noqa: F401
@@ -19,8 +19,8 @@ def bench(monkeypatch, tmp_path):
     convert.raw from its folder, and the block simulations return parts."""
     state = {"parts": parts(), "simulated": []}
 
-    monkeypatch.setattr(testmode, "setting", lambda: (tmp_path, "header.spice", "cells.spice"))
-    monkeypatch.setattr(testmode, "run_ngspice", lambda folder, text: state["simulated"].append(folder) or "")
+    monkeypatch.setattr(runner, "setting", lambda: (tmp_path, "header.spice", "cells.spice"))
+    monkeypatch.setattr(runner, "run_ngspice", lambda folder, text: state["simulated"].append(folder) or "")
     monkeypatch.setattr(blocks, "simulate_blocks", lambda run_dir, header, netlist: state["parts"])
     # the sine record is the model bench's business, and slow
     monkeypatch.setattr(sndr, "dynamic", lambda parts, run_dir, seed: {"sndr_db": 48.0, "enob": 7.7})

@@ -3,7 +3,7 @@ import pytest
 
 from runsar.measure import (MeasureError, alias_bin, coherent_tone,
                             crossings, decision_time, enob, linearity,
-                            sample_at, sndr_db, spectrum, trip_point, worst)
+                            sample_at, sndr_db, spectrum, worst)
 
 VDD = 1.2
 DELAY = 1.37e-9
@@ -139,32 +139,6 @@ def test_worst_refuses():
         worst({})
     with pytest.raises(MeasureError):
         worst({"tt": 1.0, "ss": float("nan")})
-
-
-# Trip point
-
-TRIP = -2.35e-3
-SWEEP = np.linspace(-10e-3, 10e-3, 201)
-
-
-@pytest.mark.parametrize("ramp", ["up", "down"])
-@pytest.mark.parametrize("output_rises", [True, False])
-def test_trip_point(ramp, output_rises):
-    vin = SWEEP if ramp == "up" else SWEEP[::-1]
-    bits = (vin > TRIP) if output_rises else (vin < TRIP)
-    assert trip_point(vin, bits.astype(int)) == pytest.approx(TRIP, abs=1e-9)
-    assert trip_point(list(vin), list(bits)) == pytest.approx(TRIP, abs=1e-9)
-
-
-def test_trip_point_refuses():
-    with pytest.raises(MeasureError, match="stays"):
-        trip_point(SWEEP, np.ones(SWEEP.size))
-    with pytest.raises(MeasureError, match="2 times"):
-        trip_point(SWEEP, (np.abs(SWEEP) < 5e-3).astype(int))
-    with pytest.raises(MeasureError):
-        trip_point(np.r_[SWEEP[:100], SWEEP[:101]], SWEEP.size * [0])
-    with pytest.raises(MeasureError):
-        trip_point(SWEEP, 2 * (SWEEP > TRIP))
 
 
 # SNDR

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from runsar import blocks, offset
-from runsar.measure import MeasureError, search_trip
+from runsar.measure import MeasureError
 
 VDD = 1.2
 SPAN = 40e-3
@@ -223,31 +223,3 @@ def test_bench_deck_for_the_model():
     assert lines[0] == "runsar comparator input-referred offset"
     assert lines[1:3] == [".include header.sp", ".include cells.sp"]
     assert "alterparam level = $&point" in text
-
-
-# Search over measured decisions
-
-@pytest.mark.parametrize("levels, bits", [
-    ([0, 10e-3, 5e-3, 2.5e-3, 1.25e-3, 1.875e-3, 2.1875e-3], [0, 1, 1, 1, 0, 0, 0]),
-    ([2.1875e-3, 1.875e-3, 1.25e-3, 2.5e-3, 5e-3, 10e-3, 0], [0, 0, 0, 1, 1, 1, 0]),
-])
-def test_search_trip_in_either_order(levels, bits):
-    assert search_trip(levels, bits, RESOLUTION) == pytest.approx(2.34375e-3)
-
-
-def test_search_trip_falling():
-    assert search_trip([0, -1e-3, 1e-3], [0, 1, 0], 1e-3, rising=False) == pytest.approx(-0.5e-3)
-    with pytest.raises(MeasureError, match="fall"):
-        search_trip([0, -1e-3, 1e-3], [0, 1, 0], 1e-3)
-
-
-@pytest.mark.parametrize("levels, bits, resolution, error", [
-    ([0, 1e-3, 1e-3], [0, 1, 1], 1e-3, "twice"),
-    ([0, 1e-3], [0, 1], 0.5e-3, "coarser"),
-    ([0, 1e-3], [1, 1], 1e-3, "stays"),
-    ([0], [1], 1e-3, "two or more"),
-    ([0, 1e-3], [0, 1], 0, "positive"),
-])
-def test_search_trip_refuses(levels, bits, resolution, error):
-    with pytest.raises(MeasureError, match=error):
-        search_trip(levels, bits, resolution)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from runsar import convert, decision, frames, testmode
+from runsar import convert, decision, frames, runner, testmode
 from runsar.measure import MeasureError
 
 VDD = 1.2
@@ -372,16 +372,6 @@ def test_testmode_run_cut_before_the_judged_edge(test_mode):
         testmode.decision({name: values[keep] for name, values in record.items()}, test_mode)
 
 
-def test_inline():
-    io = (testmode.ROOT / "benches" / "sar_io.inc").read_text()
-    text = testmode.inline("title\n.include $ROOT/benches/sar_io.inc\n.include cells.spice\n.end\n")
-    assert "$ROOT" not in text
-    assert text.startswith("title\n" + io.split('["$ROOT', 1)[0])
-    assert 'sim_args=["runsar_sar.vvp"]' in text
-    assert ".subckt runsar_sar_io" in text
-    assert text.endswith("\n.include cells.spice\n.end\n")
-
-
 @pytest.mark.parametrize("vin, test_mode, line", [
     (-0.5 * STEP, True, ".param vin=-3.906250000e-03 tm=1 code=128"),
     (0.0, False, ".param vin=0.000000000e+00 tm=0 code=128"),
@@ -407,7 +397,7 @@ def test_deck_without_its_param_line(tmp_path, monkeypatch):
 
 def midscale_figures(monkeypatch, capsys, trip):
     from runsar import midscale
-    monkeypatch.setattr(testmode, "setting", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(runner, "setting", lambda: ("run", "header", "netlist"))
     monkeypatch.setattr(testmode, "search", lambda run_dir, header, netlist, test_mode: trip)
     assert midscale.main() == 0
     return dict((name, float(value)) for name, value in
@@ -428,7 +418,7 @@ def test_midscale_figures(monkeypatch, capsys, low, high, runs):
 def test_midscale_searches_normal_frames(monkeypatch, capsys):
     from runsar import midscale
     modes = []
-    monkeypatch.setattr(testmode, "setting", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(runner, "setting", lambda: ("run", "header", "netlist"))
     monkeypatch.setattr(testmode, "search", lambda *args: modes.append(args[3]) or testmode.Trip(0.0, 0.01, 2))
     assert midscale.main() == 0
     assert modes == [False]
@@ -440,7 +430,7 @@ def test_midscale_fails_with_its_search(monkeypatch, capsys):
     def broken(*args):
         raise MeasureError("both ends decide alike")
 
-    monkeypatch.setattr(testmode, "setting", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(runner, "setting", lambda: ("run", "header", "netlist"))
     monkeypatch.setattr(testmode, "search", broken)
     assert midscale.main() == 1
     assert capsys.readouterr().err.startswith("midscale:")
@@ -448,7 +438,7 @@ def test_midscale_fails_with_its_search(monkeypatch, capsys):
 
 def test_midscale_needs_the_controller_image(monkeypatch, tmp_path, capsys):
     from runsar import midscale
-    monkeypatch.setattr(testmode, "VVP", tmp_path / "missing.vvp")
+    monkeypatch.setattr(runner, "VVP", tmp_path / "missing.vvp")
     assert midscale.main() == 1
     assert "missing" in capsys.readouterr().err
 

@@ -1,12 +1,15 @@
+import os
 import re
 import threading
 import time
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from runsar import testmode
-from runsar.measure import MeasureError, TripSearch
+from runsar import runner, testmode
+from runsar.measure import MeasureError
+from runsar.trips import TripSearch, search_trip, trip_point
 
 VDD = 1.2
 VREF = 1.0
@@ -21,6 +24,66 @@ def corner(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VREF", str(VREF))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
+
+# Trip point of a sweep
+
+TRIP = -2.35e-3
+SWEEP = np.linspace(-10e-3, 10e-3, 201)
+
+
+@pytest.mark.parametrize("ramp", ["up", "down"])
+@pytest.mark.parametrize("output_rises", [True, False])
+def test_trip_point(ramp, output_rises):
+    vin = SWEEP if ramp == "up" else SWEEP[::-1]
+    bits = (vin > TRIP) if output_rises else (vin < TRIP)
+    assert trip_point(vin, bits.astype(int)) == pytest.approx(TRIP, abs=1e-9)
+    assert trip_point(list(vin), list(bits)) == pytest.approx(TRIP, abs=1e-9)
+
+
+def test_trip_point_refuses():
+    with pytest.raises(MeasureError, match="stays"):
+        trip_point(SWEEP, np.ones(SWEEP.size))
+    with pytest.raises(MeasureError, match="2 times"):
+        trip_point(SWEEP, (np.abs(SWEEP) < 5e-3).astype(int))
+    with pytest.raises(MeasureError):
+        trip_point(np.r_[SWEEP[:100], SWEEP[:101]], SWEEP.size * [0])
+    with pytest.raises(MeasureError):
+        trip_point(SWEEP, 2 * (SWEEP > TRIP))
+
+
+# Trip point of a search's judged levels
+
+# the offset bench's 40 mV range after seven halvings
+OFFSET_RESOLUTION = 40e-3 / 2 ** 7
+
+
+@pytest.mark.parametrize("levels, bits", [
+    ([0, 10e-3, 5e-3, 2.5e-3, 1.25e-3, 1.875e-3, 2.1875e-3], [0, 1, 1, 1, 0, 0, 0]),
+    ([2.1875e-3, 1.875e-3, 1.25e-3, 2.5e-3, 5e-3, 10e-3, 0], [0, 0, 0, 1, 1, 1, 0]),
+])
+def test_search_trip_in_either_order(levels, bits):
+    assert search_trip(levels, bits, OFFSET_RESOLUTION) == pytest.approx(2.34375e-3)
+
+
+def test_search_trip_falling():
+    assert search_trip([0, -1e-3, 1e-3], [0, 1, 0], 1e-3, rising=False) == pytest.approx(-0.5e-3)
+    with pytest.raises(MeasureError, match="fall"):
+        search_trip([0, -1e-3, 1e-3], [0, 1, 0], 1e-3)
+
+
+@pytest.mark.parametrize("levels, bits, resolution, error", [
+    ([0, 1e-3, 1e-3], [0, 1, 1], 1e-3, "twice"),
+    ([0, 1e-3], [0, 1], 0.5e-3, "coarser"),
+    ([0, 1e-3], [1, 1], 1e-3, "stays"),
+    ([0], [1], 1e-3, "two or more"),
+    ([0, 1e-3], [0, 1], 0, "positive"),
+])
+def test_search_trip_refuses(levels, bits, resolution, error):
+    with pytest.raises(MeasureError, match=error):
+        search_trip(levels, bits, resolution)
+
+
+# Placed search on a synthetic judge
 
 def run(search, trip, zero, slope=-0.93):
     # decisions from a known trip, and a measured value that is zero at zero
@@ -37,8 +100,6 @@ def run(search, trip, zero, slope=-0.93):
 def window(**options):
     return TripSearch(-2.0, 2.0, RESOLUTION, start=0.0, **options)
 
-
-# Placed search on a synthetic judge
 
 def test_trip_beside_the_start():
     search = window()
@@ -215,7 +276,7 @@ def synthetic_bench(monkeypatch, trips, zero=0.0, fail=None):
     state = {"running": 0, "most": 0, "runs": []}
     lock = threading.Lock()
 
-    def simulate(folder, text):
+    def simulate(folder, text, raw):
         vin, mode = re.search(r"^\.param vin=(\S+) tm=(\d)", text, re.M).groups()
         with lock:
             state["running"] += 1
@@ -228,11 +289,10 @@ def synthetic_bench(monkeypatch, trips, zero=0.0, fail=None):
             raise MeasureError("ngspice failed")
         return {"vin": float(vin), "test": mode == "1"}
 
-    monkeypatch.setattr(testmode, "simulate", simulate)
+    monkeypatch.setattr(runner, "simulate", simulate)
     monkeypatch.setattr(testmode, "decision", lambda vectors, test_mode: vectors["vin"] > trips[test_mode])
     monkeypatch.setattr(testmode, "plates", lambda vectors: -0.93 * (vectors["vin"] - zero))
-    monkeypatch.setattr(testmode, "setting", lambda: (testmode.Path(testmode.os.environ["SIGNOFF_DIR"]),
-                                                      "header.spice", "cells.spice"))
+    monkeypatch.setattr(runner, "setting", lambda: (Path(os.environ["SIGNOFF_DIR"]), "header.spice", "cells.spice"))
     return state
 
 

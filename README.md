@@ -115,7 +115,7 @@ Outside CI, `make crossings` runs the shortest bench of each block at the crossi
 | rtl/ | the controller and its co-simulation wrapper |
 | flow/ | the controller's OpenROAD flow settings, its run script and the power-down simulation of the routed netlist |
 | benches/ | ngspice decks and the co-simulation fragment |
-| runsar/ | measurement code, the benches' post scripts and commands, the behavioural model and its block simulations |
+| runsar/ | measurement code, the trip searches, the ngspice runner that the command benches share, the benches' post scripts and commands, the behavioural model and its block simulations |
 | layout/ | the comparator's KLayout script, its picture script and the kit-rule script |
 | tests/ | pytest tests, the controller's directed, self-checking and reset testbenches, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, their limits and the pending list |
