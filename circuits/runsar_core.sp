@@ -4,13 +4,17 @@
 + DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 CMP VDDA VSS
 
 * Phases
-XTIM CLK PD SAMPLE FIRE top topb track trackb drive driveb latch pdb VDDA VSS runsar_timing
+XTIM CLK PD SAMPLE FIRE top topb trackb boost boostb liftb drive driveb latch pdb VDDA VSS runsar_timing
 
 * Sampler
 XSMP VINP VINN VCM topp topn
 + botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd
 + botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd
-+ top topb track trackb VDDA VSS runsar_sampler
++ top topb gbp gbn trackb VDDA VSS runsar_sampler
+
+* Bottom-plate NMOS gates, one bootstrap a side
+XBSP VINP gbp boost boostb liftb VDDA VSS runsar_bootstrap
+XBSN VINN gbn boost boostb liftb VDDA VSS runsar_bootstrap
 
 * Capacitor array
 XDAC topp topn
@@ -53,7 +57,11 @@ XWbnd botnd VSS cparasitic c=3f
 XWlatch latch VSS cparasitic c=5f
 XWtop top VSS cparasitic c=10f
 XWtopb topb VSS cparasitic c=10f
-XWtrack track VSS cparasitic c=20f
+XWgbp gbp VSS cparasitic c=5f
+XWgbn gbn VSS cparasitic c=5f
+XWboost boost VSS cparasitic c=5f
+XWboostb boostb VSS cparasitic c=5f
+XWliftb liftb VSS cparasitic c=5f
 XWtrackb trackb VSS cparasitic c=20f
 XWdrive drive VSS cparasitic c=15f
 XWdriveb driveb VSS cparasitic c=15f

@@ -13,6 +13,15 @@ XMna Y A nm VSS sg13_lv_nmos w=0.45u l=0.13u
 XMnb nm B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 .ends runsar_timing_nand2
 
+.subckt runsar_timing_nand3 A B C Y VDDA VSS
+XMpa Y A VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
+XMpb Y B VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
+XMpc Y C VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
+XMna Y A na VSS sg13_lv_nmos w=0.6u l=0.13u
+XMnb na B nb VSS sg13_lv_nmos w=0.6u l=0.13u
+XMnc nb C VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+.ends runsar_timing_nand3
+
 .subckt runsar_timing_nor2 A B Y VDDA VSS
 XMpa pm A VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
 XMpb Y B pm VDDA sg13_lv_pmos w=0.9u l=0.13u
@@ -27,7 +36,7 @@ X1 A m VDDA VSS runsar_timing_inv wn=0.15u wp=0.3u l=1u
 X2 m Y VDDA VSS runsar_timing_inv wn=0.15u wp=0.3u l=1u
 .ends runsar_timing_delay
 
-.subckt runsar_timing CLK PD SAMPLE FIRE TOP TOPB TRACK TRACKB DRIVE DRIVEB LATCH PDB VDDA VSS
+.subckt runsar_timing CLK PD SAMPLE FIRE TOP TOPB TRACKB BOOST BOOSTB LIFTB DRIVE DRIVEB LATCH PDB VDDA VSS
 
 * Power-down
 XIpd PD PDB VDDA VSS runsar_timing_inv                            ; one SR-latch reset gate, minimum size
@@ -51,10 +60,21 @@ XItop topn TOP VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u          ; 2 um of top
 XItopb TOP TOPB VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u         ; 4 um of top-switch PMOS gate
 
 * Bottom plates: open one delay after the top plates, close two delays after s
-* These drive 13 um of NMOS and 26 um of PMOS gate in the sampler.
 XGtrack sd sdd trackn VDDA VSS runsar_timing_nand2
-XItrack trackn TRACK VDDA VSS runsar_timing_inv wn=1u wp=2u        ; 13 um of sampler NMOS gate and 20 fF of wire
-XItrackb TRACK TRACKB VDDA VSS runsar_timing_inv wn=1u wp=2u       ; 26 um of sampler PMOS gate and 20 fF of wire
+XItrack trackn track VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u
+XItrackb track TRACKB VDDA VSS runsar_timing_inv wn=1u wp=2u       ; 26 um of sampler PMOS gate and 20 fF of wire
+
+* Bootstraps
+* The boost starts with the PMOS halves, while each bootstrap's capacitor
+* still sits on VSS, so its gates rise only to about VDDA. One delay later the
+* capacitor is lifted onto the input, and the gates follow the input from
+* then on, no faster than the plates. PD holds the bootstraps charging with
+* their gates off.
+XGboost sd sdd PDB boostn VDDA VSS runsar_timing_nand3
+XIboost boostn BOOST VDDA VSS runsar_timing_inv
+XIboostb BOOST BOOSTB VDDA VSS runsar_timing_inv
+XDlift BOOST boostd VDDA VSS runsar_timing_delay
+XGlift BOOST boostd LIFTB VDDA VSS runsar_timing_nand2
 
 * Drivers: on two delays after s falls, off as soon as s rises
 XGdrive s sdd driven VDDA VSS runsar_timing_nor2

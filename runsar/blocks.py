@@ -10,6 +10,7 @@ import numpy as np
 
 from runsar import decision, frames, offset, runner
 from runsar.measure import MeasureError, crossings, sample_at
+from runsar.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -93,9 +94,9 @@ def array(folder, header, netlist):
 
 # Sampler delay and the top plates' sampled noise
 
-DELAY = re.compile(r"^delay\s+(\S+)\s+([pn])([0-7d])\s+(\S+)\s*$", re.M)
 NOISE = re.compile(r"^onoise_total\s*=\s*(\S+)\s*$", re.M)
 PLATES = ["7", "6", "5", "4", "3", "2", "1", "0", "d"]
+SAMPLER_INPUTS = np.linspace(0.0, 1.0, 21)
 
 
 @dataclass
@@ -109,37 +110,54 @@ class Sampler:
     noise: float
 
 
-def sampler_figures(log):
-    table = {}
-    for match in DELAY.finditer(log):
-        point, side, plate, value = match.groups()
-        table.setdefault((side, plate), {})[float(point)] = float(value)
-    noise = NOISE.findall(log)
-    if len(noise) != 1:
-        raise MeasureError(f"{len(noise)} onoise_total lines in the sampler log, expected one")
-    inputs = None
+def ramp_delays(vectors):
+    """Each bottom plate's lag behind its source on the sampler bench's
+    ramps, in seconds, at the P-side inputs of SAMPLER_INPUTS.
+
+    The P source falls to 0 V, rises to 1 V and falls back to 0 V at one
+    slope, and the N source mirrors it. A plate that follows its source
+    through a time constant tau lags it by slope * tau once the ramp has
+    run a few tau, so the upper half of the range is read on the rising
+    ramp and the lower half on the last falling one, each far from a turn.
+    """
+    t = vectors["time"]
+    source = vectors["v(vinp_source)"]
+    low = int(np.argmax(source < 1e-6))
+    high = low + int(np.argmax(source[low:]))
+    if not (source[low] < 1e-6 and source[high] > 1 - 1e-6 and abs(source[-1]) < 1e-6):
+        raise MeasureError("the sampler's source does not ramp from 0 to 1 V and back to 0")
+    rise = t[high] - t[low]
+    if abs((t[-1] - t[high]) - rise) > 0.01 * rise:
+        raise MeasureError("the sampler's two ramps differ in length")
+    slope = 1.0 / rise
+    instants = np.where(SAMPLER_INPUTS >= 0.5, t[low] + SAMPLER_INPUTS * rise,
+                        t[high] + (1 - SAMPLER_INPUTS) * rise)
+    direction = np.where(SAMPLER_INPUTS >= 0.5, 1.0, -1.0)
+
     delays = {"p": {}, "n": {}}
-    for side in "pn":
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        driven = sample_at(t, vectors[f"v(vin{side}_source)"], instants)
         for plate in PLATES:
-            points = table.get((side, plate))
-            if not points:
-                raise MeasureError(f"no delays for plate {side}{plate}")
-            grid = np.array(sorted(points))
-            if inputs is None:
-                inputs = grid
-            elif not np.array_equal(grid, inputs):
-                raise MeasureError(f"plate {side}{plate} has another input grid")
-            values = np.array([points[v] for v in grid])
+            lag = driven - sample_at(t, vectors[f"v(xcore.bot{side}{plate})"], instants)
+            values = sign * direction * lag / slope
             if not np.all(np.isfinite(values)) or np.any(values <= 0):
                 raise MeasureError(f"plate {side}{plate} has a delay that is not positive")
             delays[side][plate] = values
-    if inputs.size < 5 or inputs[0] > 0 or inputs[-1] < 1:
-        raise MeasureError("the delays do not span 0 to 1 V")
-    return Sampler(inputs=inputs, delay_p=delays["p"], delay_n=delays["n"], noise=float(noise[0]))
+    return delays
+
+
+def sampler_figures(log, vectors):
+    noise = NOISE.findall(log)
+    if len(noise) != 1:
+        raise MeasureError(f"{len(noise)} onoise_total lines in the sampler log, expected one")
+    delays = ramp_delays(vectors)
+    return Sampler(inputs=SAMPLER_INPUTS.copy(), delay_p=delays["p"], delay_n=delays["n"],
+                   noise=float(noise[0]))
 
 
 def sampler(folder, header, netlist):
-    return sampler_figures(runner.run_ngspice(folder, deck("model_sampler.sp", header, netlist)))
+    log = runner.run_ngspice(folder, deck("model_sampler.sp", header, netlist))
+    return sampler_figures(log, read_raw(folder / "model_sampler.raw"))
 
 
 # Comparator: offset, decision time against input, noise

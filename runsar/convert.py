@@ -63,6 +63,8 @@ def figures(vectors):
 
     # Top-plate excursions over the conversions, drive edges included
     result.update(frames.plate_extremes(vectors, held[0], done[-1]))
+    result.update(frames.boosted_stress(vectors))
+    result["boost_release_ns"] = 1e9 * frames.boost_release(vectors, held[:CONVERSIONS], analog)
     result["cmp_mismatches"] = cmp_mismatches
     result["msb_drift_mv"] = 1e3 * max(residuals)
 

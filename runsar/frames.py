@@ -81,6 +81,88 @@ def plate_extremes(vectors, start, stop):
     return result
 
 
+# Devices that carry a boosted node, as (gate, source, drain) in each
+# bootstrap (nodes under xcore.xbsp and xcore.xbsn) or the core; the sampler's
+# bottom-plate NMOS halves are added per plate below.
+BOOSTED = {
+    "bootstrap_charge": ("gate", "top", "vdda"),
+    "bootstrap_discharge": ("vdda", "off", "gate"),
+    "bootstrap_connect": ("pg", "top", "gate"),
+    "bootstrap_input": ("gate", "vin", "bot"),
+    "bootstrap_follow": ("gate", "bot", "pg"),
+    "bootstrap_start": ("boost", "bot", "pg"),
+    "bootstrap_release": ("gate", "top", "pg"),
+    "bootstrap_bottom": ("liftb", "vss", "bot"),
+}
+CORE_NODES = {"vdda": "v(vdda)", "boost": "v(xcore.boost)", "liftb": "v(xcore.liftb)"}
+
+
+def boosted_nodes(side):
+    """Raw-file names of one side's bootstrap and sampler nodes."""
+    nodes = dict(CORE_NODES)
+    nodes.update({name: f"v(xcore.xbs{side}.{name})" for name in ("top", "bot", "pg", "off")})
+    nodes["gate"] = f"v(xcore.gb{side})"
+    nodes["vin"] = f"v(vin{side})"
+    return nodes
+
+
+def boosted_stress(vectors):
+    """Largest gate-to-source and gate-to-drain voltage of every device that
+    carries a boosted node, over the whole run and both sides, in volts."""
+    t = vectors["time"]
+    devices = dict(BOOSTED)
+    for plate in ("7", "6", "5", "4", "3", "2", "1", "0", "d"):
+        devices[f"sampler{plate}"] = ("gate", "vin", f"plate{plate}")
+    result = {}
+    for side in "pn":
+        nodes = boosted_nodes(side)
+        waves = {name: vectors[vector] for name, vector in nodes.items()}
+        waves["vss"] = np.zeros_like(t)
+        for plate in ("7", "6", "5", "4", "3", "2", "1", "0", "d"):
+            waves[f"plate{plate}"] = vectors[f"v(xcore.bot{side}{plate})"]
+        for device, (gate, source, drain) in devices.items():
+            for kind, terminal in (("gs", source), ("gd", drain)):
+                name = f"boost_{kind}_{device}_v"
+                worst = float(np.max(np.abs(waves[gate] - waves[terminal])))
+                result[name] = max(result.get(name, 0.0), worst)
+    result["boost_stress_v"] = max(result.values())
+    return result
+
+
+# a boosted gate this far above VSS, against VDDA, leaves its NMOS halves off
+# wherever a driver puts their plate
+GATE_OFF = 0.1
+
+
+def boost_release(vectors, instants, threshold):
+    """Least time, over the sampling instants and both sides, from a boosted
+    gate falling to GATE_OFF of VDDA to the drivers turning on."""
+    t = vectors["time"]
+    drive = crossings(t, vectors["v(xcore.drive)"], threshold, "rise")
+    off = GATE_OFF * corner_value("VDD")
+    margins = []
+    for instant in instants:
+        later = drive[drive > instant]
+        if later.size == 0:
+            raise MeasureError(f"no DRIVE edge after the sampling instant at {instant:.4e} s")
+        for side in "pn":
+            falls = crossings(t, vectors[f"v(xcore.gb{side})"], off, "fall")
+            falls = falls[(falls > instant - PERIOD) & (falls < later[0] + PERIOD)]
+            if falls.size != 1:
+                raise MeasureError(f"{falls.size} falls of gate {side} around the sampling instant at {instant:.4e} s")
+            margins.append(later[0] - falls[0])
+    return min(margins)
+
+
+def boosted_saves():
+    """The save line of every node that boosted_stress reads."""
+    names = set()
+    for side in "pn":
+        names.update(boosted_nodes(side).values())
+        names.update(f"v(xcore.bot{side}{plate})" for plate in ("7", "6", "5", "4", "3", "2", "1", "0", "d"))
+    return "save " + " ".join(sorted(names))
+
+
 def post(bench, figures):
     """Print the figures of BENCH.raw in the run folder, and return the exit status."""
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))

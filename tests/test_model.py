@@ -111,31 +111,38 @@ def test_noise_lowers_the_sndr():
 
 # Block figures
 
-def sampler_log(values=None, skip=None, noise="1.5e-04"):
-    lines = []
-    for point in ("0.00", "0.50", "1.00", "0.25", "0.75"):
-        for side in "pn":
-            for plate in PLATES:
-                if (side + plate) == skip:
-                    continue
-                lines.append(f"delay {point} {side}{plate} {values or 1.2e-9}")
-    if noise is not None:
-        lines.append(f"onoise_total = {noise}")
-    return "\n".join(lines)
+def sampler_ramps(delay=1.2e-9, end=0.0, lead=None):
+    """The sampler bench's ramps, each plate following its source delay late."""
+    t = np.linspace(0, 600e-9, 3001)
+    corners = ([0, 100e-9, 200e-9, 400e-9, 600e-9], [0.5, 0.5, 0.0, 1.0, end])
+    source = np.interp(t, *corners)
+    vectors = {"time": t, "v(vinp_source)": source, "v(vinn_source)": 1 - source}
+    for side in "pn":
+        for plate in PLATES:
+            late = -delay if (side + plate) == lead else delay
+            follow = np.interp(t - late, *corners)
+            vectors[f"v(xcore.bot{side}{plate})"] = follow if side == "p" else 1 - follow
+    return vectors
 
 
 def test_sampler_figures_read_every_plate():
-    result = blocks.sampler_figures(sampler_log())
-    assert list(result.inputs) == [0.0, 0.25, 0.5, 0.75, 1.0]
-    assert result.delay_n["d"][2] == pytest.approx(1.2e-9)
+    result = blocks.sampler_figures("onoise_total = 1.5e-04", sampler_ramps())
+    assert list(result.inputs) == pytest.approx(np.linspace(0, 1, 21))
+    for side in (result.delay_p, result.delay_n):
+        for plate in PLATES:
+            assert side[plate] == pytest.approx(np.full(21, 1.2e-9), rel=1e-3)
     assert result.noise == pytest.approx(1.5e-4)
 
 
-@pytest.mark.parametrize("log", [sampler_log(skip="n3"), sampler_log(noise=None), sampler_log(values="-1e-9"),
-                                 sampler_log().replace("delay 1.00", "delay 0.90")])
-def test_sampler_figures_refuse(log):
+@pytest.mark.parametrize("log, vectors", [
+    ("", sampler_ramps()),
+    ("onoise_total = 1e-4\nonoise_total = 2e-4", sampler_ramps()),
+    ("onoise_total = 1e-4", sampler_ramps(end=0.2)),
+    ("onoise_total = 1e-4", sampler_ramps(lead="n3")),
+])
+def test_sampler_figures_refuse(log, vectors):
     with pytest.raises(MeasureError):
-        blocks.sampler_figures(log)
+        blocks.sampler_figures(log, vectors)
 
 
 def test_regeneration_fit():

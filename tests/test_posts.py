@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from runsar import convert, decision, frames, runner, testmode
 from runsar.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 VREF = 1.0
@@ -154,6 +158,15 @@ def convert_record(outputs=CODES, conversions=8, flipped=None):
     ramps = [(fire - 5e-9, fire, 2.5 * drift) for fire, drift in zip(FIRE, DRIFT)]
     vectors["v(xcore.topp)"] = 0.7 + sum(pwl(t, [(start, 0), (stop, rise)]) for start, stop, rise in ramps)
 
+    # boosted gates 1 V above their inputs while tracking, off 1.4 ns after
+    # each sampling instant, and the drivers on at 3 ns
+    for name in frames.boosted_saves().split()[1:]:
+        vectors[name] = np.full_like(t, 0.5)
+    vectors["v(vdda)"] = np.full_like(t, VDD)
+    for side in "pn":
+        vectors[f"v(xcore.gb{side})"] = pulses(t, HELD - 167e-9, 168e-9, 1.5)
+    vectors["v(xcore.drive)"] = pulses(t, HELD + 3e-9, 300e-9, VDD)
+
     # supply currents with clock-rate ripple, negative while delivering
     for phase, (name, (converting, powerdown)) in enumerate(CURRENTS.items()):
         level = steps(t, [RELEASE + 20e-9], [powerdown, converting])
@@ -192,6 +205,45 @@ def test_convert_currents():
     assert result["powerdown_vref_ua"] == pytest.approx(0.2, abs=1e-3)
     assert result["powerdown_vddd_ua"] == pytest.approx(1.5, abs=1e-3)
     assert result["powerdown_current_ua"] == pytest.approx(2.2, abs=1e-3)
+
+
+def test_convert_boosted_stress():
+    vectors = convert_record()
+    t = vectors["time"]
+    result = convert.figures(vectors)
+    assert result["boost_gs_sampler7_v"] == pytest.approx(1.0)
+    assert result["boost_gd_bootstrap_input_v"] == pytest.approx(1.0)
+    # the charging PMOS holds VDDA between gate and drain while held
+    assert result["boost_gd_bootstrap_charge_v"] == pytest.approx(VDD)
+    assert result["boost_stress_v"] == pytest.approx(VDD)
+    assert result["boost_release_ns"] == pytest.approx(1.58, abs=0.03)
+
+    # for a nanosecond while tracking the N gate rises 1.9 V over its input
+    # and 2.4 V over the dummy plate
+    vectors["v(xcore.gbn)"] = vectors["v(xcore.gbn)"] + pwl(t, [(1.1e-6, 0), (1.1005e-6, 0.9), (1.1015e-6, 0.9), (1.102e-6, 0)])
+    vectors["v(xcore.botnd)"] = vectors["v(xcore.botnd)"] - pwl(t, [(1.1e-6, 0), (1.1005e-6, 0.5), (1.1015e-6, 0.5), (1.102e-6, 0)])
+    result = convert.figures(vectors)
+    assert result["boost_gd_samplerd_v"] == pytest.approx(2.4)
+    assert result["boost_gs_samplerd_v"] == pytest.approx(1.9)
+    assert result["boost_gd_sampler7_v"] == pytest.approx(1.9)
+    assert result["boost_stress_v"] == pytest.approx(2.4)
+
+
+def test_convert_boost_release_after_drive():
+    vectors = convert_record()
+    t = vectors["time"]
+    # the P gate of the fourth conversion falls through 0.12 V at 3.92 ns,
+    # after the drivers
+    vectors["v(xcore.gbp)"] = vectors["v(xcore.gbp)"] + pwl(t, [(HELD[3], 0), (HELD[3] + 1e-9, 1.5), (HELD[3] + 3e-9, 1.5), (HELD[3] + 4e-9, 0)])
+    assert convert.figures(vectors)["boost_release_ns"] == pytest.approx(-0.92, abs=0.01)
+
+
+def test_convert_deck_saves_the_boosted_nodes():
+    saved = set()
+    for line in (ROOT / "benches" / "convert.sp").read_text().splitlines():
+        if line.startswith("save "):
+            saved.update(line.split()[1:])
+    assert set(frames.boosted_saves().split()[1:]) <= saved
 
 
 @pytest.mark.parametrize("high, low, excess", [(1.35, 0.2, 0.15), (1.25, -0.1, 0.1)])
