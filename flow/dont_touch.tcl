@@ -1,3 +1,11 @@
+# Supply pins
+# global_connect skips dont-touch instances, so every cell is connected here,
+# before the kept cells are marked. Nets and pins are named as in the
+# platform's pdn.tcl.
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
 # The root gate's cells and the PD delay cells are instantiated in the RTL.
 # The delay cells are buffers to the resizer, which would remove them, and
 # the root gate must stay the one AND gate on the free-running clock.
