@@ -96,7 +96,7 @@ crossings: rtl
 # its own VDDD current in power-down at ff, 1.32 V, 85 C on the routed netlist,
 # and that current alone after a fresh flow (neither is part of all)
 .PHONY: flow powerdown
-FLOW_NETLIST = build/flow/results/ihp-sg13g2/runsar_sar/base/6_final.v
+FLOW_NETLIST = build/flow/results/ihp-sg13g2/runsar_sar/base/6_final.cdl
 
 flow:
 	$(PYTHON) flow/run_flow.py

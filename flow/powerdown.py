@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,7 +15,7 @@ KIT = PDK_ROOT / "ihp-sg13g2"
 CELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
-ROUTED = Path("results") / "ihp-sg13g2" / "runsar_sar" / "base" / "6_final.v"
+ROUTED = Path("results") / "ihp-sg13g2" / "runsar_sar" / "base" / "6_final.cdl"
 
 PERIOD = 41.67e-9
 EDGE = 1e-9
@@ -30,8 +31,13 @@ PROCESS = "ff"
 VDD = 1.32
 TEMP = 85
 
+SUPPLIES = ("VDD", "VSS")
 CLOCK = "clk"
+INPUTS = ("clk", "pd", "tm", "cmp", *(f"tc[{bit}]" for bit in range(8)))
 HIGH_INPUTS = ["pd"]
+# CMP passes through the controller as an assign, which write_cdl leaves out,
+# so the decks put both ports on one node.
+JOINED_PORTS = {"cmp_out": "cmp"}
 FIGURES = ("controller_static_ua", "controller_powerdown_ua")
 
 # Cells instantiated in the RTL, by instance name in the routed netlist, with
@@ -50,230 +56,179 @@ class PowerDownError(Exception):
     pass
 
 
-# Verilog netlist
+# Routed netlist
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    instances: dict
+
+
+def logical_lines(text):
+    """Numbered lines of a SPICE or CDL file, continuations joined, comments and blanks left out."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:]}")
+        elif line.strip() and not line.startswith("*"):
+            lines.append((number, line))
+    return lines
+
 
 def cell_pins(path):
-    """Port order of every subcircuit in the kit's cell netlist."""
+    """Pin order of every subcircuit in the kit's cell netlist."""
     pins = {}
-    for line in path.read_text().splitlines():
+    for _, line in logical_lines(path.read_text()):
         fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
+        if fields[0].lower() == ".subckt":
             pins[fields[1]] = fields[2:]
     return pins
 
 
-def strip_comments(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    return re.sub(r"//[^\n]*", " ", text)
+def read_cdl(path, pins):
+    """The routed subcircuit of a CDL netlist, every instance checked against the kit's pin order.
 
+    Escaped brackets of flattened names (cycle\\[0\\]) are made plain."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PowerDownError(f"cannot read {path}: {error}") from None
 
-def statements(text):
-    """Statements of the netlist, split at semicolons outside escaped names."""
-    parts, current, index = [], [], 0
-    while index < len(text):
-        char = text[index]
-        if char == "\\":
-            end = index
-            while end < len(text) and not text[end].isspace():
-                end += 1
-            current.append(text[index:end])
-            index = end
-            continue
-        if char == ";":
-            parts.append("".join(current).strip())
-            current = []
+    originals = {}
+
+    def plain(name):
+        simple = name.replace("\\", "")
+        if originals.setdefault(simple, name) != name:
+            raise PowerDownError(f"{name} and {originals[simple]} are one net once made plain in {path}")
+        return simple
+
+    name, ports, instances, ended = None, [], {}, False
+    for number, line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].upper()
+        if keyword == ".SUBCKT" and name is None and len(fields) > 2:
+            name = fields[1]
+            ports = [plain(port) for port in fields[2:]]
+        elif keyword == ".ENDS" and name is not None and not ended:
+            ended = True
+        elif keyword.startswith("X") and name is not None and not ended and len(fields) > 2:
+            instance, cell = fields[0][1:].replace("\\", ""), fields[-1]
+            nets = [plain(net) for net in fields[1:-1]]
+            if cell not in pins:
+                raise PowerDownError(f"{instance} is a {cell}, which the kit's cell netlist lacks ({path})")
+            if len(nets) != len(pins[cell]):
+                raise PowerDownError(f"{instance} has {len(nets)} nets for the {len(pins[cell])} pins of {cell} ({path})")
+            if instance in instances:
+                raise PowerDownError(f"two instances named {instance} in {path}")
+            instances[instance] = (cell, dict(zip(pins[cell], nets)))
         else:
-            current.append(char)
-        index += 1
-    if "".join(current).strip():
-        parts.append("".join(current).strip())
-    return parts
+            raise PowerDownError(f"cannot read line {number} of {path}: '{line[:60]}'")
+
+    if not ended or not instances:
+        raise PowerDownError(f"no whole subcircuit with instances in {path}")
+    if any(supply not in ports for supply in SUPPLIES):
+        raise PowerDownError(f"the subcircuit of {path} lacks the ports {SUPPLIES}")
+    return Netlist(name, [port for port in ports if port not in SUPPLIES], instances)
 
 
-def expand_range(name, msb, lsb):
-    step = -1 if msb > lsb else 1
-    return [f"{name}[{bit}]" for bit in range(msb, lsb + step, step)]
+def unpowered_pins(netlist):
+    """Supply pins of the cells that are not on the net of their own name."""
+    found = []
+    for instance, (cell, nets) in netlist.instances.items():
+        for supply in SUPPLIES:
+            if supply not in nets:
+                raise PowerDownError(f"{instance} ({cell}) has no {supply} pin")
+            if nets[supply] != supply:
+                found.append(f"{instance}.{supply} on {nets[supply]}")
+    return found
 
 
-NAME = r"(\\\S+|[A-Za-z_][\w$]*)"
-
-
-def parse_netlist(path):
-    """Ports (bit by bit, in order), instances and assignments of a flat netlist."""
-    text = strip_comments(path.read_text())
-    module = None
-    ports, directions, instances, assigns = [], {}, [], []
-    for statement in statements(text):
-        if statement.startswith("module"):
-            match = re.match(r"module\s+(\S+)\s*\((.*)\)\s*$", statement, re.S)
-            if not match:
-                raise PowerDownError(f"cannot read the module header of {path}")
-            module = match.group(1)
-            continue
-        if statement.startswith("endmodule") or not statement:
-            continue
-        declaration = re.match(r"(input|output|inout|wire)\s*(\[(\d+):(\d+)\])?\s*(.*)$", statement, re.S)
-        if declaration:
-            kind, _, msb, lsb, names = declaration.groups()
-            for name in re.findall(NAME, names):
-                bits = expand_range(name, int(msb), int(lsb)) if msb else [name]
-                if kind != "wire":
-                    ports.extend(bits)
-                    for bit in bits:
-                        directions[bit] = kind
-            continue
-        assignment = re.match(r"assign\s+(\S+)\s*=\s*(\S+)$", statement)
-        if assignment:
-            assigns.append(assignment.groups())
-            continue
-        instance = re.match(r"(\S+)\s+(\\\S+|\S+)\s*\((.*)\)\s*$", statement, re.S)
-        if not instance:
-            raise PowerDownError(f"cannot read the statement '{statement[:60]}' in {path}")
-        cell, name, body = instance.groups()
-        connections = {}
-        for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)", body):
-            connections[pin] = net.strip()
-        instances.append((cell, name, connections))
-    if module is None:
-        raise PowerDownError(f"no module in {path}")
-    return module, ports, directions, instances, assigns
-
-
-class Nets:
-    """SPICE node names for Verilog nets, with assignments merged."""
-
-    def __init__(self):
-        self.parent = {}
-        self.names = {}
-        self.used = set()
-        self.floating = 0
-
-    def find(self, net):
-        while self.parent.get(net, net) != net:
-            net = self.parent[net]
-        return net
-
-    def merge(self, left, right):
-        left, right = self.find(left), self.find(right)
-        if left != right:
-            self.parent[right] = left
-
-    def node(self, net):
-        if net == "":
-            self.floating += 1
-            return f"floating{self.floating}"
-        if net in ("1'b0", "1'h0"):
-            return "VSS"
-        if net in ("1'b1", "1'h1"):
-            return "VDD"
-        root = self.find(net)
-        if root not in self.names:
-            self.names[root] = self.unique(root)
-        return self.names[root]
-
-    def unique(self, net):
-        base = re.sub(r"\W", "_", net.lstrip("\\")).strip("_") or "net"
-        if base[0].isdigit():
-            base = f"n{base}"
-        name = base
-        suffix = 1
-        while name.upper() in self.used:
-            suffix += 1
-            name = f"{base}_{suffix}"
-        self.used.add(name.upper())
-        return name
-
-
-def to_spice(verilog, pins):
-    """The routed netlist as a subcircuit of the kit's cells, with VDD and VSS last."""
-    module, ports, directions, instances, assigns = parse_netlist(verilog)
-    nets = Nets()
-    nets.used.update({"VDD", "VSS"})
-    for left, right in assigns:
-        nets.merge(left, right)
-
-    # Ports joined by an assignment (CMP_OUT is CMP) each keep their own
-    # subcircuit pin, tied to the shared net through a small resistor.
-    port_nodes, ties = [], []
-    for port in ports:
-        node = nets.node(port)
-        if node in port_nodes:
-            own = nets.unique(port)
-            ties.append(f"R{own} {own} {node} 1m")
-            node = own
-        port_nodes.append(node)
-
-    lines = [f".subckt {module} {' '.join(port_nodes)} VDD VSS", *ties]
-    counts = {}
-    for cell, name, connections in instances:
-        if cell not in pins:
-            raise PowerDownError(f"the kit's cell netlist has no {cell}")
-        nodes = []
-        for pin in pins[cell]:
-            if pin in ("VDD", "VSS"):
-                nodes.append(pin)
-            else:
-                nodes.append(nets.node(connections.get(pin, "")))
-        unknown = set(connections) - set(pins[cell])
-        if unknown:
-            raise PowerDownError(f"{cell} {name} has pins {sorted(unknown)} that the kit's netlist lacks")
-        counts[cell] = counts.get(cell, 0) + 1
-        lines.append(f"X{len(lines)} {' '.join(nodes)} {cell}")
-    lines.append(".ends")
-    return module, ports, directions, "\n".join(lines) + "\n", counts
+def check_assigns(verilog):
+    """The routed Verilog's assigns, which write_cdl drops, must be the ports that the decks join."""
+    assigns = re.findall(r"^\s*assign\s+(\S+)\s*=\s*(\S+)\s*;", Path(verilog).read_text(), re.M)
+    if sorted(assigns) != sorted(JOINED_PORTS.items()):
+        raise PowerDownError(f"{verilog} assigns {assigns}, but the decks join only {JOINED_PORTS}")
 
 
 def check_kit_cells(netlist):
     """The RTL's kit cells in place, and the root gate alone on the free clock."""
-    _, _, _, instances, assigns = parse_netlist(netlist)
-    instances = [(cell, name.lstrip("\\"), pins) for cell, name, pins in instances]
-    by_name = {name: (cell, pins) for cell, name, pins in instances}
+    instances = netlist.instances
     for name, (cell, pins) in KIT_CELLS.items():
-        if name not in by_name or by_name[name][0] != cell:
-            raise PowerDownError(f"no {cell} {name} in {netlist}")
+        if name not in instances or instances[name][0] != cell:
+            raise PowerDownError(f"no {cell} {name} in the routed netlist")
         for pin, net in pins.items():
-            found = by_name[name][1].get(pin)
+            found = instances[name][1].get(pin)
             if isinstance(net, tuple):
-                net = by_name.get(net[0], (None, {}))[1].get(net[1])
+                net = instances.get(net[0], (None, {}))[1].get(net[1])
             if not found or (net is not None and found != net):
-                raise PowerDownError(f"{name}.{pin} is on {found}, not {net}, in {netlist}")
-    gates = sum(1 for cell, _, _ in instances if cell == "sg13g2_lgcp_1")
+                raise PowerDownError(f"{name}.{pin} is on {found}, not {net}, in the routed netlist")
+    gates = sum(1 for cell, _ in instances.values() if cell == "sg13g2_lgcp_1")
     if gates != 1:
-        raise PowerDownError(f"expected one sg13g2_lgcp_1 in {netlist}, found {gates}")
-    if any(CLOCK in pair for pair in assigns):
-        raise PowerDownError(f"{CLOCK} is assigned to another net in {netlist}")
-    on_clock = [f"{name}.{pin}" for _, name, pins in instances for pin, net in pins.items() if net == CLOCK]
+        raise PowerDownError(f"expected one sg13g2_lgcp_1 in the routed netlist, found {gates}")
+    on_clock = [f"{name}.{pin}" for name, (_, pins) in instances.items() for pin, net in pins.items() if net == CLOCK]
     if on_clock != ["root_gate.gate.A"]:
-        raise PowerDownError(f"{CLOCK} must reach the root gate alone, but drives {on_clock} in {netlist}")
+        raise PowerDownError(f"{CLOCK} must reach the root gate alone, but drives {on_clock}")
 
 
-# Bench
+# Decks
 
-def header_lines():
+def node(port):
+    """Deck node of a port, dac[7] as dac7."""
+    return re.sub(r"\[(\d+)\]", r"\1", port)
+
+
+def subcircuit(netlist, supply=lambda instance, cell: "VDD"):
+    """The routed netlist for ngspice, and its supply nodes.
+
+    Each cell's VDD pin goes to the node that supply names for it, and the
+    subcircuit's pins are the ports, those nodes and VSS."""
+    unpowered = unpowered_pins(netlist)
+    if unpowered:
+        raise PowerDownError(f"{len(unpowered)} supply pins off their net, such as {unpowered[0]}")
+    supplies, lines = [], []
+    for instance, (cell, nets) in netlist.instances.items():
+        vdd = supply(instance, cell)
+        if vdd not in supplies:
+            supplies.append(vdd)
+        pins = [vdd if pin == "VDD" else net for pin, net in nets.items()]
+        lines.append(f"X{instance} {' '.join(pins)} {cell}")
+    header = f".subckt {netlist.name} {' '.join(netlist.ports + supplies)} VSS"
+    return "\n".join([header, *lines, f".ends {netlist.name}"]) + "\n", supplies
+
+
+def port_nodes(netlist):
+    """The deck's node for every port, joined ports on one node."""
+    missing = [port for port in (*INPUTS, *JOINED_PORTS) if port not in netlist.ports]
+    if missing:
+        raise PowerDownError(f"{netlist.name} lacks the ports {missing}")
+    return [node(JOINED_PORTS.get(port, port)) for port in netlist.ports]
+
+
+def outputs(netlist):
+    return [port for port in netlist.ports if port not in INPUTS and port not in JOINED_PORTS]
+
+
+def header_lines(process, temp):
     return [
-        f".lib {MODELS / 'cornerMOSlv.lib'} mos_{PROCESS}",
+        f".lib {MODELS / 'cornerMOSlv.lib'} mos_{process}",
         ".option method=gear reltol=1e-4",
-        f".temp {TEMP}",
-        f".param vdd={VDD}",
+        f".temp {temp}",
     ]
 
 
-def deck(module, ports, directions, subcircuit_path):
+def deck(netlist, subcircuit_path):
     vddd = VDD - SUPPLY_DROP
     start = SETTLE_PERIODS * PERIOD
     stop = (SETTLE_PERIODS + MEASURED_PERIODS) * PERIOD
     # the clock's high phase, clear of both edges, for the static part alone
     quiet_start = start + PERIOD / 4
     quiet_stop = start + PERIOD / 2 - EDGE
-    inputs = [port for port in ports if directions[port] == "input"]
-    outputs = [port for port in ports if directions[port] == "output"]
-    nodes = {port: re.sub(r"\W", "_", port).strip("_") for port in ports}
-    if CLOCK not in inputs or any(port not in inputs for port in HIGH_INPUTS):
-        raise PowerDownError(f"{module} lacks the inputs {CLOCK} and {HIGH_INPUTS}")
+    nodes = port_nodes(netlist)
 
     lines = [
         f"* runsar SAR controller in power-down, VDDD {vddd:.2f} V, {PROCESS}, {TEMP:g} C",
-        *header_lines(),
+        *header_lines(PROCESS, TEMP),
         f".include {CELL_SPICE}",
         f".include {subcircuit_path}",
         "",
@@ -283,21 +238,19 @@ def deck(module, ports, directions, subcircuit_path):
         "",
         "* Clock through its source resistance",
         f"Vclk clk_source 0 pulse(0 {vddd:.4f} 0 {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-        f"Rclk clk_source {nodes[CLOCK]} {SOURCE_OHMS}",
+        f"Rclk clk_source {node(CLOCK)} {SOURCE_OHMS}",
         "",
         "* PD high, every other input held low",
     ]
-    for port in inputs:
-        if port == CLOCK:
-            continue
-        level = f"{vddd:.4f}" if port in HIGH_INPUTS else "0"
-        lines.append(f"V{nodes[port]} {nodes[port]} 0 {level}")
+    for port in INPUTS:
+        if port != CLOCK:
+            level = f"{vddd:.4f}" if port in HIGH_INPUTS else "0"
+            lines.append(f"V{node(port)} {node(port)} 0 {level}")
     lines += ["", "* Output loads"]
-    for port in outputs:
-        lines.append(f"C{nodes[port]} {nodes[port]} 0 {LOAD_FARADS:g}")
+    lines += [f"C{node(port)} {node(port)} 0 {LOAD_FARADS:g}" for port in outputs(netlist)]
     lines += [
         "",
-        f"Xcontroller {' '.join(nodes[port] for port in ports)} vddd vss {module}",
+        f"Xcontroller {' '.join(nodes)} vddd vss {netlist.name}",
         "",
         f".tran 50p {stop:g} 0 200p",
         ".control",
@@ -323,10 +276,27 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def read_figures(output):
-    """The two currents from ngspice's log, in uA."""
+def simulate(folder, name, text):
+    """Run one deck in its own folder and return ngspice's log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        status = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL, env=dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2"),
+        )
+    output = log_path.read_text()
+    if status.returncode != 0 or re.search(r"^\s*(Error|.*fatal)", output, re.M | re.I):
+        raise PowerDownError(f"ngspice failed, see {log_path}")
+    return output
+
+
+def read_figures(output, names=FIGURES):
+    """Named values from ngspice's log."""
     figures = {}
-    for name in FIGURES:
+    for name in names:
         figure = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
         if not figure:
             raise PowerDownError(f"no {name} in the ngspice log")
@@ -338,40 +308,28 @@ def read_figures(output):
 
 
 def measure(netlist, folder):
-    """Simulate the routed netlist in power-down and return its VDDD currents."""
-    folder.mkdir(parents=True, exist_ok=True)
-    module, ports, directions, subcircuit, counts = to_spice(netlist, cell_pins(CELL_SPICE))
+    """Simulate the routed netlist in power-down and return its VDDD currents in uA."""
+    text, _ = subcircuit(netlist)
     subcircuit_path = folder / "controller.spice"
-    subcircuit_path.write_text(f"* {module} from {netlist.name}\n" + subcircuit)
-
-    spiceinit(folder)
-    (folder / "powerdown.sp").write_text(deck(module, ports, directions, subcircuit_path))
-    log_path = folder / "powerdown.log"
-    with open(log_path, "w") as log:
-        status = subprocess.run(
-            ["ngspice", "-b", "powerdown.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-            stdin=subprocess.DEVNULL, env=dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2"),
-        )
-    output = log_path.read_text()
-    if status.returncode != 0 or re.search(r"^\s*(Error|.*fatal)", output, re.M | re.I):
-        raise PowerDownError(f"ngspice failed, see {log_path}")
-    return read_figures(output), sum(counts.values())
+    folder.mkdir(parents=True, exist_ok=True)
+    subcircuit_path.write_text(text)
+    return read_figures(simulate(folder, "powerdown", deck(netlist, subcircuit_path)))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "flow" / ROUTED,
-                        help="routed netlist, by default the one of make flow")
+                        help="routed CDL netlist, by default the one of make flow")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "powerdown",
                         help="run folder, outside the repository")
     arguments = parser.parse_args()
 
-    netlist = arguments.netlist.resolve()
-    if not netlist.exists():
-        raise PowerDownError(f"no netlist at {netlist}")
+    path = arguments.netlist.resolve()
+    check_assigns(path.with_suffix(".v"))
+    netlist = read_cdl(path, cell_pins(CELL_SPICE))
     check_kit_cells(netlist)
-    figures, cells = measure(netlist, arguments.work.resolve())
-    print(f"cells = {cells}")
+    figures = measure(netlist, arguments.work.resolve())
+    print(f"cells = {len(netlist.instances)}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

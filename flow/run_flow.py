@@ -82,26 +82,22 @@ def strip_behavioural_cells(source, target):
     target.write_text(text)
 
 
-def run_orfs(work, flow_home, log_path):
+def run_orfs(work, flow_home, log_path, results):
     environment = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(flow_home))
+    # The CDL target is only known by its absolute path.
     command = [
         "make", "-f", str(flow_home / "Makefile"),
         f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
         f"WORK_HOME={work}",
         "NUM_CORES=2",
         "finish",
+        str(results / "6_final.cdl"),
     ]
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = log_path.read_text().splitlines()[-30:]
         raise FlowError("the flow failed:\n" + "\n".join(tail))
-
-
-def count_cells(netlist):
-    """Instances of the kit's cells, fill and tap cells excluded."""
-    names = re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", netlist.read_text(), re.M)
-    return sum(1 for name in names if not name.startswith(("sg13g2_fill", "sg13g2_decap")))
 
 
 def run_sta(script, log_path, work):
@@ -192,18 +188,22 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     strip_behavioural_cells(RTL, work / "src" / "runsar_sar.sv")
 
-    run_orfs(work, flow_home, work / "flow.log")
-
     tail = Path(PLATFORM) / DESIGN / "base"
     results = work / "results" / tail
     reports = work / "reports" / tail
     logs = work / "logs" / tail
-    for name in ("6_final.odb", "6_final.spef", "6_final.v", "6_final.gds"):
+    run_orfs(work, flow_home, work / "flow.log", results)
+
+    for name in ("6_final.odb", "6_final.spef", "6_final.v", "6_final.gds", "6_final.cdl"):
         if not (results / name).exists():
             raise FlowError(f"the flow left no {name} in {results}")
 
+    # Routed cells from the CDL, fill cells left out
     netlist = results / "6_final.v"
-    powerdown.check_kit_cells(netlist)
+    powerdown.check_assigns(netlist)
+    cells = powerdown.read_cdl(results / "6_final.cdl", powerdown.cell_pins(powerdown.CELL_SPICE))
+    powerdown.check_kit_cells(cells)
+
     setup, hold, release, sdf_files = corner_timing(work, results, reports, platform_dir)
     violations = route_violations(logs, reports)
 
@@ -216,10 +216,10 @@ def main():
             print(f"{corner}: release {failure}")
 
     # Power-down current on the cells' transistors
-    currents, _ = powerdown.measure(netlist, work / "powerdown")
+    currents = powerdown.measure(cells, work / "powerdown")
 
     print(f"flow folder: {work}")
-    print(f"cells = {count_cells(netlist)}")
+    print(f"cells = {len(cells.instances)}")
     print(f"flow_minutes = {(time.monotonic() - started) / 60:.1f}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
