@@ -203,6 +203,11 @@ def main():
     powerdown.check_assigns(netlist)
     cells = powerdown.read_cdl(results / "6_final.cdl", powerdown.cell_pins(powerdown.CELL_SPICE))
     powerdown.check_kit_cells(cells)
+    unpowered = powerdown.unpowered_pins(cells)
+    for pin in unpowered:
+        print(f"unpowered: {pin}")
+    # Printed now, because the current simulations refuse a cell off its supply
+    print(f"unpowered_pins = {len(unpowered)}", flush=True)
 
     setup, hold, release, sdf_files = corner_timing(work, results, reports, platform_dir)
     violations = route_violations(logs, reports)
