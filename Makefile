@@ -93,9 +93,10 @@ crossings: rtl
 		else echo "== $$run: FAILED, see build/crossings/$$run.log"; exit 1; fi' sh RUN
 
 # The controller through the kit's OpenROAD flow, with its PD release test and
-# its own VDDD current in power-down at ff, 1.32 V, 85 C on the routed netlist,
-# and that current alone after a fresh flow (neither is part of all)
-.PHONY: flow powerdown
+# its own VDDD current in power-down at ff, 1.32 V, 85 C and while converting
+# at tt, 1.15 V, 27 C on the routed netlist, and each current alone after a
+# fresh flow (none of them is part of all)
+.PHONY: flow powerdown converting
 FLOW_NETLIST = build/flow/results/ihp-sg13g2/runsar_sar/base/6_final.cdl
 
 flow:
@@ -103,6 +104,9 @@ flow:
 
 powerdown: flow
 	$(PYTHON) flow/powerdown.py --netlist $(FLOW_NETLIST)
+
+converting: flow
+	$(PYTHON) flow/converting.py --netlist $(FLOW_NETLIST)
 
 # Datasheet plots in doc/, from fresh runs in build/datasheet (not part of all or check)
 .PHONY: datasheet-plots

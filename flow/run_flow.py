@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Take the SAR controller through the kit's OpenROAD flow, then time, release-test and
-simulate the routed result in power-down."""
+simulate the routed result in power-down and while converting."""
 
 import argparse
 import json
@@ -13,6 +13,7 @@ import sys
 import time
 from pathlib import Path
 
+import converting
 import powerdown
 import release_test
 
@@ -98,6 +99,11 @@ def run_orfs(work, flow_home, log_path, results):
     if result.returncode != 0:
         tail = log_path.read_text().splitlines()[-30:]
         raise FlowError("the flow failed:\n" + "\n".join(tail))
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_sta(script, log_path, work):
@@ -220,8 +226,15 @@ def main():
         for failure in run["failed"]:
             print(f"{corner}: release {failure}")
 
-    # Power-down current on the cells' transistors
+    # Currents on the cells' transistors
+    before = child_cpu()
     currents = powerdown.measure(cells, work / "powerdown")
+    powerdown_cpu = child_cpu() - before
+    before = child_cpu()
+    converting_currents, loads = converting.measure(cells, work / "converting")
+    converting_cpu = child_cpu() - before
+    currents.update(converting_currents)
+    print(converting.describe(loads))
 
     print(f"flow folder: {work}")
     print(f"cells = {len(cells.instances)}")
@@ -234,6 +247,8 @@ def main():
     print(f"release_failures = {sum(run['failures'] for run in runs.values())}")
     for name, value in currents.items():
         print(f"{name} = {value:.4f}")
+    print(f"powerdown_cpu_s = {powerdown_cpu:.1f}")
+    print(f"converting_cpu_s = {converting_cpu:.1f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.1f}")
 
