@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan later added R11 and R12, a reading of the first landed circuit and its waveforms added R13 to R15, the routed controller's power-down run added R16, and a review of the plan's second revision added R17 to R21. Each finding below changed the plan or the design, and the last column names the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan later added R11 and R12, a reading of the first landed circuit and its waveforms added R13 to R15, the routed controller's power-down run added R16, a review of the plan's second revision added R17 to R21, and a review of the controller's clock stop added R22. Each finding below changed the plan or the design, and the last column names the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -118,5 +118,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - high
      - The sampler's fault moves to the bootstrap (C_B at a tenth), shown to fail its row in every sample, aimed at the shortest row that moves with the model's figure.
      - Not built yet, because the bootstrap is not (pending ``sampler_slow_corners``). Today's sampler fault is caught by ``model_sndr_typical``.
+   * - R22
+     - The root gate's AND gate and inverter and the three PD delay cells are set dont-touch before the pdn step, and global_connect skips dont-touch instances (ODB-0383 five times in the pdn log). Their VDD and VSS pins sat on single-pin nets in the routed database and in every netlist written from it, so an LVS of the controller would fail. The layout powered them only because their rails abut the rows'.
+     - medium
+     - ``flow/dont_touch.tcl`` runs ``add_global_connection`` for VDD and VSS and ``global_connect`` before it sets dont-touch. The power-down deck is now written from the flow's own CDL netlist and stops at any cell off its supply. The project's former Verilog reader had put every cell on VDD and VSS by pin name, which hid the fault.
+     - The ``flow`` bench counts the cells' supply pins that are not on VDD or VSS in the CDL netlist, under the project's row ``controller_unpowered_pins`` (0 in ``signoff sim signoff/runsar.toml flow`` on commit c7a39c5, with the slacks, the 30 releases and the 1.29 µA in power-down unchanged).
 
 One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.

@@ -30,6 +30,8 @@ The comparator and SR latch are drawn (doc/comparator.md) and every comparator f
 | Power-down current, VDDA plus VREF plus VDDD buffers | 0.32 µA | at most 2 µA | ff_1p32V_85C | extracted comparator, other blocks schematic |
 | The routed controller's VDDD current in power-down (the project's own row) | 1.29 µA | at most 1.5 µA | ff_1p32V_85C | routed netlist on the kit's cell netlists, flow bench |
 | The whole macro in power-down, analog core plus controller | 1.45 µA (1.62 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above, same run |
+| Supply pins of the routed controller's cells that are not on VDD or VSS (the project's own row) | 0 | 0 | | the flow's CDL netlist, flow bench (`signoff sim signoff/runsar.toml flow` on commit c7a39c5) |
+| The routed controller's VDDD current over one frame of conversion (no row) | 27.3 µA (clock tree 9.65, flip-flops 12.20, other logic 5.02, root gate and PD delay 0.44) | | tt, VDDD 1.15 V, 27 °C | routed netlist on the kit's cell netlists, flow bench on commit c7a39c5 |
 | PD released 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, first frame wrong (the project's own row) | 0 of 30 (15 at each Liberty corner) | 0 | slow and fast | routed netlist with its SDF delays in Icarus, flow bench |
 | Margin of the delayed PD over the root clock's extra edge (the project's own row) | 0.338 ns | at least 0 | fast | routed, OpenSTA |
 | Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at 0.00 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | extracted comparator, other blocks schematic |
@@ -80,11 +82,11 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 | model | the model's block simulations (array, sampler, comparator offset, decision time at two levels, noise), then a 4096-point sine and the static transfer, ten mismatch samples at typical | 94 to 98 s a sample | 75 to 136 s |
 | logic | the controller in Icarus against 399 frames written by the model's SAR search with an ideal comparator | 0.4 s | 0.8 s |
 | reset | the controller in Icarus from power-up and from PD mid-frame, every output checked for X and Z | 0.1 s | 0.3 s |
-| flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, and the power-down current on the kit's cell netlists | 87 s | 114 s |
+| flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, the cells' supply pins in the flow's CDL netlist, and on that netlist with the kit's cell netlists the power-down current and one frame of conversion | 346 s (25 s power-down, 245 s converting) | 334 s |
 
-The wall times are those of each run folder in the sign-off run of the CI run on a fresh clone of commit 0100282, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s` in that run. The decision bench's is from `signoff sim signoff/runsar.toml decision -j 4` on the same tree (93 s for the four corners, with the comparator's extraction), and the offset bench's from `signoff sim signoff/runsar.toml offset --corner tt_1p20V_27C --samples 30 -j 2` on the tree of commit fcb274d (287 s for 30 samples).
+The wall times are those of each run folder in the sign-off run of the CI run on a fresh clone of commit 0100282, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s` in that run. The flow bench's times are from `signoff sim signoff/runsar.toml flow` on commit c7a39c5, which added the converting frame, on this machine while other simulations ran. The decision bench's is from `signoff sim signoff/runsar.toml decision -j 4` on the tree of commit 0100282 (93 s for the four corners, with the comparator's extraction), and the offset bench's from `signoff sim signoff/runsar.toml offset --corner tt_1p20V_27C --samples 30 -j 2` on the tree of commit fcb274d (287 s for 30 samples).
 
-In that CI run the spec check of signoff/runsar.toml took 543 s and its three planted faults 306 s (two convert runs at typical and the logic bench). The whole .ci/run took 15.1 minutes on eight cores and 80.5 CPU-minutes, which it prints at its end. The budget is 150 CPU-minutes. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit 6f21dc0, .ci/run took 40.6 minutes of CI's 120 and 79.2 CPU-minutes, with every spec and fault line as in the eight-core run. The largest shares are the four convert runs (28 CPU-minutes), the ten model samples (16), the midscale and testmode searches (13), the two convert runs of the faults (about 13) and the thirty offset samples (5). A model sample costs about 95 s of CPU, so the sampler fault, which once reran all ten, is now aimed at the model's SNDR of the typical convert run.
+In that CI run the spec check of signoff/runsar.toml took 543 s and its three planted faults 306 s (two convert runs at typical and the logic bench). The whole .ci/run took 15.1 minutes on eight cores and 80.5 CPU-minutes, which it prints at its end. The budget is 150 CPU-minutes. The flow bench's converting frame adds about 4 CPU-minutes to that, and .ci/run has not been run with it. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit 6f21dc0, .ci/run took 40.6 minutes of CI's 120 and 79.2 CPU-minutes, with every spec and fault line as in the eight-core run. The largest shares are the four convert runs (28 CPU-minutes), the ten model samples (16), the midscale and testmode searches (13), the two convert runs of the faults (about 13) and the thirty offset samples (5). A model sample costs about 95 s of CPU, so the sampler fault, which once reran all ten, is now aimed at the model's SNDR of the typical convert run.
 
 ## Use
 
@@ -104,7 +106,7 @@ make check
 
 `make check` builds the DAC netlist, the controller image and the comparator's GDS from source, runs the directed RTL test and pytest, counts the comparator's LU.b and wide-metal spacing violations with the project's own script (`make kit-rules`, which fails on any), then runs `signoff run` on every configuration in `signoff/` (signoff/comparator.toml, then signoff/runsar.toml) and prints `signoff/pending`.
 
-Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the supply and temperature ranges, the test-mode window runs and the five-sample mismatch runs (doc/crossings.md), and `make layout-plot` redraws doc/runsar_comparator_layout.png from the built GDS. `make flow` takes the controller through the kit's OpenROAD flow into build/flow (the flow bench does the same in its run folder, with the release and power-down runs), `make powerdown` simulates that routed controller on the kit's standard-cell netlists in power-down at ff, 1.32 V, 85 °C, and `make datasheet-plots` reruns the model, a decision sweep and the offset samples into build/datasheet and redraws the datasheet's plots.
+Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the supply and temperature ranges, the test-mode window runs and the five-sample mismatch runs (doc/crossings.md), and `make layout-plot` redraws doc/runsar_comparator_layout.png from the built GDS. `make flow` takes the controller through the kit's OpenROAD flow into build/flow (the flow bench does the same in its run folder, with the release, power-down and converting runs), `make powerdown` simulates that routed controller on the kit's standard-cell netlists in power-down at ff, 1.32 V, 85 °C, `make converting` simulates it over one frame of conversion at tt, 1.15 V, 27 °C, and `make datasheet-plots` reruns the model, a decision sweep and the offset samples into build/datasheet and redraws the datasheet's plots.
 
 ## Layout of the repository
 
@@ -113,7 +115,7 @@ Outside CI, `make crossings` runs the shortest bench of each block at the crossi
 | circuits/ | one hand-written SPICE subcircuit a block, and runsar_core, which joins them |
 | scripts/ | the generator of circuits/runsar_cdac.sp and the datasheet's plot script |
 | rtl/ | the controller and its co-simulation wrapper |
-| flow/ | the controller's OpenROAD flow settings, its run script and the power-down simulation of the routed netlist |
+| flow/ | the controller's OpenROAD flow settings, its run script, and the power-down and converting simulations of the routed netlist |
 | benches/ | ngspice decks and the co-simulation fragment |
 | runsar/ | measurement code, the benches' post scripts and commands, the behavioural model and its block simulations |
 | layout/ | the comparator's KLayout script, its picture script and the kit-rule script |

@@ -55,6 +55,7 @@ Each figure names its source (model, schematic, or extracted layout) and the run
 | Power-down current, VDDA plus VREF plus the bench's VDDD interface buffers | 0.32 µA (VDDA 0.163, VREF 0.0001, buffers 0.161) | at most 2 µA | ff_1p32V_85C | schematic, extracted comparator |
 | The routed controller's own VDDD current in power-down (the project's own row) | 1.29 µA, all of it leakage | at most 1.5 µA | ff_1p32V_85C | routed netlist on the kit's cell netlists, flow bench |
 | The whole macro in power-down, analog core plus controller | 1.45 µA (1.62 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above |
+| The routed controller's own VDDD current over one frame of conversion | 27.3 µA | | tt, VDDD 1.15 V, 27 °C | routed netlist on the kit's cell netlists, flow bench (`signoff sim signoff/runsar.toml flow` on commit c7a39c5) |
 | PD released 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, first frame wrong | 0 of 30 (15 at each Liberty corner) | 0 | slow and fast | routed netlist with its SDF delays in Icarus, flow bench |
 | Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at 0.00 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | schematic, extracted comparator |
 | SNDR, −1 dBFS sine near Nyquist, ten mismatch samples | 48.43 dB worst (48.43 to 48.75) | at least 46 dB | tt_1p20V_27C | model |
@@ -99,6 +100,20 @@ The delay of each bottom plate behind its input, and its change over the input r
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so both noise figures are estimates from .noise. The comparator's is the input pair's gate-referred noise at its bias at the onset of regeneration (tail and drain voltages from the model's own decision run), integrated from 2 MHz to 1/(2T), where T is the time from LATCH to that onset (0.50 ns at typical). The latch devices' own noise, referred to the gates by G = 0.48, is left out. The top plates' noise is the integrated .noise of the top-plate difference in the tracking state, which the top switches hold when they open. Both are referred to the input by the array's gain.
+
+## Controller supply current
+
+The controller draws 27.3 µA from VDDD while it converts at 2 MS/s, at tt, VDDD 1.15 V, 27 °C. Most of it goes to the clock tree and the flip-flops, which switch at every clock edge whatever the data.
+
+| Cell group | Cells | VDDD current |
+|---|---|---|
+| Clock tree, with its four delay buffers and the frame clock gate | 16 | 9.65 µA |
+| Flip-flops | 26 | 12.20 µA |
+| Other logic, with the hold buffers on TC | 125 | 5.02 µA |
+| Root gate and PD delay | 5 | 0.44 µA |
+| Whole controller | 172 | 27.31 µA |
+
+The flow bench simulates the routed netlist on the kit's cell netlists over the first frame after PD release, with each group on its own VDDD source (`signoff sim signoff/runsar.toml flow` on commit c7a39c5). CMP gives the decisions of an input at code 170, 1 ns after each falling CLK edge of the search, so it changes at every trial, and the bench checks that the frame ends with CODE 170 and DONE. Each output that the core takes is loaded by the gate charge that the core's own drivers and timing block draw on a rising edge, found by a short simulation of those two blocks at the same corner: 3.9 fF on each DAC bit, 2.3 fF on SAMPLE and 1.4 fF on FIRE. CODE and DONE carry 10 fF each. The wiring between the controller and the core is not included, because the macro is not assembled yet. The analog core's own current is given in the figures above.
 
 ## Wake-up and power-down
 

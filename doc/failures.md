@@ -49,3 +49,7 @@ Seen in the directed RTL test (`make rtl-test`) once the root gate became CLK AN
 ## Sampler gates starved near mid-range at the slow corners
 
 Seen in the agreement bench, which is now part of the convert bench, at ss_1p08V_m40C (CI run on commit 88dd835): the model's SNDR is 32.7 dB, with HD3 at −36 dBc, against 48.5 dB at typical. Cause: at 1.08 V and −40 °C a bottom-plate gate has little drive on either device for inputs near 0.5 V, so the plates of the middle bits lag their input by up to 20 ns there and by 1.3 ns near the rails. Not fixed yet: gates twice and four times as wide gave 40.1 and 41.0 dB in the model, so the mend needs more gate drive near mid-range (pending `sampler_slow_corners`).
+
+## Kept cells left off the supply nets
+
+Found in design review R22 from the pdn step's log (ODB-0383 five times): the root gate's two cells and the three PD delay cells had their VDD and VSS pins on single-pin nets in the routed database, and a CDL netlist written from the flow of commit 4b4f419 showed them as `_unconnected_0` to `_unconnected_9`. The layout still powered them through their abutting rails, but an LVS of the controller would fail. The power-down run could not see it, because the project's own Verilog-to-SPICE writer put every cell on VDD and VSS by pin name. Cause: dont_touch.tcl sets the five cells dont-touch at the start of the floorplan step, and the pdn step's global_connect skips dont-touch instances. Fix: dont_touch.tcl runs add_global_connection for VDD and VSS and global_connect before it marks the cells. A run of flow/run_flow.py with that change alone gave the same setup, hold and release-edge slacks, 0 failed releases of 30 and 1.2908 µA in power-down, and the CDL differed only in those ten pins. The power-down deck is now written from the CDL itself and stops at a cell off its supply, and the flow bench counts such pins under the row `controller_unpowered_pins`.
