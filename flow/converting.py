@@ -227,9 +227,7 @@ def main():
                         help="run folder, outside the repository")
     arguments = parser.parse_args()
 
-    path = arguments.netlist.resolve()
-    powerdown.check_assigns(path.with_suffix(".v"))
-    netlist = powerdown.read_cdl(path, powerdown.cell_pins(CELL_SPICE))
+    netlist = powerdown.routed_netlist(arguments.netlist.resolve())
     currents, loads = measure(netlist, arguments.work.resolve())
     print(describe(loads))
     for name, value in currents.items():

@@ -171,6 +171,15 @@ def check_kit_cells(netlist):
         raise PowerDownError(f"{CLOCK} must reach the root gate alone, but drives {on_clock}")
 
 
+def routed_netlist(path):
+    """The flow's CDL netlist, checked against the kit's cells and against the routed Verilog beside it."""
+    path = Path(path)
+    check_assigns(path.with_suffix(".v"))
+    netlist = read_cdl(path, cell_pins(CELL_SPICE))
+    check_kit_cells(netlist)
+    return netlist
+
+
 # Decks
 
 def node(port):
@@ -324,10 +333,7 @@ def main():
                         help="run folder, outside the repository")
     arguments = parser.parse_args()
 
-    path = arguments.netlist.resolve()
-    check_assigns(path.with_suffix(".v"))
-    netlist = read_cdl(path, cell_pins(CELL_SPICE))
-    check_kit_cells(netlist)
+    netlist = routed_netlist(arguments.netlist.resolve())
     figures = measure(netlist, arguments.work.resolve())
     print(f"cells = {len(netlist.instances)}")
     for name, value in figures.items():

@@ -205,10 +205,7 @@ def main():
             raise FlowError(f"the flow left no {name} in {results}")
 
     # Routed cells from the CDL, fill cells left out
-    netlist = results / "6_final.v"
-    powerdown.check_assigns(netlist)
-    cells = powerdown.read_cdl(results / "6_final.cdl", powerdown.cell_pins(powerdown.CELL_SPICE))
-    powerdown.check_kit_cells(cells)
+    cells = powerdown.routed_netlist(results / "6_final.cdl")
     unpowered = powerdown.unpowered_pins(cells)
     for pin in unpowered:
         print(f"unpowered: {pin}")
@@ -219,7 +216,7 @@ def main():
     violations = route_violations(logs, reports)
 
     # PD releases at both corners
-    runs = release_test.run(netlist, sdf_files, work / "release")
+    runs = release_test.run(results / "6_final.v", sdf_files, work / "release")
     for corner, run in runs.items():
         print(f"{corner}: {run['releases']} releases, {run['failures']} failed, "
               f"CLK to SAMPLE {run['sample_delay_ns']:.3f} ns, {run['iopaths']} IOPATH")
