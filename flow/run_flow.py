@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Take the SAR controller through the kit's OpenROAD flow, then time, release-test and
-simulate the routed result in power-down."""
+simulate the routed result in power-down and while converting."""
 
 import argparse
 import json
@@ -13,6 +13,7 @@ import sys
 import time
 from pathlib import Path
 
+import converting
 import powerdown
 import release_test
 
@@ -82,14 +83,16 @@ def strip_behavioural_cells(source, target):
     target.write_text(text)
 
 
-def run_orfs(work, flow_home, log_path):
+def run_orfs(work, flow_home, log_path, results):
     environment = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=str(flow_home))
+    # The CDL target is only known by its absolute path.
     command = [
         "make", "-f", str(flow_home / "Makefile"),
         f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
         f"WORK_HOME={work}",
         "NUM_CORES=2",
         "finish",
+        str(results / "6_final.cdl"),
     ]
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
@@ -98,10 +101,9 @@ def run_orfs(work, flow_home, log_path):
         raise FlowError("the flow failed:\n" + "\n".join(tail))
 
 
-def count_cells(netlist):
-    """Instances of the kit's cells, fill and tap cells excluded."""
-    names = re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", netlist.read_text(), re.M)
-    return sum(1 for name in names if not name.startswith(("sg13g2_fill", "sg13g2_decap")))
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_sta(script, log_path, work):
@@ -192,34 +194,47 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     strip_behavioural_cells(RTL, work / "src" / "runsar_sar.sv")
 
-    run_orfs(work, flow_home, work / "flow.log")
-
     tail = Path(PLATFORM) / DESIGN / "base"
     results = work / "results" / tail
     reports = work / "reports" / tail
     logs = work / "logs" / tail
-    for name in ("6_final.odb", "6_final.spef", "6_final.v", "6_final.gds"):
+    run_orfs(work, flow_home, work / "flow.log", results)
+
+    for name in ("6_final.odb", "6_final.spef", "6_final.v", "6_final.gds", "6_final.cdl"):
         if not (results / name).exists():
             raise FlowError(f"the flow left no {name} in {results}")
 
-    netlist = results / "6_final.v"
-    powerdown.check_kit_cells(netlist)
+    # Routed cells from the CDL, fill cells left out
+    cells = powerdown.routed_netlist(results / "6_final.cdl")
+    unpowered = powerdown.unpowered_pins(cells)
+    for pin in unpowered:
+        print(f"unpowered: {pin}")
+    # Printed now, because the current simulations refuse a cell off its supply
+    print(f"unpowered_pins = {len(unpowered)}", flush=True)
+
     setup, hold, release, sdf_files = corner_timing(work, results, reports, platform_dir)
     violations = route_violations(logs, reports)
 
     # PD releases at both corners
-    runs = release_test.run(netlist, sdf_files, work / "release")
+    runs = release_test.run(results / "6_final.v", sdf_files, work / "release")
     for corner, run in runs.items():
         print(f"{corner}: {run['releases']} releases, {run['failures']} failed, "
               f"CLK to SAMPLE {run['sample_delay_ns']:.3f} ns, {run['iopaths']} IOPATH")
         for failure in run["failed"]:
             print(f"{corner}: release {failure}")
 
-    # Power-down current on the cells' transistors
-    currents, _ = powerdown.measure(netlist, work / "powerdown")
+    # Currents on the cells' transistors
+    before = child_cpu()
+    currents = powerdown.measure(cells, work / "powerdown")
+    powerdown_cpu = child_cpu() - before
+    before = child_cpu()
+    converting_currents, loads = converting.measure(cells, work / "converting")
+    converting_cpu = child_cpu() - before
+    currents.update(converting_currents)
+    print(converting.describe(loads))
 
     print(f"flow folder: {work}")
-    print(f"cells = {count_cells(netlist)}")
+    print(f"cells = {len(cells.instances)}")
     print(f"flow_minutes = {(time.monotonic() - started) / 60:.1f}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
@@ -229,6 +244,8 @@ def main():
     print(f"release_failures = {sum(run['failures'] for run in runs.values())}")
     for name, value in currents.items():
         print(f"{name} = {value:.4f}")
+    print(f"powerdown_cpu_s = {powerdown_cpu:.1f}")
+    print(f"converting_cpu_s = {converting_cpu:.1f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.1f}")
 
