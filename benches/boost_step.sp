@@ -1,0 +1,90 @@
+runsar boost_step: -FS, +FS and -FS conversions from a 50 ohm source
+
+.include $ROOT/circuits/runsar_core.sp
+.include $ROOT/benches/sar_io.inc
+
+* Operating levels
+.param vddd={vdd-0.05} vcm=0.70
+.param period=41.6667n release=104n
+.param lsb={2*vref/256}
+
+* Inputs at the centres of codes 0 and 255
+* Each conversion leaves every bottom plate of a side at the rail opposite
+* the next input, so the second frame's tracking starts with the P plates
+* at VSS under a high VINP, and the third with the N plates at VSS under a
+* high VINN.
+.param vlow={(0-128+0.5)*lsb} vhigh={(255-128+0.5)*lsb}
+
+* Input steps fall in the hold phase, about 160 ns after each sampling instant
+.param tstep={release + 8*period + 100n}
+.param tedge=1n
+
+* Supplies and references, 1 ohm each
+VDDA vdda_source 0 {vdd}
+RDDA vdda_source vdda 1
+VDDD vddd_source 0 {vddd}
+RDDD vddd_source vddd 1
+VREF vref_source 0 {vref}
+RREF vref_source vref 1
+VCM vcm_source 0 {vcm}
+RCM vcm_source vcm 1
+
+* Differential input, 50 ohm a side
+* A stiff source holds the input up while the plates are still at the
+* opposite rail, which is the worst case for the boosted gates.
+VINP vinp_source 0 pwl(0 {0.5+vlow/2}
++ {tstep} {0.5+vlow/2} {tstep+tedge} {0.5+vhigh/2}
++ {tstep+500n} {0.5+vhigh/2} {tstep+500n+tedge} {0.5+vlow/2})
+VINN vinn_source 0 pwl(0 {0.5-vlow/2}
++ {tstep} {0.5-vlow/2} {tstep+tedge} {0.5-vhigh/2}
++ {tstep+500n} {0.5-vhigh/2} {tstep+500n+tedge} {0.5-vlow/2})
+RINP vinp_source vinp 50
+RINN vinn_source vinn 50
+
+* Clock and controls, 50 ohm and 1 ns edges
+VCLK clk_source 0 pulse(0 {vddd} 0 1n 1n {period/2-1n} {period})
+RCLK clk_source clk 50
+VPD pd_source 0 pwl(0 {vddd} {release} {vddd} {release+1n} 0)
+RPD pd_source pd 50
+VTM tm_source 0 0
+RTM tm_source tm 50
+VTC tc_source 0 0
+RTC tc_source tc 50
+
+* Controller and interface
+XSAR clk pd tm tc tc tc tc tc tc tc tc cmpraw
++ code7 code6 code5 code4 code3 code2 code1 code0 done cmp
++ dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 sample fire vddd 0 runsar_sar_io
+
+* Analog core
+XCORE vinp vinn vcm vref clk pd sample fire
++ dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmpraw vdda 0 runsar_core
+
+* Pin loads
+CL7 code7 0 10f
+CL6 code6 0 10f
+CL5 code5 0 10f
+CL4 code4 0 10f
+CL3 code3 0 10f
+CL2 code2 0 10f
+CL1 code1 0 10f
+CL0 code0 0 10f
+CLD done 0 10f
+CLC cmp 0 10f
+
+* Run
+* The third conversion's DONE rises near 1.71 us.
+.control
+set num_threads=1
+save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(xcore.top) v(vinp_source) v(vinn_source)
+save v(vdda) v(vinp) v(vinn) v(xcore.boost) v(xcore.liftb) v(xcore.gbp) v(xcore.gbn)
+save v(xcore.xbsp.top) v(xcore.xbsp.bot) v(xcore.xbsp.pg) v(xcore.xbsp.off)
+save v(xcore.xbsn.top) v(xcore.xbsn.bot) v(xcore.xbsn.pg) v(xcore.xbsn.off)
+save v(xcore.botp7) v(xcore.botp6) v(xcore.botp5) v(xcore.botp4) v(xcore.botp3) v(xcore.botp2) v(xcore.botp1) v(xcore.botp0) v(xcore.botpd)
+save v(xcore.botn7) v(xcore.botn6) v(xcore.botn5) v(xcore.botn4) v(xcore.botn3) v(xcore.botn2) v(xcore.botn1) v(xcore.botn0) v(xcore.botnd)
+tran 0.5n 1.76u
+write boost_step.raw
+.endc
+
+.end

@@ -10,7 +10,7 @@ The four sign-off corners pair slow transistors with low supply and fast transis
 | ff_1p32V_85C_wcs | ff | 1.32 V | 85 C | wcs |
 | ss_1p08V_m40C_bcs | ss | 1.08 V | −40 C | bcs |
 
-In the first three the passives follow the transistors as in sign-off (bcs with ff, wcs with ss), and VREF is 1.0 V at every corner. The corners live in crossings/runsar_crossings.toml, which includes signoff/runsar.toml, so cells, benches and [spice] are shared and only the corners, the test-mode window bench and two rows are added. It sits outside signoff/ because `make signoff` runs every configuration there.
+In the first three the passives follow the transistors as in sign-off (bcs with ff, wcs with ss), and VREF is 1.0 V at every corner. The corners live in crossings/runsar_crossings.toml, which includes signoff/runsar.toml, so cells, benches and [spice] are shared and only the corners, the test-mode window bench, the two bootstrap benches and their rows are added. It sits outside signoff/ because `make signoff` runs every configuration there.
 
 ## Running
 
@@ -18,7 +18,7 @@ In the first three the passives follow the transistors as in sign-off (bcs with 
 make crossings
 ```
 
-The target builds the controller image if needed and runs, one bench at one corner each: decision and convert at the five crossings, the test-mode window at TC = 0 and 255 at ss_1p08V_m40C and ff_1p32V_85C, and five-sample mismatch runs of convert and midscale at typical. Since commit fcb274d the convert bench also runs the model's block simulations beside its DC run, and midscale searches from a pair of runs at the expected trip in place of a bisection, so a rerun costs about 40 % more for convert and less for midscale. The results below are from the runs named with them, on the earlier benches. Each run writes build/crossings/NAME.log and its run folder build/crossings/NAME/. The target fails when any run fails or misses a row, after all of them have finished. The mismatch runs simulate two samples at once and the others one each, with at most three runs going. A midscale search starts with both ends of its bisection at once, so up to eight simulations share the machine for a few minutes, and four or five after that. In the recorded runs, on a machine shared with other simulations, a convert run took about 15 minutes, a decision run under a minute, a test-mode window run 2.5 minutes, and the midscale mismatch run about 25 minutes with all six of its searches at once (-j 6).
+The target builds the controller image if needed and runs, one bench at one corner each: decision and convert at the five crossings, the test-mode window at TC = 0 and 255 at ss_1p08V_m40C and ff_1p32V_85C, the stiff-source step at ff_1p32V_85C and tt_1p20V_27C, the bootstrap bench at tt_1p20V_27C, ff_1p32V_85C and ss_1p08V_m40C, and five-sample mismatch runs of convert and midscale at typical. Since commit fcb274d the convert bench also runs the model's block simulations beside its DC run, and midscale searches from a pair of runs at the expected trip in place of a bisection, so a rerun costs about 40 % more for convert and less for midscale. The results below are from the runs named with them, on the earlier benches. Each run writes build/crossings/NAME.log and its run folder build/crossings/NAME/. The target fails when any run fails or misses a row, after all of them have finished. The mismatch runs simulate two samples at once and the others one each, with at most three runs going. A midscale search starts with both ends of its bisection at once, so up to eight simulations share the machine for a few minutes, and four or five after that. In the recorded runs, on a machine shared with other simulations, a convert run took about 15 minutes, a decision run under a minute, a test-mode window run 2.5 minutes, and the midscale mismatch run about 25 minutes with all six of its searches at once (-j 6).
 
 A subset is run by naming it, for example:
 
@@ -60,6 +60,29 @@ runsar/testmode_window.py prints:
 | code, ideal, code_error_lsb | the normal frame's CODE at its DONE, floor(Vin/LSB) + 128, and their difference |
 
 The extremes run up to the next sampling instant rather than the end of the test frame because the high plate peaks as the top switches close, 30 to 45 mV above its level during the frame. The post fails when there are fewer than two sampling instants, when DONE comes in the test frame (TM was not taken), or when there is not exactly one DONE within ten periods after the normal frame's sampling instant. The row testmode_window holds code_error_lsb to at most 3 LSB.
+
+## Bootstrapped gates
+
+Each side's bottom-plate NMOS halves take their gate from one bootstrap. Two short benches look at the bootstraps outside CI.
+
+### Stiff-source step
+
+benches/boost_step.sp is the convert deck cut to three conversions, with 50 Ω in place of 1 kΩ on each input and PD released at 104 ns. The input starts at the centre of code 0, steps to the centre of code 255 in the first conversion's hold phase, and steps back in the second's. A conversion at code 0 leaves every P plate at VSS, so the second frame starts tracking with the P plates at the rail opposite VINP (0.998 V), and the code 255 conversion does the same to the N side for the third frame. This is the case of design review R18. A stiff source makes it worse, because the input does not sag while it charges the plates, so the boosted gate can run ahead of them.
+
+runsar/boost_step.py prints each conversion's code and ideal code, code_error_lsb, and the boosted-device figures of the convert bench (boost_gs_DEVICE_v, boost_gd_DEVICE_v and their largest, boost_stress_v). After printing them it fails the run when any code differs from its ideal, and it refuses a run whose inputs are not at codes 0, 255 and 0. The row boost_step_stress holds boost_stress_v to at most 1.5 V at ff_1p32V_85C.
+
+### Bootstrap supply and gate drive
+
+benches/bootstrap.sp joins the timing block, sampler, array, drivers and both bootstraps as runsar_core does, with the same wire loads, but leaves out the comparator and puts the bootstraps on their own 1 Ω supply (VBOOT). Sources stand in for the controller. SAMPLE is high for four periods and low for eight, FIRE is its complement, and both change 0.5 ns after a rising CLK edge. The first sampling instant is the seventh rising edge after PD release, as in the controller. The DAC is held at code 254, which is where the search ends for this input, so the top plates stay near VCM while the drivers are on. The input is the centre of code 254 (VINP 0.994 V, VINN 6 mV) through 1 kΩ. PD is released at 600 ns and four frames follow.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| bootstrap_current_ua | VBOOT current averaged from the first to the fourth sampling instant (three frames) | bootstrap_current, at most 1 µA at tt_1p20V_27C |
+| bootstrap_powerdown_ua | VBOOT current in power-down with the clock running, averaged over the nine clock periods that end 10 ns before PD release | bootstrap_powerdown, at most 0.1 µA at ff_1p32V_85C |
+| boost_vgs_v | boosted gate minus its input 1 ns before each sampling instant, the least over the four instants and both sides | boost_vgs, at least 0.95 V at ss_1p08V_m40C |
+| boost_release_ns | least time from a boosted gate falling through a tenth of VDDA to DRIVE rising, as convert measures it | none |
+
+The bootstrap's budget is 0.2 pC a side a conversion, which is 0.8 µA for both sides at 2 MS/s, and the row holds them to the rounded 1 µA. The power-down current is a few picoamperes at slow and cold, so the bench lists bootstrap_powerdown_ua in as_printed.
 
 ## Results
 
@@ -124,3 +147,24 @@ Convert: commit a76d24b (comparator schematic), `signoff sim crossings/runsar_cr
 | 5 | 0 LSB | +1.83 mV (+0.23 LSB) | met |
 
 The mid-scale transition follows the comparator's own offset in each sample, whose sigma over 30 samples is in the README. The bisection resolves 0.05 LSB (0.39 mV), so sample 4 and the nominal run share a grid point.
+
+### Bootstrapped gates
+
+Commit fa6cebc with these benches added, `signoff sim crossings/runsar_crossings.toml BENCH --corner CORNER --samples 0 -j 1`, one or two runs at a time. CPU time is the user plus system time of that command. `--corner` judges every row of the bench at the corner that is run.
+
+| Corner | Codes / ideal | boost_stress_v | Largest figure | Boosted gate over a plate, first 20 ns of tracking | CPU | Result |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 0/0, 255/255, 0/0 | 1.313 V | boost_gd_sampler6_v | 1.081 V | 126 s | met |
+| ff_1p32V_85C | 1/0, 254/255, 1/0 | 1.385 V | boost_gd_bootstrap_bottom_v | 1.171 V | 147 s | failed, code error |
+
+The boosted gates reach 2.06 V at tt_1p20V_27C and 2.15 V at ff_1p32V_85C, but the PMOS halves have carried the plates to within about 0.1 V of the input by the time LIFTB falls, so a gate never leads a plate by more than 1.17 V. The largest sampler figure is a gate still at VSS against a plate of the other side, which the top plates kick about 0.3 V above VREF (1.33 V at ff_1p32V_85C) as the top switches close at the start of tracking. The largest figure at ff_1p32V_85C is the bottom-plate switch of the bootstrap, whose drain dips 70 mV under VSS as the boost starts. At ff_1p32V_85C the post failed the run on its codes, so the row boost_step_stress was not judged, and the figures above are from the run's post.log.
+
+The ff_1p32V_85C code errors are not made by the bootstraps. The run's own deck, run again directly in ngspice with the top plates also saved, gave the same codes and the same boost_stress_v. 0.3 ns before the last LATCH edge of the first conversion the top plates differ by +3.10 mV (0.40 LSB) with the sign that drops bit 0, and 0.2 ns after it, while the input pair integrates, by −1.75 mV, so the comparator keeps the bit and the code reads 1. The other two conversions show the same in mirror. Over the search the plate difference departs from the array's halving by about 0.5 mV, so the charge that the top switches could lose does not move the code here. The difference changes sign inside the comparator's integration window, which is the kick described in Design failures under "Converter offset from the comparator's kick on unequal bottom plates", here at a full-scale trial code, where every driver of a side pulls the same way.
+
+| Corner | bootstrap_current_ua | bootstrap_powerdown_ua | boost_vgs_v | boost_release_ns | CPU | Result |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.185 | 1.67e-4 | 1.055 | 0.724 | 50 s | met |
+| ff_1p32V_85C | 0.225 | 8.47e-3 | 1.143 | 0.747 | 51 s | met |
+| ss_1p08V_m40C | 0.164 | 8.38e-6 | 0.957 | 0.594 | 46 s | met |
+
+At 0.225 µA the two bootstraps draw about 0.056 pC a side a conversion at ff_1p32V_85C, under a third of their budget. The gate drive at ss_1p08V_m40C is 7 mV above the 0.95 V that the plan asks, and it is the P side's at VINP = 0.994 V.
