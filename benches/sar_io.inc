@@ -6,9 +6,13 @@
 + DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 SAMPLE FIRE VDDD VSS
 
 * inputs, MSB of the input vector first
+* The inputs reach the logic 10 ps after they cross VDDD/2. With 1 ps the
+* convert run at ss, 1.08 V, -40 C stopped with 'timestep too small' just as
+* CLK crossed the threshold at 4.48 us, and so did the same run with bcs
+* passives.
 Ainputs [CMPIN TC7 TC6 TC5 TC4 TC3 TC2 TC1 TC0 TM PD CLK]
 + [d_cmp d_tc7 d_tc6 d_tc5 d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_tm d_pd d_clk] sar_in
-.model sar_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
+.model sar_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 * logic
 Asar [d_cmp d_tc7 d_tc6 d_tc5 d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_tm d_pd d_clk]

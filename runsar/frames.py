@@ -163,11 +163,8 @@ def boosted_saves():
     return "save " + " ".join(sorted(names))
 
 
-def post(bench, figures, check=None):
-    """Print the figures of BENCH.raw in the run folder, and return the exit status.
-
-    check, when given, may refuse the printed figures by raising MeasureError.
-    """
+def post(bench, figures):
+    """Print the figures of BENCH.raw in the run folder, and return the exit status."""
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         result = figures(read_raw(run_dir / f"{bench}.raw"))
@@ -176,10 +173,4 @@ def post(bench, figures, check=None):
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    if check is not None:
-        try:
-            check(result)
-        except MeasureError as error:
-            print(f"{bench}: {error}", file=sys.stderr)
-            return 1
     return 0

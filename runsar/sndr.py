@@ -42,6 +42,11 @@ def parameters(parts):
                    for delays in side.values()]
         figures["sampler_delta_tau_ns"] = 1e9 * max(spreads)
         figures["sampler_tau_msb_ns"] = 1e9 * float(np.mean(parts.sampler.delay_p["7"]))
+        # the held input lags the source by the plates' capacitance-weighted delay
+        weights = model.Converter(parts, noise=False).plate_weights()
+        delays = [np.mean((parts.sampler.delay_p[plate] + parts.sampler.delay_n[plate]) / 2)
+                  for plate in blocks.PLATES]
+        figures["sampler_delay_ns"] = 1e9 * float(np.dot(weights, delays))
     return figures
 
 

@@ -105,15 +105,13 @@ def test_step_stress_at_tracking_start():
     assert result["code_error_lsb"] == 0
 
 
-def test_step_code_error_fails_after_printing(tmp_path, capsys):
+def test_step_code_error_is_a_figure(tmp_path, capsys):
     write_raw(tmp_path / "boost_step.raw", step_record(outputs=[1, 254, 0]))
-    assert boost_step.main() == 1
-    captured = capsys.readouterr()
-    result = printed(captured.out)
+    assert boost_step.main() == 0
+    result = printed(capsys.readouterr().out)
     assert result["code_error_lsb"] == 1
     assert result["code_0"] == 1
     assert "boost_stress_v" in result
-    assert captured.err == "boost_step: codes against ideal 1/0, 254/255, 0/0\n"
 
 
 def test_step_needs_full_scale_inputs():

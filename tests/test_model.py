@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from runsar import blocks, frames, measure, model
+from runsar import blocks, frames, measure, model, sndr
 from runsar.measure import MeasureError
 
 LSB = 2.0 / 256
@@ -209,3 +209,14 @@ def test_array_levels_refuse_a_short_run(corner):
     keep = record["time"] < 500e-9
     with pytest.raises(MeasureError):
         blocks.array_levels({name: values[keep] for name, values in record.items()}, 1.0)
+
+
+def test_sampler_parameters(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    # every plate 1 ns behind at the rails and 2 ns at mid-scale
+    parts = ideal_blocks(delays=lambda v: 1e-9 + 4e-9 * v * (1 - v))
+    parts.integration = {"time": 0.5e-9}
+    figures = sndr.parameters(parts)
+    assert figures["sampler_delta_tau_ns"] == pytest.approx(1.0)
+    assert figures["sampler_tau_msb_ns"] == pytest.approx(1e9 * np.mean(1e-9 + 4e-9 * np.linspace(0, 1, 21) * (1 - np.linspace(0, 1, 21))))
+    assert figures["sampler_delay_ns"] == pytest.approx(figures["sampler_tau_msb_ns"])

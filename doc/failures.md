@@ -48,8 +48,26 @@ Seen in the directed RTL test (`make rtl-test`) once the root gate became CLK AN
 
 ## Sampler gates starved near mid-range at the slow corners
 
-Seen in the agreement bench, which is now part of the convert bench, at ss_1p08V_m40C (CI run on commit 88dd835): the model's SNDR is 32.7 dB, with HD3 at −36 dBc, against 48.5 dB at typical. Cause: at 1.08 V and −40 °C a bottom-plate gate has little drive on either device for inputs near 0.5 V, so the plates of the middle bits lag their input by up to 20 ns there and by 1.3 ns near the rails. Not fixed yet: gates twice and four times as wide gave 40.1 and 41.0 dB in the model, so the mend needs more gate drive near mid-range (pending `sampler_slow_corners`).
+Seen in the agreement bench, which is now part of the convert bench, at ss_1p08V_m40C (CI run on commit 88dd835): the model's SNDR is 32.7 dB, with HD3 at −36 dBc, against 48.5 dB at typical. Cause: at 1.08 V and −40 °C a bottom-plate gate has little drive on either device for inputs near 0.5 V, so the plates of the middle bits lag their input by up to 20 ns there and by 1.3 ns near the rails. Gates twice and four times as wide gave 40.1 and 41.0 dB in the model, so width was no mend. Fix: the NMOS halves take their gate from one bootstrap a side (runsar_bootstrap), about 0.95 V above the input at that corner whatever the input. The model then gives 48.5 dB there with Δτ of 0.65 ns (`signoff sim signoff/runsar.toml model --corner ss_1p08V_m40C`), and the NMOS halves are a third of their former width.
+
+## Bootstrap capacitor's lower plate pulled below VSS at the start of the boost
+
+Seen in a short copy of the convert deck with the bootstrap's nodes saved, run by hand at tt_1p20V_27C and ff_1p32V_85C on the first bootstrap: at every start of tracking the capacitor's lower plate fell to −0.42 V for about a nanosecond, and BOOST's gate-to-source voltage on the start device reached 1.61 V at typical and 1.71 V at ff. Cause: the lower plate was released from VSS by the same edge that connected the upper plate to the gates. For that moment the lower plate floated on its junctions, the upper plate shared its charge with the gates, and the lower plate followed it down until the slow input device caught it. Fix: the timing block releases the lower plate (LIFTB) one delay after BOOST, so the gates first rise to about VDDA with the plate held, and only then follow the input. The dip fell to −0.12 V at ff.
+
+At PD release both phases came from gates whose inputs were already high, so LIFTB, one NAND gate, fell before BOOST, one NAND gate and an inverter, and the dip came back at release. LIFTB is now made from BOOST and a delayed copy of it, so it can only fall after BOOST has risen.
+
+## Boosted gate lifted at turn-off
+
+Seen in the same deck at ff_1p32V_85C: when tracking ended the upper plate rose from 1.22 V to 1.59 V, and a gate stood 1.38 V above its input for some 0.2 ns, more than VDDA. Cause: the device that turned the connecting PMOS off pulled its gate to VDDA at once, while the follower NMOS still tied that gate to the capacitor's lower plate, so the fight charged the lower plate up by 0.38 V and the capacitor carried the gates with it. With 1 V of input that would have put about 1.6 V on the sampler's NMOS halves. Fix: the connecting PMOS is turned off by a weak long PMOS from the upper plate, gated by the boosted gate itself, so it only acts once the gate has fallen and the follower has let go. The gate now falls without a bump, and the largest voltage on any boosted device at ff_1p32V_85C is 1.38 V, on the lower plate's grounding device.
+
+## A tenth of the bootstrap capacitor passes at typical
+
+The plan's example of the sampler's planted fault was the bootstrap capacitor at a tenth of its value. In the model at tt_1p20V_27C that gave 46.87 dB with Δτ of 2.9 ns (`signoff sim signoff/runsar.toml model --corner tt_1p20V_27C --samples 0` on a copy of the project with l=1.15u), over the 46 dB limit. The gates still rise about half of VDDA over the input, and the PMOS halves carry the high inputs. A fault that its row cannot see in every sample is no check, so the planted fault is now the capacitor's lower plate wired to VSS, which starves the gates as the input rises: 43.66 to 44.64 dB over the ten model samples at typical. A hundredth of the capacitor gave 40.99 dB, but it is a less likely slip.
 
 ## Kept cells left off the supply nets
 
 Found in design review R22 from the pdn step's log (ODB-0383 five times): the root gate's two cells and the three PD delay cells had their VDD and VSS pins on single-pin nets in the routed database, and a CDL netlist written from the flow of commit 4b4f419 showed them as `_unconnected_0` to `_unconnected_9`. The layout still powered them through their abutting rails, but an LVS of the controller would fail. The power-down run could not see it, because the project's own Verilog-to-SPICE writer put every cell on VDD and VSS by pin name. Cause: dont_touch.tcl sets the five cells dont-touch at the start of the floorplan step, and the pdn step's global_connect skips dont-touch instances. Fix: dont_touch.tcl runs add_global_connection for VDD and VSS and global_connect before it marks the cells. A run of flow/run_flow.py with that change alone gave the same setup, hold and release-edge slacks, 0 failed releases of 30 and 1.2908 µA in power-down, and the CDL differed only in those ten pins. The power-down deck is now written from the CDL itself and stops at a cell off its supply, and the flow bench counts such pins under the row `controller_unpowered_pins`.
+
+## Timestep collapse at a clock edge at slow and cold
+
+Seen in `signoff sim signoff/runsar.toml convert` at ss_1p08V_m40C once the bootstraps were in: ngspice stopped with 'timestep too small' at 4.4796 µs, 'cause unrecorded', before the third comparison of the eighth conversion. The same deck with bcs passives had stopped at the same instant before the bootstraps existed (the crossing ss_1p08V_m40C_bcs). A rerun of the deck with every node saved showed nothing moving in the last nanosecond but CLK, which was falling through VDDD/2 at that instant, where the adc_bridge hands it to the logic 1 ps later. No analog node was near a limit, and the solver's steps had just shrunk to 6 ps and were growing again when it failed. Cause, as far as it was found: the 1 ps bridge delay makes XSPICE place the logic's event a picosecond after the crossing, and at that one edge the analog step that has to land there kept failing to converge. Fix: the adc_bridge delays are 10 ps. The same deck then finished, `signoff sim signoff/runsar.toml convert --corner ss_1p08V_m40C` converts all eight codes exactly, and so does the bcs crossing, with the sign-off options unchanged. The extra 9 ps is small beside the 300 ps that d_cosim takes.

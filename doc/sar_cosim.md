@@ -10,12 +10,12 @@ XSPICE adds about 1 ns at each bridge and at d_cosim unless told otherwise, whic
 
 | Element | Setting | Reason |
 |---|---|---|
-| adc_bridge | rise_delay = fall_delay = 1 ps, the least allowed | a threshold only, so the logic sees CLK and CMPIN when they cross vddd/2 |
+| adc_bridge | rise_delay = fall_delay = 10 ps | a threshold only, so the logic sees CLK and CMPIN just after they cross vddd/2; at 1 ps, the least allowed, the convert run at ss_1p08V_m40C stopped with 'timestep too small' at one CLK edge (doc/failures.md) |
 | d_cosim | delay = 300 ps | one figure for clock gate plus flip-flop clock-to-Q at typical (sg13g2_dfrbp_1 is about 0.2 ns at light load) |
 | dac_bridge | t_rise = t_fall = 50 ps, input_load = 1 fF | a sharp edge into the buffer, whose own output edge is then the real one |
 | kit buffers | transistors | real drive and edge into the core and the pins |
 
-The RTL also models the synchroniser's delayed PD (three kit delay cells in the routed netlist) as 1 ns, so in co-simulation a PD release within 1 ns before a rising CLK edge starts the first frame one clock later. No bench releases PD that close to an edge. With these settings FIRE and DAC7 rise about 0.43 ns after CLK crosses vddd/2 at typical. CMP takes the same 300 ps through the model although it is combinational, which only matters to a tester that reads CMP right after the latch decides.
+The RTL also models the synchroniser's delayed PD (three kit delay cells in the routed netlist) as 1 ns, so in co-simulation a PD release within 1 ns before a rising CLK edge starts the first frame one clock later. No bench releases PD that close to an edge. With 1 ps at the adc_bridge, FIRE and DAC7 rose about 0.43 ns after CLK crossed vddd/2 at typical, and 10 ps adds 9 ps to that. CMP takes the same 300 ps through the model although it is combinational, which only matters to a tester that reads CMP right after the latch decides.
 
 ## Paths to the .vvp
 
