@@ -72,6 +72,7 @@ def dynamic(parts, run_dir, seed_value):
         "sfdr_db": result.sfdr_db,
         "harmonic_order": result.harmonic_order,
         "harmonic_dbc": result.harmonic_dbc,
+        "hd3_dbc": result.harmonics[3],
         "thd_db": result.thd_db,
         "tone_khz": tone.frequency / 1e3,
         "inl_lsb": abs(linearity.inl_worst),

@@ -18,7 +18,7 @@ In the first three the passives follow the transistors as in sign-off (bcs with 
 make crossings
 ```
 
-The target builds the controller image if needed and runs, one bench at one corner each: decision and convert at the five crossings, the test-mode window at TC = 0 and 255 at ss_1p08V_m40C and ff_1p32V_85C, the stiff-source step at ff_1p32V_85C and tt_1p20V_27C, the bootstrap bench at tt_1p20V_27C, ff_1p32V_85C and ss_1p08V_m40C, and five-sample mismatch runs of convert and midscale at typical. Since commit fcb274d the convert bench also runs the model's block simulations beside its DC run, and midscale searches from a pair of runs at the expected trip in place of a bisection, so a rerun costs about 40 % more for convert and less for midscale. The results below are from the runs named with them, on the earlier benches. Each run writes build/crossings/NAME.log and its run folder build/crossings/NAME/. The target fails when any run fails or misses a row, after all of them have finished. The mismatch runs simulate two samples at once and the others one each, with at most three runs going. A midscale search starts with both ends of its bisection at once, so up to eight simulations share the machine for a few minutes, and four or five after that. In the recorded runs, on a machine shared with other simulations, a convert run took about 15 minutes, a decision run under a minute, a test-mode window run 2.5 minutes, and the midscale mismatch run about 25 minutes with all six of its searches at once (-j 6).
+The target builds the controller image if needed and runs, one bench at one corner each: decision and convert at the five crossings, the test-mode window at TC = 0 and 255 at ss_1p08V_m40C and ff_1p32V_85C, the stiff-source step at ff_1p32V_85C and tt_1p20V_27C, the bootstrap bench at tt_1p20V_27C, ff_1p32V_85C and ss_1p08V_m40C, and five-sample mismatch runs of convert and midscale at typical. Since commit fcb274d the convert bench also runs the model's block simulations beside its DC run, and midscale searches from a pair of runs at the expected trip in place of a bisection, so a rerun costs about 40 % more for convert and less for midscale. The results below are from the runs named with them. The convert runs at the five crossings and the bootstrap benches are on the present circuits; the decision, test-mode window and mismatch runs are on the earlier benches and were not rerun with the bootstraps (the ten mismatch samples of the model at typical run in CI). Each run writes build/crossings/NAME.log and its run folder build/crossings/NAME/. The target fails when any run fails or misses a row, after all of them have finished. The mismatch runs simulate two samples at once and the others one each, with at most three runs going. A midscale search starts with both ends of its bisection at once, so up to eight simulations share the machine for a few minutes, and four or five after that. In the recorded runs, on a machine shared with other simulations, a convert run took about 15 minutes, a decision run under a minute, a test-mode window run 2.5 minutes, and the midscale mismatch run about 25 minutes with all six of its searches at once (-j 6).
 
 A subset is run by naming it, for example:
 
@@ -69,7 +69,7 @@ Each side's bottom-plate NMOS halves take their gate from one bootstrap. Two sho
 
 benches/boost_step.sp is the convert deck cut to three conversions, with 50 Ω in place of 1 kΩ on each input and PD released at 104 ns. The input starts at the centre of code 0, steps to the centre of code 255 in the first conversion's hold phase, and steps back in the second's. A conversion at code 0 leaves every P plate at VSS, so the second frame starts tracking with the P plates at the rail opposite VINP (0.998 V), and the code 255 conversion does the same to the N side for the third frame. This is the case of design review R18. A stiff source makes it worse, because the input does not sag while it charges the plates, so the boosted gate can run ahead of them.
 
-runsar/boost_step.py prints each conversion's code and ideal code, code_error_lsb, and the boosted-device figures of the convert bench (boost_gs_DEVICE_v, boost_gd_DEVICE_v and their largest, boost_stress_v). After printing them it fails the run when any code differs from its ideal, and it refuses a run whose inputs are not at codes 0, 255 and 0. The row boost_step_stress holds boost_stress_v to at most 1.5 V at ff_1p32V_85C.
+runsar/boost_step.py prints each conversion's code and ideal code, code_error_lsb, and the boosted-device figures of the convert bench (boost_gs_DEVICE_v, boost_gd_DEVICE_v and their largest, boost_stress_v), and it refuses a run whose inputs are not at codes 0, 255 and 0. The row boost_step_stress holds boost_stress_v to at most 1.5 V at ff_1p32V_85C, and boost_step_codes holds code_error_lsb to the conversion row's 3 LSB there.
 
 ### Bootstrap supply and gate drive
 
@@ -104,21 +104,21 @@ The slowest crossing is ss_1p08V_m40C_bcs at 1.79 ns, the same as the sign-off c
 
 ### Sampler, array, drivers and timing: convert
 
-`make crossings CROSSING_JOBS=2 CROSSING_RUNS="convert.mismatch convert.ff_1p08V_85C ..."`, and for the last three corners the `signoff sim crossings/runsar_crossings.toml convert --corner CORNER --samples 0 -j 1` line of the target. The first two corners ran on commit a76d24b (the reference drivers as mended, the comparator as its schematic) and the last three on fd0dd01 (the comparator extracted). The top-plate figures of the first corner come from the convert post of commit 396d501 run again on that run's raw file, because the post of a76d24b did not print them.
+With the bootstraps, on the tree of commit d8627c7 (the logic's input bridges at 10 ps), `signoff sim crossings/runsar_crossings.toml convert --corner CORNER --samples 0 -j 1 --out build/crossings/convert.CORNER`, two or three runs at a time on a machine shared with other simulations. The ss_1p08V_m40C_bcs run started a few minutes earlier from the same files. Each run is the eight-conversion DC run with the model's block simulations and sine beside it, so it gives the sampler's figures at that crossing too.
 
-| Corner | Worst code error (at most 3 LSB) | Codes against ideal | Highest top plate (past VDDA) | Lowest top plate | VDDA + VREF converting | Power-down | Result |
-|---|---|---|---|---|---|---|---|
-| ff_1p08V_85C | 2 LSB | 169/170, 3/1, 252/254, 84/83, 128/128, 41/40, 212/213, 127/127 | 1.401 V (+0.321 V) | 0.160 V | 9.20 µA | 0.28 µA | met |
-| ff_1p32V_m40C | 0 LSB | all eight equal | 1.295 V (−0.025 V) | 0.181 V | 9.37 µA | 0.01 µA | met |
-| ss_1p32V_85C | 1 LSB | 0/1, 255/254, 39/40, 214/213, the rest equal | 1.240 V (−0.080 V) | 0.149 V | 10.26 µA | 0.01 µA | met |
-| ff_1p32V_85C_wcs | 1 LSB | 2/1, 253/254, 212/213, the rest equal | 1.274 V (−0.046 V) | 0.198 V | 11.77 µA | 0.32 µA | met |
-| ss_1p08V_m40C_bcs | not measured | the first seven equal, 170, 1, 254, 83, 128, 40, 213 | | | | | failed |
+| Corner | Worst code error (at most 3 LSB) | Codes against ideal, where they differ | Highest top plate (past VDDA) | Model SNDR | Largest harmonic | Δτ | Largest boosted voltage | Gate off before DRIVE | VDDA + VREF converting | Power-down | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_1p08V_85C | 2 LSB | 169/170, 3/1, 252/254, 84/83, 41/40, 212/213 | 1.369 V (+0.289 V) | 46.24 dB | HD3 −57.9 dBc | 0.40 ns | 1.321 V | 0.86 ns | 9.95 µA | 0.293 µA | 469 s |
+| ff_1p32V_m40C | 0 LSB | | 1.270 V (−0.050 V) | 48.63 dB | HD3 −75.9 dBc | 0.21 ns | 1.376 V | 0.48 ns | 10.26 µA | 0.011 µA | 497 s |
+| ss_1p32V_85C | 1 LSB | 0/1, 255/254, 39/40, 214/213 | 1.259 V (−0.061 V) | 48.69 dB | HD3 −71.3 dBc | 0.32 ns | 1.395 V | 0.86 ns | 10.49 µA | 0.008 µA | 501 s |
+| ff_1p32V_85C_wcs | 1 LSB | 2/1, 253/254, 212/213 | 1.293 V (−0.027 V) | 48.64 dB | HD6 −74.0 dBc | 0.30 ns | 1.387 V | 0.72 ns | 12.06 µA | 0.344 µA | 506 s |
+| ss_1p08V_m40C_bcs | 0 LSB | | 1.373 V (+0.293 V) | 48.55 dB | HD3 −65.7 dBc | 0.56 ns | 1.269 V | 0.63 ns | 8.35 µA | 0.0001 µA | 503 s |
 
-Every run had zero CMP mismatches. The fast crossings lose gain (codes pulled toward mid-scale by 1 to 2 LSB at full scale) and ss_1p32V_85C gains 1 LSB at full scale, all inside the 3 LSB row.
+Every run had zero CMP mismatches, and every row of convert that the crossings judge was met except model_agreement at ff_1p08V_85C. The transistors' codes are the same as before the bootstraps at all four crossings that finished then (the table of commits a76d24b and fd0dd01 in the history of this file): the fast crossings lose gain at full scale and ss_1p32V_85C gains 1 LSB there, all inside the 3 LSB row. The boosted voltages stay under the 1.5 V of design review R18 at every crossing, and the boosted gates are down to a tenth of VDDA at least 0.48 ns before the drivers turn on.
 
-At ff_1p08V_85C the rising top plate reaches 1.40 V, 0.32 V above VDDA, for about 1 ns each time the drivers turn on for the MSB trial of a full-scale input. The MSB's bottom plate is held while the other half of the array moves by a full 1 V, and the top-plate kick pushes it up by some 0.6 V before its driver catches it. A direct ngspice run of the testmode deck in normal mode at +0.99 V at the same corner gave 1.36 V with the earlier small-bit drivers and 1.40 V with the present ones. This exceeds the 0.15 V allowance of design review R5, and it is listed in signoff/pending (msb_drive_overshoot) until it is mended.
+At ff_1p08V_85C the model's SNDR is 46.24 dB, 0.24 dB over the limit, and its codes differ from the transistors' by up to 3 LSB, against the 1 LSB that model_agreement allows at the sign-off corners. The model's INL there is 1.02 LSB, against 0.008 LSB at the other crossings, because its array block simulation reads the bit steps as 1.21, 1.10, 1.05, 1.02 and 1.01 LSB for bits 0 to 4. The steps are read one clock period apart, and a fixed excess of about 0.2 LSB a step is what a held top plate drifting over each period would give. The rising top plate goes 0.29 V past VDDA at this crossing, where the top switches' PMOS, its gate and well at VDDA, conducts from the plate's side. That is the open item of the top switches (pending msb_drive_overshoot and the plan's section "Top switches above VDDA"), and it was not looked into further here.
 
-At ss_1p08V_m40C_bcs ngspice stopped with "timestep too small" at 4.480 µs, just before the third comparison of the eighth conversion, so the post found seven DONE pulses and the run gave no figures. The seven conversions that finished are exact. The run's deck (run.sp with its cells.spice) was then run directly in ngspice twice with one option added. With rshunt=1e12 it stopped in the same way at 3.896 µs. With gmin=1e-13 (ngspice's default is 1e-12) it finished, all eight codes were exact, the highest top plate was 1.361 V (0.281 V above VDDA) and VDDA + VREF drew 8.18 µA. The sign-off options are not changed for one crossing, so the case stays open in signoff/pending (crossing_ss_1p08V_m40C_bcs).
+The ss_1p08V_m40C_bcs run used to stop with "timestep too small" at 4.480 µs (commit fd0dd01), and the sign-off corner ss_1p08V_m40C did the same once the bootstraps were in. Both stopped just as CLK crossed the logic's threshold, and both finish with the logic's input bridges at 10 ps (doc/failures.md). The earlier runs with gmin=1e-13 and rshunt=1e12 are in the history of this file.
 
 ### Test-mode window
 
@@ -155,9 +155,9 @@ Commit fa6cebc with these benches added, `signoff sim crossings/runsar_crossings
 | Corner | Codes / ideal | boost_stress_v | Largest figure | Boosted gate over a plate, first 20 ns of tracking | CPU | Result |
 |---|---|---|---|---|---|---|
 | tt_1p20V_27C | 0/0, 255/255, 0/0 | 1.313 V | boost_gd_sampler6_v | 1.081 V | 126 s | met |
-| ff_1p32V_85C | 1/0, 254/255, 1/0 | 1.385 V | boost_gd_bootstrap_bottom_v | 1.171 V | 147 s | failed, code error |
+| ff_1p32V_85C | 1/0, 254/255, 1/0 | 1.385 V | boost_gd_bootstrap_bottom_v | 1.171 V | 147 s | met, 1 LSB code error |
 
-The boosted gates reach 2.06 V at tt_1p20V_27C and 2.15 V at ff_1p32V_85C, but the PMOS halves have carried the plates to within about 0.1 V of the input by the time LIFTB falls, so a gate never leads a plate by more than 1.17 V. The largest sampler figure is a gate still at VSS against a plate of the other side, which the top plates kick about 0.3 V above VREF (1.33 V at ff_1p32V_85C) as the top switches close at the start of tracking. The largest figure at ff_1p32V_85C is the bottom-plate switch of the bootstrap, whose drain dips 70 mV under VSS as the boost starts. At ff_1p32V_85C the post failed the run on its codes, so the row boost_step_stress was not judged, and the figures above are from the run's post.log.
+The boosted gates reach 2.06 V at tt_1p20V_27C and 2.15 V at ff_1p32V_85C, but the PMOS halves have carried the plates to within about 0.1 V of the input by the time LIFTB falls, so a gate never leads a plate by more than 1.17 V. The largest sampler figure is a gate still at VSS against a plate of the other side, which the top plates kick about 0.3 V above VREF (1.33 V at ff_1p32V_85C) as the top switches close at the start of tracking. The largest figure at ff_1p32V_85C is the bottom-plate switch of the bootstrap, whose drain dips 70 mV under VSS as the boost starts. The first ff_1p32V_85C run had a post that failed the run on any code error, so its rows were not judged. The same run with the present post, `signoff sim crossings/runsar_crossings.toml boost_step --corner ff_1p32V_85C --samples 0 -j 1` on commit d8627c7 (the logic's input bridges at 10 ps), printed the same codes and the same 1.385 V and met both rows.
 
 The ff_1p32V_85C code errors are not made by the bootstraps. The run's own deck, run again directly in ngspice with the top plates also saved, gave the same codes and the same boost_stress_v. 0.3 ns before the last LATCH edge of the first conversion the top plates differ by +3.10 mV (0.40 LSB) with the sign that drops bit 0, and 0.2 ns after it, while the input pair integrates, by −1.75 mV, so the comparator keeps the bit and the code reads 1. The other two conversions show the same in mirror. Over the search the plate difference departs from the array's halving by about 0.5 mV, so the charge that the top switches could lose does not move the code here. The difference changes sign inside the comparator's integration window, which is the kick described in Design failures under "Converter offset from the comparator's kick on unequal bottom plates", here at a full-scale trial code, where every driver of a side pulls the same way.
 
