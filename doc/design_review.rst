@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan later added R11 and R12, a reading of the first landed circuit and its waveforms added R13 to R15, the routed controller's power-down run added R16, a review of the plan's second revision added R17 to R21, and a review of the controller's clock stop added R22. Each finding below changed the plan or the design, and the last column names the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan later added R11 and R12, a reading of the first landed circuit and its waveforms added R13 to R15, the routed controller's power-down run added R16, a review of the plan's second revision added R17 to R21, and a review of the controller's clock stop and CI budget added R22 and R23. Each finding below changed the plan or the design, and the last column names the test or run that covers it. Where that test or run does not exist yet, the row says so, and the missing part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +86,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R15
      - The MSB bottom-plate gate's on-resistance rises from 250 Ω at 0 V to 11.5 kΩ at 0.5 to 0.6 V at ss, 1.08 V, −40 °C, so the sampling time constant moves by about 5 ns over the input range there and HD3 reaches about −42 dBc by hand. The SNDR row is judged at typical only.
      - medium
-     - The model takes the sampler's τ against input from a block simulation at every corner, and the datasheet gives the model's SNDR at the slow corners beside the typical row. The sampler is mended if it falls under 46 dB there. It does, at 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C (CI run on commit 88dd835), and wider gates alone do not reach 46 dB, so the mend is open (pending ``sampler_slow_corners``).
-     - ``convert`` prints the model's SNDR (``model_sndr_db``) and ``sampler_delta_tau_ns`` at every corner, from that corner's own sampler block simulation, and the datasheet gives them beside the typical ``sndr`` row.
+     - The model takes the sampler's τ against input from a block simulation at every corner, and the model's SNDR is held at 46 dB at every corner. The first sampler gave 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C (CI run on commit 88dd835), and wider gates alone did not reach 46 dB. The NMOS halves of the bottom-plate gates now take their gate from one bootstrap a side (``runsar_bootstrap``), about 0.96 V above the input at ss_1p08V_m40C, and are a third of their former width.
+     - ``convert`` prints the model's SNDR and ``sampler_delta_tau_ns`` at every corner from that corner's own sampler block simulation, under the project's rows ``model_sndr_typical`` and ``model_sndr_corners`` (48.52 to 48.63 dB, Δτ 0.25 to 0.64 ns, in the CI run on a fresh clone of commit 2999081). The same run at the five crossings gives 46.24 to 48.69 dB (doc/crossings.md).
    * - R16
      - The first fix of R11 left the two synchroniser flip-flops and the clock gate on the free clock. On the routed netlist the clock-tree step put buffers and two delay cells ahead of the gate to balance those flip-flops, and the controller drew 11.04 µA on VDDD in power-down at ff, 1.32 V, 85 °C (1.46 µA of it leakage).
      - high
@@ -101,8 +101,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R18
      - At the start of tracking a bottom plate can sit at the opposite rail from the input, and the P dummy always does. A bottom-plate gate boosted at once to about 0.91·(VDDA + V_IN) is 2.1 V at 1.32 V and +1 V of input against a drain at VSS, beyond the 1.5 V of R5 until the plate follows.
      - medium
-     - The boost rises only after the PMOS halves have moved the plates, or no faster than they follow, and the largest V_GS and V_GD of every boosted device is printed at every corner.
-     - Not built yet. The bootstrap is the open mend of R15 (pending ``sampler_slow_corners``).
+     - The boost starts with the PMOS halves while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released and follows the input through a long device, slower than the plates follow their input. The largest V_GS and V_GD of every device on a boosted node is printed at every corner.
+     - ``convert`` prints ``boost_gs_DEVICE_v`` and ``boost_gd_DEVICE_v`` for the eight devices of each bootstrap and the nine NMOS halves, and their largest, under the project's row ``boost_stress`` at 1.5 V (1.248 to 1.385 V at the four corners in the CI run on a fresh clone of commit 2999081). The stiff-source run, ``boost_step`` with 50 Ω and −FS, +FS, −FS at ff_1p32V_85C, gave 1.385 V, and the five crossings 1.27 to 1.40 V (doc/crossings.md). ``boost_release`` holds the gates' fall to a tenth of VDDA ahead of DRIVE (0.58 ns at ss_1p08V_m40C, the least).
    * - R19
      - An OR root gate falls with PD when PD is released while CLK is low and rises again at the next CLK edge. The frame gate, opaque throughout power-down, may still hold the cut frame's enable, so that edge can reach the frame flip-flops inside their recovery time from PD, and the first frame can run as a test frame or give DONE with code 0. The zero-delay RTL test cannot see it.
      - high
@@ -116,12 +116,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R21
      - The planted tenth-width MSB gate stops applying once the sampler is rewritten, and under a boosted gate it barely moves the SNDR, so the fault check would fail and the circuit fault that moves the model's figure would be lost.
      - high
-     - The sampler's fault moves to the bootstrap (C_B at a tenth), shown to fail its row in every sample, aimed at the shortest row that moves with the model's figure.
-     - Not built yet, because the bootstrap is not (pending ``sampler_slow_corners``). Today's sampler fault is caught by ``model_sndr_typical``.
+     - The sampler's fault moves to the bootstrap. The plan's example, the capacitor at a tenth, gave 46.87 dB at typical and would pass its row, so the planted fault is the capacitor's lower plate wired to VSS, which starves the gates as the input rises (doc/failures.md). It is aimed at ``model_sndr_typical``, one ``convert`` run.
+     - The fault check of ``signoff run``: caught by ``model_sndr_typical`` at 44.26 dB (CI run on a fresh clone of commit 2999081). The model bench's ten samples at typical on a copy of the tree of commit c6a3384 with the patch applied (``signoff sim signoff/runsar.toml model --corner tt_1p20V_27C -j 3``) gave 43.66 to 44.64 dB, so the ``sndr`` row fails in every sample.
    * - R22
      - The root gate's AND gate and inverter and the three PD delay cells are set dont-touch before the pdn step, and global_connect skips dont-touch instances (ODB-0383 five times in the pdn log). Their VDD and VSS pins sat on single-pin nets in the routed database and in every netlist written from it, so an LVS of the controller would fail. The layout powered them only because their rails abut the rows'.
      - medium
      - ``flow/dont_touch.tcl`` runs ``add_global_connection`` for VDD and VSS and ``global_connect`` before it sets dont-touch. The power-down deck is now written from the flow's own CDL netlist and stops at any cell off its supply. The project's former Verilog reader had put every cell on VDD and VSS by pin name, which hid the fault.
      - The ``flow`` bench counts the cells' supply pins that are not on VDD or VSS in the CDL netlist, under the project's row ``controller_unpowered_pins`` (0 in ``signoff sim signoff/runsar.toml flow`` on commit c7a39c5, with the slacks, the 30 releases and the 1.29 µA in power-down unchanged).
+   * - R23
+     - CPU time differs between machines. .ci/run on a fresh clone of commit 4b4f419 took 80.5 CPU-minutes on one machine and 110.8 on another, so a budget met at 150 on a fast machine is about 210 on a slow one, 105 minutes on two cores against CI's 120.
+     - medium
+     - The budget stays 150 CPU-minutes as .ci/run prints it, for every step, with a run pinned to two cores stated. Each bench's CPU time is part of its design: with the bootstraps a ``convert`` run at typical costs 522 s against 414 s, and the flow bench's converting frame about 4 CPU-minutes.
+     - .ci/run prints its own user plus system time: 102.4 CPU-minutes and 20.9 minutes on eight cores on a fresh clone of commit 2999081, which leaves room for a machine 40 % slower. TWO_CORE_RST The README gives each bench's CPU time from the eight-core run.
 
 One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.

@@ -1,14 +1,14 @@
 # runsar
 
-runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microcontroller's general-purpose analog input, on IHP SG13G2 with sg13_lv devices. The differential input (±1.0 V full scale) is sampled on the bottom plates of a binary-weighted cap_cmim DAC while the top plates sit at VCM. A Lewis-Gray dynamic latch with no preamplifier decides each bit straight from the top plates, a NAND SR latch holds the decision, and a synchronous SystemVerilog controller runs the search. One conversion takes twelve periods of the 24 MHz clock. Power-down is the tracking state with every clocked node stopped, so the first frame after PD release is an ordinary conversion. A test mode lets a production tester find the trip point of any code.
+runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microcontroller's general-purpose analog input, on IHP SG13G2 with sg13_lv devices. The differential input (±1.0 V full scale) is sampled on the bottom plates of a binary-weighted cap_cmim DAC, through transmission gates whose NMOS halves are driven by a bootstrap on each side, while the top plates sit at VCM. A Lewis-Gray dynamic latch with no preamplifier decides each bit straight from the top plates, a NAND SR latch holds the decision, and a synchronous SystemVerilog controller runs the search. One conversion takes twelve periods of the 24 MHz clock. Power-down is the tracking state with every clocked node stopped, so the first frame after PD release is an ordinary conversion. A test mode lets a production tester find the trip point of any code.
 
 ```
  VCM ────────────► top switches ──────────────┐ TOPP, TOPN
- VINP, VINN ─► sampler (a TG per bottom plate)─┤
+ VINP, VINN ─► sampler, bootstraps (TG a plate)┤
                                    cdac (2 x 256 units)
  VREF ────────► drivers (tri-state, per bit) ──┘        │
                                                         ▼
- CLK, PD ─► timing ── top, track, drive, latch ──► comparator ─► SR latch ─► CMP
+ CLK, PD ─► timing ─ top,track,boost,drive,latch ► comparator ─► SR latch ─► CMP
                 ▲                                                   │ decision
                 └── sample, fire ◄── SAR logic ◄────────────────────┘
                                       │ dac[7:0]
@@ -17,7 +17,7 @@ runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microco
 
 ## Results
 
-The comparator and SR latch are drawn (doc/comparator.md) and every comparator figure is simulated on their extracted netlist. The other analog blocks are schematics with estimated wire loads, and the controller runs as its RTL inside the whole-core benches. Unless the row says otherwise, each figure is from `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit 0100282, at the corner named. That run ends SIGNOFF PASS, as does `signoff run signoff/comparator.toml` in the same run. The open items of the project are in `signoff/pending`, and the datasheet (doc/datasheet.md) gives every figure with its source.
+The comparator and SR latch are drawn (doc/comparator.md) and every comparator figure is simulated on their extracted netlist. The other analog blocks are schematics with estimated wire loads, and the controller runs as its RTL inside the whole-core benches. Unless the row says otherwise, each figure is from `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit 2999081, at the corner named. That run ends SIGNOFF PASS, as does `signoff run signoff/comparator.toml` in the same run. The open items of the project are in `signoff/pending`, and the datasheet (doc/datasheet.md) gives every figure with its source.
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
@@ -26,29 +26,32 @@ The comparator and SR latch are drawn (doc/comparator.md) and every comparator f
 | Comparator offset sigma, 30 fixed-seed samples | 2.30 mV (trip search, 0.31 mV resolution) | at most 4 mV (stretch 3 mV, met) | tt_1p20V_27C | extracted |
 | Worst code error, eight DC conversions from PD release | 1 LSB | at most 3 LSB | ff_1p32V_85C (0 LSB at the other three) | extracted comparator, other blocks schematic |
 | The converter's own 127/128 transition (midscale bench, the project's own row) | 0.05 LSB (−0.39 mV at both ss corners, +0.39 mV at ff, 0.00 mV at tt, each the centre of a 0.05 LSB bracket) | at most 0.5 LSB | ss_1p08V_m40C (worst of four) | extracted comparator, other blocks schematic |
-| VDDA plus VREF current converting at 2 MS/s | 9.58 µA (VDDA 6.72, VREF 2.85) | at most 30 µA | tt_1p20V_27C | extracted comparator, other blocks schematic |
-| Power-down current, VDDA plus VREF plus VDDD buffers | 0.32 µA | at most 2 µA | ff_1p32V_85C | extracted comparator, other blocks schematic |
+| VDDA plus VREF current converting at 2 MS/s | 9.78 µA (VDDA 6.94, VREF 2.84; the bootstraps 0.19 µA of it in their own bench outside CI) | at most 30 µA | tt_1p20V_27C | extracted comparator, other blocks schematic |
+| Power-down current, VDDA plus VREF plus VDDD buffers | 0.34 µA (the bootstraps 0.008 µA of it in their own bench) | at most 2 µA | ff_1p32V_85C | extracted comparator, other blocks schematic |
 | The routed controller's VDDD current in power-down (the project's own row) | 1.29 µA | at most 1.5 µA | ff_1p32V_85C | routed netlist on the kit's cell netlists, flow bench |
-| The whole macro in power-down, analog core plus controller | 1.45 µA (1.62 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above, same run |
-| Supply pins of the routed controller's cells that are not on VDD or VSS (the project's own row) | 0 | 0 | | the flow's CDL netlist, flow bench (`signoff sim signoff/runsar.toml flow` on commit c7a39c5) |
-| The routed controller's VDDD current over one frame of conversion (no row) | 27.3 µA (clock tree 9.65, flip-flops 12.20, other logic 5.02, root gate and PD delay 0.44) | | tt, VDDD 1.15 V, 27 °C | routed netlist on the kit's cell netlists, flow bench on commit c7a39c5 |
+| The whole macro in power-down, analog core plus controller | 1.47 µA (1.63 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above, same run |
+| Supply pins of the routed controller's cells that are not on VDD or VSS (the project's own row) | 0 | 0 | | the flow's CDL netlist, flow bench |
+| The routed controller's VDDD current over one frame of conversion (no row) | 27.3 µA (clock tree 9.65, flip-flops 12.20, other logic 5.02, root gate and PD delay 0.44) | | tt, VDDD 1.15 V, 27 °C | routed netlist on the kit's cell netlists, flow bench |
+| Walden figure of merit at 2 MS/s (no row) | 25.4 fJ per step for the analog core, 96.7 fJ with the controller | | tt_1p20V_27C | the two currents above and the model's ENOB of 7.78 at the nominal sample |
 | PD released 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, first frame wrong (the project's own row) | 0 of 30 (15 at each Liberty corner) | 0 | slow and fast | routed netlist with its SDF delays in Icarus, flow bench |
 | Margin of the delayed PD over the root clock's extra edge (the project's own row) | 0.338 ns | at least 0 | fast | routed, OpenSTA |
 | Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at 0.00 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | extracted comparator, other blocks schematic |
-| SNDR at −1 dBFS, 999.5 kHz, ten mismatch samples | 48.43 dB worst (48.43 to 48.75, ENOB 7.75, SFDR 61.2 dB) | at least 46 dB | tt_1p20V_27C | model |
-| SNDR at the nominal sample, from the convert run (the project's own row) | 48.47 dB | at least 46 dB | tt_1p20V_27C | model |
-| SNDR at the other corners (no row) | 32.7 dB ss_1p08V_m40C, 45.0 dB ss_1p08V_85C, 48.6 dB ff_1p32V_85C (pending sampler_slow_corners) | | | model, convert bench |
+| SNDR at −1 dBFS, 999.5 kHz, ten mismatch samples | 48.59 dB worst (48.59 to 48.89, ENOB 7.78, SFDR 67.0 dB) | at least 46 dB | tt_1p20V_27C | model |
+| SNDR at the nominal sample, from the convert run (the project's own rows) | 48.52 dB worst (48.61 tt, 48.52 ss_1p08V_m40C, 48.52 ss_1p08V_85C, 48.63 ff) | at least 46 dB | every corner | model, convert bench |
+| Sampler delay spread Δτ over 0 to 1 V | 0.64 ns worst (0.33 tt, 0.61 ss hot, 0.25 ff) | at most 1 ns at ss_1p08V_m40C (design) | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
+| Largest gate-to-source or gate-to-drain voltage on a boosted node (the project's own row) | 1.385 V (1.385 V with a 50 Ω source stepping −FS to +FS, outside CI) | at most 1.5 V | ff_1p32V_85C | convert bench, and the boost_step bench (doc/crossings.md) |
+| Boosted gates down to a tenth of VDDA before the drivers turn on (the project's own row) | 0.58 ns least | at least 0 | ss_1p08V_m40C | convert bench |
 | Model against transistors on the eight DC conversions | 1 LSB | at most 1 LSB | ff_1p32V_85C (0 at the other three) | model and schematic |
 | Controller against the model's frames, test mode and PD mid-frame included | 0 failed of 399 frames | 0 | | RTL in Icarus |
 | Controller outputs unknown after PD, from power-up and mid-frame | 0 | 0 | | RTL in Icarus |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | 1.452 ns and 0.069 ns | at least 0 | | routed, 172 cells |
 | Controller detailed-route violations | 0 | 0 | | routed |
-| Highest top plate during the conversions | 1.376 V, 0.296 V above VDDA for about 1 ns (pending msb_drive_overshoot) | VDDA + 0.15 V (design review R5) | ss_1p08V_m40C | extracted comparator, other blocks schematic |
+| Highest top plate during the conversions | 1.387 V, 0.307 V above VDDA for about 1 ns (pending msb_drive_overshoot) | VDDA + 0.15 V (design review R5) | ss_1p08V_m40C | extracted comparator, other blocks schematic |
 | Comparator layout | 0 DRC errors, LVS match, 864 µm² | | | `signoff run signoff/comparator.toml`, same CI run |
 | LU.b and wide-metal spacing, the project's own script | 0 violations | 0 | | `make kit-rules`, same CI run |
-| Planted faults | all four caught: the crossed via by lvs, the driver slip by conversion_typical (32 LSB), the tenth-width sampler gate by model_sndr_typical (45.08 dB), DONE in test frames by logic_bench (106 frames) | | | both configurations, same CI run |
+| Planted faults | all four caught: the crossed via by lvs, the driver slip by conversion_typical (32 LSB), the bootstrap capacitor's lower plate on VSS by model_sndr_typical (44.26 dB), DONE in test frames by logic_bench (106 frames) | | | both configurations, same CI run |
 
-The runs at the crossings of the ranges, the test-mode window and the five-sample mismatch runs are in doc/crossings.md.
+The runs at the crossings of the ranges, the test-mode window, the five-sample mismatch runs, the bootstraps' own bench and the stiff-source step are in doc/crossings.md.
 
 ## Ports
 
@@ -76,17 +79,17 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 |---|---|---|---|
 | decision | comparator and SR latch at ±1 mV, latch preset to the opposite state, worst polarity, operating point of the input pair from replica fingers in the bench | 23 s a corner | 26 to 28 s |
 | offset | one mismatch sample a run, trip point from a seven-step search inside one ngspice run (0.31 mV) | 9.6 s a sample | 11 to 20 s |
-| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, top-plate excursions, CMP check, and beside them the model's block simulations, its codes for the same inputs and its sine at that corner | 414 s tt_1p20V_27C, 425 s ss_1p08V_m40C, 406 s ss_1p08V_85C, 423 s ff_1p32V_85C | 431 to 458 s |
-| midscale | the converter's own 127/128 transition over two-frame whole-core runs in normal mode, every corner, a pair of runs at the expected trip placed by the top-plate difference, widened until it brackets the trip at 0.05 LSB | 108 s tt_1p20V_27C (2 runs), 171 s ss_1p08V_m40C, 158 s ss_1p08V_85C, 165 s ff_1p32V_85C (3 runs each) | 70 to 133 s |
-| testmode | the same search in normal and test mode at typical, two runs each | 196 s | 181 s |
-| model | the model's block simulations (array, sampler, comparator offset, decision time at two levels, noise), then a 4096-point sine and the static transfer, ten mismatch samples at typical | 94 to 98 s a sample | 75 to 136 s |
+| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, top-plate excursions, the boosted devices' largest voltages and the gates' fall before DRIVE, CMP check, and beside them the model's block simulations, its codes for the same inputs and its sine at that corner | 522 s tt_1p20V_27C, 546 s ss_1p08V_m40C, 510 s ss_1p08V_85C, 539 s ff_1p32V_85C | 556 to 581 s |
+| midscale | the converter's own 127/128 transition over two-frame whole-core runs in normal mode, every corner, a pair of runs at the expected trip placed by the top-plate difference, widened until it brackets the trip at 0.05 LSB | 159 s tt_1p20V_27C (2 runs), 255 s ss_1p08V_m40C, 218 s ss_1p08V_85C, 214 s ff_1p32V_85C (3 runs each) | 106 to 213 s |
+| testmode | the same search in normal and test mode at typical, two runs each | 248 s | 214 s |
+| model | the model's block simulations (array, sampler, comparator offset, decision time at two levels, noise), then a 4096-point sine and the static transfer, ten mismatch samples at typical | 94 to 111 s a sample | 77 to 145 s |
 | logic | the controller in Icarus against 399 frames written by the model's SAR search with an ideal comparator | 0.4 s | 0.8 s |
 | reset | the controller in Icarus from power-up and from PD mid-frame, every output checked for X and Z | 0.1 s | 0.3 s |
-| flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, the cells' supply pins in the flow's CDL netlist, and on that netlist with the kit's cell netlists the power-down current and one frame of conversion | 346 s (25 s power-down, 245 s converting) | 334 s |
+| flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, the cells' supply pins in the flow's CDL netlist, and on that netlist with the kit's cell netlists the power-down current and one frame of conversion | 394 s | 436 s |
 
-The wall times are those of each run folder in the sign-off run of the CI run on a fresh clone of commit 0100282, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s` in that run. The flow bench's times are from `signoff sim signoff/runsar.toml flow` on commit c7a39c5, which added the converting frame, on this machine while other simulations ran. The decision bench's is from `signoff sim signoff/runsar.toml decision -j 4` on the tree of commit 0100282 (93 s for the four corners, with the comparator's extraction), and the offset bench's from `signoff sim signoff/runsar.toml offset --corner tt_1p20V_27C --samples 30 -j 2` on the tree of commit fcb274d (287 s for 30 samples).
+The wall times are those of each run folder in the sign-off run of the CI run on a fresh clone of commit 2999081, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s` in that run. The flow bench alone on an otherwise idle machine took 340 s of CPU, 23 s of it in power-down and 248 s in the converting frame (`signoff sim signoff/runsar.toml flow` on commit 46b1de9). The decision bench's is from `signoff sim signoff/runsar.toml decision -j 4` on the tree of commit 0100282 (93 s for the four corners, with the comparator's extraction), and the offset bench's from `signoff sim signoff/runsar.toml offset --corner tt_1p20V_27C --samples 30 -j 2` on the tree of commit fcb274d (287 s for 30 samples). Neither bench simulates the sampler or the controller.
 
-In that CI run the spec check of signoff/runsar.toml took 543 s and its three planted faults 306 s (two convert runs at typical and the logic bench). The whole .ci/run took 15.1 minutes on eight cores and 80.5 CPU-minutes, which it prints at its end. The budget is 150 CPU-minutes. The flow bench's converting frame adds about 4 CPU-minutes to that, and .ci/run has not been run with it. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit 6f21dc0, .ci/run took 40.6 minutes of CI's 120 and 79.2 CPU-minutes, with every spec and fault line as in the eight-core run. The largest shares are the four convert runs (28 CPU-minutes), the ten model samples (16), the midscale and testmode searches (13), the two convert runs of the faults (about 13) and the thirty offset samples (5). A model sample costs about 95 s of CPU, so the sampler fault, which once reran all ten, is now aimed at the model's SNDR of the typical convert run.
+In that CI run the spec check of signoff/runsar.toml took 786 s and its three planted faults 409 s (two convert runs at typical and the logic bench). The whole .ci/run took 20.9 minutes on eight cores and 102.4 CPU-minutes, which it prints at its end, against 80.5 CPU-minutes on commit 0100282. The budget is 150 CPU-minutes. The largest shares are the four convert runs (35 CPU-minutes), the two convert runs of the faults (about 17), the midscale and testmode searches (18), the ten model samples (17), the flow bench (7) and the thirty offset samples (5). Every whole-core run costs more than on commit 0100282 (convert 522 s against 414 s of CPU at typical, midscale 159 s against 108 s), since the core now has the two bootstraps and convert saves 33 more nodes, and the flow bench's converting frame added about 4 CPU-minutes. A machine that is 40 % slower would take about 143 of the 150 CPU-minutes. TWO_CORE_SENTENCE
 
 ## Use
 

@@ -1,6 +1,6 @@
 # runsar datasheet
 
-runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microcontroller's general-purpose analog input, on IHP SG13G2 with sg13_lv devices. The differential input (±1.0 V full scale) is sampled on the bottom plates of a binary-weighted cap_cmim DAC, 256 units of 1.5 µm × 1.5 µm a side, through CMOS transmission gates, while the top plates sit at VCM. The top switches open first and set the sampling instant. Inverter drivers then switch each bottom plate between VREF and ground, and a Lewis-Gray dynamic latch without a preamplifier decides each bit straight from the top plates. A NAND SR latch holds the decision, and a synchronous controller runs the search.
+runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microcontroller's general-purpose analog input, on IHP SG13G2 with sg13_lv devices. The differential input (±1.0 V full scale) is sampled on the bottom plates of a binary-weighted cap_cmim DAC, 256 units of 1.5 µm × 1.5 µm a side, through CMOS transmission gates whose NMOS halves are driven by a bootstrap on each side, while the top plates sit at VCM. The top switches open first and set the sampling instant. Inverter drivers then switch each bottom plate between VREF and ground, and a Lewis-Gray dynamic latch without a preamplifier decides each bit straight from the top plates. A NAND SR latch holds the decision, and a synchronous controller runs the search.
 
 A conversion takes twelve periods of the 24 MHz clock. The input is tracked for four periods, held at a rising edge, and resolved MSB first over the next eight, and CODE is registered with a one-clock DONE pulse. Power-down is the tracking state with every clocked node stopped. PD release is synchronised on two clock edges, so the first frame after release is an ordinary conversion with its full tracking time, and its code is valid.
 
@@ -41,7 +41,7 @@ PD is the only reset. Every output is known as soon as PD is asserted (the reset
 
 ## Figures
 
-Each figure names its source (model, schematic, or extracted layout) and the run that made it. In every run the comparator and SR latch are simulated on their extracted netlist, and the other analog blocks are schematics with estimated wire loads. Unless a row says otherwise, the run is `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit 0100282, which ended SIGNOFF PASS.
+Each figure names its source (model, schematic, or extracted layout) and the run that made it. In every run the comparator and SR latch are simulated on their extracted netlist, and the other analog blocks are schematics with estimated wire loads. Unless a row says otherwise, the run is `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit 2999081, which ended SIGNOFF PASS.
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
@@ -51,17 +51,21 @@ Each figure names its source (model, schematic, or extracted layout) and the run
 | Worst code error, eight DC conversions from PD release | 1 LSB | at most 3 LSB | ff_1p32V_85C (0 LSB at the other three) | schematic, extracted comparator |
 | The same at typical | 0 LSB | at most 3 LSB | tt_1p20V_27C | schematic, extracted comparator |
 | The converter's own 127/128 transition (the project's own row) | 0.05 LSB (−0.39 mV at both ss corners, +0.39 mV at ff, 0.00 mV at tt, each the centre of a 0.05 LSB bracket) | at most 0.5 LSB | ss_1p08V_m40C, worst of four | schematic, extracted comparator |
-| VDDA plus VREF current at 2 MS/s, controller excluded | 9.58 µA (VDDA 6.72, VREF 2.85) | at most 30 µA | tt_1p20V_27C | schematic, extracted comparator |
-| Power-down current, VDDA plus VREF plus the bench's VDDD interface buffers | 0.32 µA (VDDA 0.163, VREF 0.0001, buffers 0.161) | at most 2 µA | ff_1p32V_85C | schematic, extracted comparator |
+| VDDA plus VREF current at 2 MS/s, controller excluded | 9.78 µA (VDDA 6.94, VREF 2.84) | at most 30 µA | tt_1p20V_27C | schematic, extracted comparator |
+| The bootstraps' share of it | 0.19 µA (0.22 µA at ff_1p32V_85C) | | tt_1p20V_27C | the bootstrap bench, outside CI (doc/crossings.md) |
+| Power-down current, VDDA plus VREF plus the bench's VDDD interface buffers | 0.34 µA (VDDA 0.183, VREF 0.0001, buffers 0.161) | at most 2 µA | ff_1p32V_85C | schematic, extracted comparator |
+| The bootstraps' share of it | 0.008 µA | | ff_1p32V_85C | the bootstrap bench, outside CI |
 | The routed controller's own VDDD current in power-down (the project's own row) | 1.29 µA, all of it leakage | at most 1.5 µA | ff_1p32V_85C | routed netlist on the kit's cell netlists, flow bench |
-| The whole macro in power-down, analog core plus controller | 1.45 µA (1.62 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above |
-| The routed controller's own VDDD current over one frame of conversion | 27.3 µA | | tt, VDDD 1.15 V, 27 °C | routed netlist on the kit's cell netlists, flow bench (`signoff sim signoff/runsar.toml flow` on commit c7a39c5) |
+| The whole macro in power-down, analog core plus controller | 1.47 µA (1.63 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above |
+| The routed controller's own VDDD current over one frame of conversion | 27.3 µA | | tt, VDDD 1.15 V, 27 °C | routed netlist on the kit's cell netlists, flow bench |
+| Supply pins of the routed controller's cells off VDD or VSS (the project's own row) | 0 | 0 | | the flow's CDL netlist, flow bench |
 | PD released 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, first frame wrong | 0 of 30 (15 at each Liberty corner) | 0 | slow and fast | routed netlist with its SDF delays in Icarus, flow bench |
 | Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at 0.00 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | schematic, extracted comparator |
-| SNDR, −1 dBFS sine near Nyquist, ten mismatch samples | 48.43 dB worst (48.43 to 48.75) | at least 46 dB | tt_1p20V_27C | model |
-| ENOB | 7.75 bit worst | | tt_1p20V_27C | model |
-| SFDR, set by HD3 | 61.2 dB worst (THD −60.5 dB) | | tt_1p20V_27C | model |
-| INL, end-point fit | 0.089 LSB worst | | tt_1p20V_27C, ten samples | model |
+| SNDR, −1 dBFS sine near Nyquist, ten mismatch samples | 48.59 dB worst (48.59 to 48.89) | at least 46 dB | tt_1p20V_27C | model |
+| SNDR at the nominal sample, every corner (the project's rows) | 48.52 dB worst (48.52 to 48.63) | at least 46 dB | ss_1p08V_m40C and ss_1p08V_85C | model, convert bench |
+| ENOB | 7.78 bit worst | | tt_1p20V_27C | model |
+| SFDR, set by HD3 | 67.0 dB worst (THD −64.8 dB) | | tt_1p20V_27C | model |
+| INL, end-point fit | 0.082 LSB worst | | tt_1p20V_27C, ten samples | model |
 | DNL | 0.148 LSB worst | | tt_1p20V_27C, ten samples | model |
 | Model against transistors, eight DC conversions | 1 LSB | at most 1 LSB | ff_1p32V_85C (0 at the other three) | model and schematic |
 | Controller against the model's frames | 0 failed of 399 frames, 33,059 checks | 0 | | RTL in Icarus |
@@ -71,29 +75,47 @@ Each figure names its source (model, schematic, or extracted layout) and the run
 | Controller detailed-route violations | 0 | 0 | | routed |
 | Comparator and SR latch layout | 864 µm², 0 DRC errors, LVS match | | | `signoff run signoff/comparator.toml`, same CI run |
 | Comparator noise at the gates (estimate) | 0.13 mV rms (0.13 to 0.31 over ten samples) | | tt_1p20V_27C | model's block simulation |
-| Top plates' sampled noise, input-referred (estimate) | 0.30 mV rms | | tt_1p20V_27C | model's block simulation |
-| Sampler delay spread Δτ over 0 to 1 V | 0.85 ns nominal, 0.88 to 1.24 ns over ten samples | | tt_1p20V_27C | model's block simulation |
+| Top plates' sampled noise, input-referred (estimate) | 0.35 mV rms | | tt_1p20V_27C | model's block simulation |
+| Sampler delay spread Δτ over 0 to 1 V | 0.33 ns nominal, 0.33 to 0.37 ns over ten samples, 0.64 ns at ss_1p08V_m40C | at most 1 ns at ss_1p08V_m40C (design) | tt_1p20V_27C | model's block simulation |
+| Largest gate-to-source or gate-to-drain voltage on a boosted node (the project's row) | 1.385 V | at most 1.5 V | ff_1p32V_85C | schematic, convert bench |
+| Boosted gates down to a tenth of VDDA before the drivers turn on (the project's row) | 0.58 ns least | at least 0 | ss_1p08V_m40C | schematic, convert bench |
 
 The model's SNDR is for a −1 dBFS coherent sine at 999.5 kHz, 4096 samples at 2 MS/s, with the comparator's noise, the top plates' sampled noise, each bottom plate's tracking delay against its input, the array's measured weights and the comparator's offset all taken from block simulations in the same run.
 
 ## Dynamic performance by corner
 
-The convert bench runs the model at every corner with that corner's own block simulations, beside its DC run, which gives the model's SNDR at the slow corners beside the typical row, and the sampler's spread of delay over the input range (Δτ, the largest over the eighteen bottom plates).
+The convert bench runs the model at every corner with that corner's own block simulations, beside its DC run, so the model's SNDR is held at 46 dB at every corner (rows model_sndr_typical and model_sndr_corners). Δτ is the largest spread of a bottom plate's delay over the input range among the eighteen plates. The sampling delay is the capacitance-weighted mean of the plates' delays behind a 1 kΩ source, so the converter holds the input as it stood that long before the top switches open.
 
-| Corner | SNDR | Largest harmonic | Δτ | MSB plate delay, mean | Comparator noise (estimate) | Transistor code error | Model against transistors |
-|---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 48.47 dB | HD3 −62.4 dBc | 0.85 ns | 1.38 ns | 0.13 mV | 0 LSB | 0 LSB |
-| ss_1p08V_m40C | 32.69 dB | HD3 −36.1 dBc | 40.3 ns | 3.02 ns | 0.10 mV | 0 LSB | 0 LSB |
-| ss_1p08V_85C | 45.05 dB | HD3 −49.4 dBc | 3.88 ns | 1.88 ns | 0.18 mV | 0 LSB | 0 LSB |
-| ff_1p32V_85C | 48.64 dB | HD8 −75.4 dBc | 0.18 ns | 1.13 ns | 0.17 mV | 1 LSB | 1 LSB |
+| Corner | SNDR | SFDR | HD3 | Δτ | Sampling delay | Comparator noise (estimate) | Transistor code error | Model against transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 48.61 dB | 67.0 dB | −71.1 dBc | 0.33 ns | 1.38 ns | 0.13 mV | 0 LSB | 0 LSB |
+| ss_1p08V_m40C | 48.52 dB | 64.0 dB | −64.0 dBc | 0.64 ns | 1.67 ns | 0.10 mV | 0 LSB | 0 LSB |
+| ss_1p08V_85C | 48.52 dB | 66.8 dB | −66.8 dBc | 0.61 ns | 1.68 ns | 0.18 mV | 0 LSB | 0 LSB |
+| ff_1p32V_85C | 48.63 dB | 68.5 dB (HD8) | −77.6 dBc | 0.25 ns | 1.21 ns | 0.17 mV | 1 LSB | 1 LSB |
 
-These are nominal runs without mismatch, from the convert bench in the same CI run. At the slow corners the model's SNDR falls below the 46 dB of the typical row, because the bottom-plate gates lose their drive for inputs near mid-range at 1.08 V. At ss_1p08V_m40C the plates of bits 4 and 3 lag their input by up to about 20 ns near 0.5 V on the 0.1 V grid (40 ns at the finer 0.05 V grid), against 1.3 ns near the rails. Wider gates do not mend it: in the model with the sampler block simulation rerun on widened gates at that corner, twice the width gave 40.1 dB, four times 41.0 dB and eight times 30.8 dB. The sampler needs more gate drive near mid-range, and that is open (pending `sampler_slow_corners`). The specification's SNDR row is judged at typical and is met. The delays are the phase lag of each bottom plate behind its input at 1 MHz, which is what a sine near Nyquist sees.
+These are nominal runs without mismatch, from the convert bench in the same CI run. Before the bootstraps the model gave 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C, with Δτ of 40.3 ns and 3.9 ns, because a transmission gate on VDDA has almost no drive for inputs near mid-range at 1.08 V. The delays are each bottom plate's lag behind its source on a ramp of 5 mV/ns through the input range, about the steepest slope of a full-scale sine at 1 MHz. At the five crossings of the supply and temperature ranges the model gives 46.24 to 48.69 dB, the lowest at ff_1p08V_85C, where the top switches conduct from a plate above VDDA (doc/crossings.md).
+
+## Sampler and bootstrap
+
+Each bottom plate tracks its input through a transmission gate. The PMOS halves take TRACKB from the timing block. The NMOS halves of each side share one gate, driven by that side's bootstrap (runsar_bootstrap), which holds a 200 fF cap_cmim between the input and the gate while the converter tracks. Its gate drive is about 0.96 V above the input at ss_1p08V_m40C and 1.05 V at typical, whatever the input, so the gates' on-resistance no longer grows near mid-range at the low supply. The NMOS halves are 1 µm wide for the MSB plate and scale with the bit weight down to the minimum, and the PMOS halves are 6 µm for the MSB.
+
+The boost starts with the PMOS halves, while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released onto the input through a long device, and the gates follow the input from then on, no faster than the PMOS halves carry the plates. No device of the sampler or the bootstraps sees more than 1.385 V between its gate and another terminal at any corner (row boost_stress at 1.5 V), and a 50 Ω source stepping from −FS to +FS at ff_1p32V_85C gives the same 1.385 V (doc/crossings.md). When tracking ends, the gates fall to a tenth of VDDA at least 0.58 ns before the drivers turn on (row boost_release). In power-down the bootstraps stay charged with their gates at VSS, and the PMOS halves alone track, so the first conversion after release starts with a full boost.
+
+| Figure | Value | Corner | Run |
+|---|---|---|---|
+| Gate drive while tracking, gate to input | 0.957 V (at least 0.95 V by design) | ss_1p08V_m40C | bootstrap bench, outside CI |
+| The same | 1.055 V, 1.143 V | tt_1p20V_27C, ff_1p32V_85C | bootstrap bench |
+| VDDA current of both bootstraps while converting | 0.19 µA, 0.22 µA, 0.16 µA | tt, ff_1p32V_85C, ss_1p08V_m40C | bootstrap bench |
+| VDDA current of both bootstraps in power-down | 0.008 µA | ff_1p32V_85C | bootstrap bench |
+| Largest boosted voltage, 50 Ω source, −FS to +FS | 1.385 V | ff_1p32V_85C | boost_step bench, outside CI |
+
+The bootstrap bench runs the timing block, sampler, array, drivers and both bootstraps with the bootstraps on their own supply (`signoff sim crossings/runsar_crossings.toml bootstrap --corner CORNER --samples 0` on commit fa6cebc with the bench added). The bootstraps' current is 2 % of the core's 9.78 µA at typical.
 
 ## Input
 
-The input is sampled on 256 units of about 3.6 fF a side, about 0.92 pF of cap_cmim plus wiring and the gates' junctions, through the bottom-plate gates (the MSB's is 3 µm NMOS and 6 µm PMOS). The source sees this capacitance switched on at the start of each tracking phase, with the charge of the previous conversion's bottom-plate levels on it.
+The input is sampled on 256 units of about 3.6 fF a side, about 0.92 pF of cap_cmim plus wiring and the gates' junctions, through the bottom-plate gates (the MSB's is 1 µm NMOS on the boosted gate and 6 µm PMOS). Each side's bootstrap adds its 200 fF capacitor, whose lower plate follows the input while the converter tracks. The source sees this capacitance switched on at the start of each tracking phase, with the charge of the previous conversion's bottom-plate levels on it.
 
-The tracking phase lasts four clock periods less the break-before-make sequence, about 160 ns. To settle a full-scale step (2 V differential) to 0.5 LSB, the time constant must stay under 160 ns / ln(512) = 26 ns. The sampler block simulation gives each plate's lag behind a 1 kΩ source, which is about 1.0 ns of source and 0.4 ns of gate at typical (1.38 ns in all for the MSB plate). With about 1.0 pF a side, a source of up to about 25 kΩ a side settles at typical. At ss_1p08V_m40C the gates of the middle bits lag by up to 20 ns near mid-range, which leaves room for only a few kΩ. This is a hand calculation from the block figures, not a simulated row.
+The tracking phase lasts four clock periods less the break-before-make sequence, about 160 ns. To settle a full-scale step (2 V differential) to 0.5 LSB, the time constant must stay under 160 ns / ln(512) = 26 ns. The sampler block simulation gives each plate's lag behind a 1 kΩ source, which is about 1.0 ns of source and 0.4 ns of gate at typical (1.40 ns in all for the MSB plate, 1.69 ns at ss_1p08V_m40C). With about 1.1 pF a side, a source of up to about 20 kΩ a side settles at every corner. This is a hand calculation from the block figures, not a simulated row.
 
 The delay of each bottom plate behind its input, and its change over the input range, are the sampler's block figures above. Δτ becomes third-order distortion of a sine, which the model includes.
 
@@ -113,13 +135,15 @@ The controller draws 27.3 µA from VDDD while it converts at 2 MS/s, at tt, VDDD
 | Root gate and PD delay | 5 | 0.44 µA |
 | Whole controller | 172 | 27.31 µA |
 
-The flow bench simulates the routed netlist on the kit's cell netlists over the first frame after PD release, with each group on its own VDDD source (`signoff sim signoff/runsar.toml flow` on commit c7a39c5). CMP gives the decisions of an input at code 170, 1 ns after each falling CLK edge of the search, so it changes at every trial, and the bench checks that the frame ends with CODE 170 and DONE. Each output that the core takes is loaded by the gate charge that the core's own drivers and timing block draw on a rising edge, found by a short simulation of those two blocks at the same corner: 3.9 fF on each DAC bit, 2.3 fF on SAMPLE and 1.4 fF on FIRE. CODE and DONE carry 10 fF each. The wiring between the controller and the core is not included, because the macro is not assembled yet. The analog core's own current is given in the figures above.
+The flow bench simulates the routed netlist on the kit's cell netlists over the first frame after PD release, with each group on its own VDDD source (`signoff sim signoff/runsar.toml flow` on commit c7a39c5, and the same figures in the CI run). CMP gives the decisions of an input at code 170, 1 ns after each falling CLK edge of the search, so it changes at every trial, and the bench checks that the frame ends with CODE 170 and DONE. Each output that the core takes is loaded by the gate charge that the core's own drivers and timing block draw on a rising edge, found by a short simulation of those two blocks at the same corner: 3.9 fF on each DAC bit, 2.3 fF on SAMPLE and 1.4 fF on FIRE. CODE and DONE carry 10 fF each. The wiring between the controller and the core is not included, because the macro is not assembled yet. The analog core's own current is given in the figures above.
+
+The Walden figure of merit, P / (2^ENOB · fs), with the model's ENOB of 7.78 bits at the nominal sample at typical and 2 MS/s, is 25.4 fJ per conversion step for the analog core alone (VDDA 6.94 µA at 1.20 V and VREF 2.84 µA at 1.0 V, 11.2 µW) and 96.7 fJ per step with the controller's 27.3 µA at 1.15 V (31.4 µW) added. The controller takes three quarters of the macro's power while converting, and most of that is its clock tree and flip-flops.
 
 ## Wake-up and power-down
 
 The first conversion after PD release is valid. The release is synchronised on two clock edges, the input is held at the seventh rising edge after release, and the first code and DONE come at the fifteenth. In the convert bench at tt_1p20V_27C, PD falls 17 ns after a rising edge and DONE rises 609 ns later. The bench checks all eight conversions from the first.
 
-In power-down no analog node toggles, and PD holds the controller's root clock (CLK AND NOT PD, an AND gate whose other input is PD through its own inverter) low, so no clocked cell sees the free-running clock. The analog core draws 0.163 µA from VDDA and VREF at ff_1p32V_85C and the bench's VDDD interface buffers 0.161 µA (convert bench). The routed controller draws 1.29 µA on VDDD, all of it leakage of its 172 cells (flow bench). The macro therefore draws 1.45 µA, or 1.62 µA with the bench's buffers, against the 2 µA of the specification. The synchroniser's first flip-flop samples PD through three delay cells, so the AND gate's extra rising edge when PD falls while CLK is high does not count as a clock edge. A gate-level run of the routed netlist with its slow and fast delays releases PD from 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, and every first frame converts. A release within the delay before an edge starts the first frame one clock later.
+In power-down no analog node toggles, and PD holds the controller's root clock (CLK AND NOT PD, an AND gate whose other input is PD through its own inverter) low, so no clocked cell sees the free-running clock. The analog core draws 0.183 µA from VDDA and VREF at ff_1p32V_85C, 0.008 µA of it in the bootstraps, and the bench's VDDD interface buffers 0.161 µA (convert bench). The routed controller draws 1.29 µA on VDDD, all of it leakage of its 172 cells (flow bench). The macro therefore draws 1.47 µA, or 1.63 µA with the bench's buffers, against the 2 µA of the specification. In power-down the bootstraps hold their gates at VSS, so only the PMOS halves of the bottom-plate gates follow the input. The synchroniser's first flip-flop samples PD through three delay cells, so the AND gate's extra rising edge when PD falls while CLK is high does not count as a clock edge. A gate-level run of the routed netlist with its slow and fast delays releases PD from 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, and every first frame converts. A release within the delay before an edge starts the first frame one clock later.
 
 ## Test mode
 
@@ -142,7 +166,6 @@ The first four were drawn from runs of the steps of `make datasheet-plots` on co
 ## Known limits
 
 - The decision time at the slow corners (1.79 ns) misses the 1.5 ns stretch row. Wiring of the drawn cell adds 0.22 ns to the schematic's 1.57 ns.
-- The model's SNDR at the slow corners is 32.7 dB (ss_1p08V_m40C) and 45.0 dB (ss_1p08V_85C), below the 46 dB judged at typical, because of the sampler's gate drive near mid-range.
-- A full-scale MSB trial drives a top plate to 1.376 V at ss_1p08V_m40C for about 1 ns, 0.296 V above VDDA and beyond the 0.15 V that the design review set.
-- At ff_1p32V_85C inputs near both ends of the range read 1 LSB toward mid-scale, which the model does not reproduce.
+- A full-scale MSB trial drives a top plate to 1.387 V at ss_1p08V_m40C for about 1 ns, 0.307 V above VDDA and beyond the 0.15 V that the design review set.
+- At ff_1p32V_85C inputs near both ends of the range read 1 LSB toward mid-scale, which the model does not reproduce. At the crossing ff_1p08V_85C they read 2 LSB toward mid-scale, and the model's SNDR there is 46.24 dB, with 1.02 LSB of INL from its array block simulation (doc/crossings.md).
 - The comparator's noise figure leaves out the latch devices and is an estimate, and the model has no DAC settling error or supply noise (doc/model.md).

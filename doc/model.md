@@ -25,7 +25,7 @@ and a decision with t_d longer than half a clock period (20.8 ns) is metastable,
 | Parameter | Block simulation | Deck |
 |---|---|---|
 | A, w_i, L_128 | the whole core with its controller lines driven by sources, one held input of 0 V: the comparator fires once at code 128, then the code steps to 0 and to 128 plus each lower bit, one period each | benches/model_array.sp |
-| τ_k against input, n_top | the core held in its tracking state by PD, an .ac at 1 MHz at 21 input levels from 0 to 1 V on VINP (VINN mirrored), then .noise of the top-plate difference | benches/model_sampler.sp |
+| τ_k against input, n_top | .noise of the top-plate difference with the core in power-down at mid-scale, since the bootstraps' floating nodes have no operating point while they boost; then a transient with SAMPLE held high after PD release, VINP ramped from 0 up to 1 V and back at 5 mV/ns (VINN mirrored), each plate's lag behind its source over the slope read at 21 levels, the upper half on the rising ramp and the lower half on the falling one | benches/model_sampler.sp |
 | V_os | the offset deck's trip-point search on the sample's own mismatch | benches/offset.sp |
 | t_10mV, τ_regen | the decision deck at 10 mV and 1 mV, with the sample's offset added to the inputs | benches/decision.sp |
 | n_cmp | .noise of the input pair at its bias at the onset of regeneration, read from the 1 mV decision run | benches/model_noise.sp |
