@@ -155,13 +155,13 @@ The plots are made by `make datasheet-plots`, which runs the benches named in ea
 
 | Plot | Run | Source |
 |---|---|---|
-| ![Model spectrum](model_spectrum.png) | `signoff sim signoff/runsar.toml model --corner tt_1p20V_27C --samples 0`, SNDR 48.48 dB, SFDR 62.7 dB | model |
+| ![Model spectrum](model_spectrum.png) | `signoff sim signoff/runsar.toml model --corner tt_1p20V_27C --samples 0`, SNDR 48.61 dB, SFDR 67.0 dB | model |
 | ![INL and DNL](model_linearity.png) | the same run, nominal array, INL and DNL within 0.008 LSB | model |
 | ![Decision time against input](decision_time.png) | `signoff sim signoff/runsar.toml decision --at small=0.5m,...,100m` at tt_1p20V_27C and ss_1p08V_m40C, 1.15 to 0.91 ns and 1.89 to 1.38 ns from 0.5 mV to 100 mV | extracted |
-| ![Offset histogram](offset_histogram.png) | `signoff sim signoff/runsar.toml offset --corner tt_1p20V_27C --samples 30`, mean +0.28 mV, sigma 2.28 mV | extracted |
+| ![Offset histogram](offset_histogram.png) | `signoff sim signoff/runsar.toml offset --corner tt_1p20V_27C --samples 30`, mean +0.32 mV, sigma 2.30 mV | extracted |
 | ![Comparator layout](runsar_comparator_layout.png) | `make layout-plot` | layout |
 
-The first four were drawn from runs of the steps of `make datasheet-plots` on commit e010839. Later commits changed the controller, which these benches do not use, and refined the model's static ramp from 1/64 to 1/256 LSB, which only changes the INL and DNL plot's steps. The offset bench has since become a trip search inside one ngspice run, which gives a sigma of 2.30 mV on the same 30 seeds (doc/comparator.md).
+The first four were drawn by `make datasheet-plots` on the tree of commit 127f273, with the bootstraps in the model's sampler block simulation and the offset bench's trip search.
 
 ## Known limits
 
