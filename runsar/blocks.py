@@ -95,7 +95,7 @@ def array(folder, header, netlist):
 # Sampler delay and the top plates' sampled noise
 
 NOISE = re.compile(r"^onoise_total\s*=\s*(\S+)\s*$", re.M)
-PLATES = ["7", "6", "5", "4", "3", "2", "1", "0", "d"]
+PLATES = list(frames.BOTTOM_PLATES)
 SAMPLER_INPUTS = np.linspace(0.0, 1.0, 21)
 
 

@@ -81,6 +81,8 @@ def plate_extremes(vectors, start, stop):
     return result
 
 
+BOTTOM_PLATES = ("7", "6", "5", "4", "3", "2", "1", "0", "d")
+
 # Devices that carry a boosted node, as (gate, source, drain) in each
 # bootstrap (nodes under xcore.xbsp and xcore.xbsn) or the core; the sampler's
 # bottom-plate NMOS halves are added per plate below.
@@ -111,14 +113,14 @@ def boosted_stress(vectors):
     carries a boosted node, over the whole run and both sides, in volts."""
     t = vectors["time"]
     devices = dict(BOOSTED)
-    for plate in ("7", "6", "5", "4", "3", "2", "1", "0", "d"):
+    for plate in BOTTOM_PLATES:
         devices[f"sampler{plate}"] = ("gate", "vin", f"plate{plate}")
     result = {}
     for side in "pn":
         nodes = boosted_nodes(side)
         waves = {name: vectors[vector] for name, vector in nodes.items()}
         waves["vss"] = np.zeros_like(t)
-        for plate in ("7", "6", "5", "4", "3", "2", "1", "0", "d"):
+        for plate in BOTTOM_PLATES:
             waves[f"plate{plate}"] = vectors[f"v(xcore.bot{side}{plate})"]
         for device, (gate, source, drain) in devices.items():
             for kind, terminal in (("gs", source), ("gd", drain)):
@@ -140,13 +142,13 @@ def boost_release(vectors, instants, threshold):
     t = vectors["time"]
     drive = crossings(t, vectors["v(xcore.drive)"], threshold, "rise")
     off = GATE_OFF * corner_value("VDD")
+    gate_falls = {side: crossings(t, vectors[f"v(xcore.gb{side})"], off, "fall") for side in "pn"}
     margins = []
     for instant in instants:
         later = drive[drive > instant]
         if later.size == 0:
             raise MeasureError(f"no DRIVE edge after the sampling instant at {instant:.4e} s")
-        for side in "pn":
-            falls = crossings(t, vectors[f"v(xcore.gb{side})"], off, "fall")
+        for side, falls in gate_falls.items():
             falls = falls[(falls > instant - PERIOD) & (falls < later[0] + PERIOD)]
             if falls.size != 1:
                 raise MeasureError(f"{falls.size} falls of gate {side} around the sampling instant at {instant:.4e} s")
@@ -159,7 +161,7 @@ def boosted_saves():
     names = set()
     for side in "pn":
         names.update(boosted_nodes(side).values())
-        names.update(f"v(xcore.bot{side}{plate})" for plate in ("7", "6", "5", "4", "3", "2", "1", "0", "d"))
+        names.update(f"v(xcore.bot{side}{plate})" for plate in BOTTOM_PLATES)
     return "save " + " ".join(sorted(names))
 
 
