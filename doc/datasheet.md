@@ -84,7 +84,7 @@ The model's SNDR is for a −1 dBFS coherent sine at 999.5 kHz, 4096 samples at 
 
 ## Dynamic performance by corner
 
-The convert bench runs the model at every corner with that corner's own block simulations, beside its DC run, so the model's SNDR is held at 46 dB at every corner (rows model_sndr_typical and model_sndr_corners). Δτ is the largest spread of a bottom plate's delay over the input range among the eighteen plates. The sampling delay is the capacitance-weighted mean of the plates' delays behind a 1 kΩ source, so the converter holds the input as it stood that long before the top switches open.
+The convert bench runs the model at every corner with that corner's own block simulations, beside its DC run, so the model's SNDR is held at 46 dB at every corner (rows model_sndr_typical and model_sndr_corners). Δτ is the largest spread of a bottom plate's delay over the input range among the eighteen plates. The sampling delay is the capacitance-weighted mean of the plates' delays behind a 1 kΩ source, so the converter's effective sampling instant lies that long before the top switches open (TOP falling through VDDA/2): 1.38 ns before it at typical, and 1.21 to 1.68 ns over the corners. About 1.0 ns of it is the source's own time constant with the array.
 
 | Corner | SNDR | SFDR | HD3 | Δτ | Sampling delay | Comparator noise (estimate) | Transistor code error | Model against transistors |
 |---|---|---|---|---|---|---|---|---|
