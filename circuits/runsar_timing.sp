@@ -17,7 +17,7 @@ XMnb nm B VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 XMpa Y A VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
 XMpb Y B VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
 XMpc Y C VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMna Y A na VSS sg13_lv_nmos w=0.6u l=0.13u
+XMna Y A na VSS sg13_lv_nmos w=0.6u l=0.13u           ; three in series, so twice the NAND2's width
 XMnb na B nb VSS sg13_lv_nmos w=0.6u l=0.13u
 XMnc nb C VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 .ends runsar_timing_nand3
@@ -71,10 +71,10 @@ XItrackb track TRACKB VDDA VSS runsar_timing_inv wn=1u wp=2u       ; 26 um of sa
 * then on, no faster than the plates. PD holds the bootstraps charging with
 * their gates off.
 XGboost sd sdd PDB boostn VDDA VSS runsar_timing_nand3
-XIboost boostn BOOST VDDA VSS runsar_timing_inv
-XIboostb BOOST BOOSTB VDDA VSS runsar_timing_inv
+XIboost boostn BOOST VDDA VSS runsar_timing_inv                   ; two bootstraps' start and stop gates and 5 fF of wire
+XIboostb BOOST BOOSTB VDDA VSS runsar_timing_inv                  ; two lower discharge gates and 5 fF of wire
 XDlift BOOST boostd VDDA VSS runsar_timing_delay
-XGlift BOOST boostd LIFTB VDDA VSS runsar_timing_nand2
+XGlift BOOST boostd LIFTB VDDA VSS runsar_timing_nand2             ; two 1 um bottom-plate switches, no hurry
 
 * Drivers: on two delays after s falls, off as soon as s rises
 XGdrive s sdd driven VDDA VSS runsar_timing_nor2
