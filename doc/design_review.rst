@@ -127,6 +127,6 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - CPU time differs between machines. .ci/run on a fresh clone of commit 4b4f419 took 80.5 CPU-minutes on one machine and 110.8 on another, so a budget met at 150 on a fast machine is about 210 on a slow one, 105 minutes on two cores against CI's 120.
      - medium
      - The budget stays 150 CPU-minutes as .ci/run prints it, for every step, with a run pinned to two cores stated. Each bench's CPU time is part of its design: with the bootstraps a ``convert`` run at typical costs 522 s against 414 s, and the flow bench's converting frame about 4 CPU-minutes.
-     - .ci/run prints its own user plus system time: 102.4 CPU-minutes and 20.9 minutes on eight cores on a fresh clone of commit 2999081, which leaves room for a machine 40 % slower. Pinned to two cores on a fresh clone of commit 127f273, with the same circuits and benches, it took 56.5 minutes of CI's 120 and 109.9 CPU-minutes, with every spec and fault line as in the eight-core run. The README gives each bench's CPU time from the eight-core run.
+     - .ci/run prints its own user plus system time: 102.4 CPU-minutes and 20.9 minutes on eight cores on a fresh clone of commit 2999081, and 126.8 CPU-minutes and 25.7 minutes on the same machine later on commit e1b6e6b (the same circuits, every bench a fifth to a third slower), so the margin to 150 for a slower machine is thin. Pinned to two cores on a fresh clone of commit 127f273, with the same circuits and benches, it took 56.5 minutes of CI's 120 and 109.9 CPU-minutes, with every spec and fault line as in the eight-core run. The README gives each bench's CPU time from the eight-core run.
 
 One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.
