@@ -10,6 +10,8 @@ from runsar.measure import MeasureError, crossings, sample_at
 from runsar.rawfile import RawFileError
 
 CONVERSIONS = 8
+# The lowest and highest inputs lie within this many codes of the ends
+FULL_SCALE_CODES = 4
 
 
 def figures(vectors):
@@ -63,6 +65,7 @@ def figures(vectors):
 
     # Top-plate excursions over the conversions, drive edges included
     result.update(frames.plate_extremes(vectors, held[0], done[-1]))
+    result.update(full_scale_excess(vectors, held, done, [result[f"ideal_{index}"] for index in range(CONVERSIONS)]))
     result.update(frames.boosted_stress(vectors))
     result["boost_release_ns"] = 1e9 * frames.boost_release(vectors, held[:CONVERSIONS], analog)
     result["cmp_mismatches"] = cmp_mismatches
@@ -85,6 +88,22 @@ def figures(vectors):
     result["powerdown_current_ua"] = (
         result["powerdown_vdda_ua"] + result["powerdown_vref_ua"] + result["powerdown_vddd_ua"]
     )
+    return result
+
+
+def full_scale_excess(vectors, held, done, ideals):
+    """How far each top plate goes past VDDA or VSS in the frames of the
+    lowest and the highest input, from sampling to DONE."""
+    low, high = ideals.index(min(ideals)), ideals.index(max(ideals))
+    if ideals[low] > FULL_SCALE_CODES or ideals[high] < 255 - FULL_SCALE_CODES:
+        raise MeasureError(f"inputs span codes {ideals[low]} to {ideals[high]}, not both ends of the range")
+    vdd = frames.corner_value("VDD")
+    result = {}
+    for polarity, index in (("negative", low), ("positive", high)):
+        extremes = frames.plate_extremes(vectors, held[index], done[index])
+        for plate in frames.PLATES:
+            excess = max(extremes[f"{plate}_max_v"] - vdd, -extremes[f"{plate}_min_v"])
+            result[f"{plate}_excess_{polarity}_v"] = excess
     return result
 
 

@@ -266,6 +266,32 @@ def test_convert_plate_excursions(high, low, excess):
     assert result["top_excess_v"] == pytest.approx(excess, abs=1e-6)
 
 
+def test_convert_full_scale_excess():
+    vectors = convert_record()
+    t = vectors["time"]
+
+    # TOPP high in the +FS frame, TOPN low in the -FS frame, a larger spike in a mid-range frame
+    vectors["v(xcore.topp)"] = vectors["v(xcore.topp)"] + 0.62 * pulses(t, [HELD[2] + 20e-9], 1e-9, 1.0, edge=0.2e-9)
+    vectors["v(xcore.topn)"] = vectors["v(xcore.topn)"] - 0.78 * pulses(t, [HELD[1] + 20e-9], 1e-9, 1.0, edge=0.2e-9)
+    vectors["v(xcore.topp)"] = vectors["v(xcore.topp)"] + 0.9 * pulses(t, [HELD[3] + 20e-9], 1e-9, 1.0, edge=0.2e-9)
+
+    # TOPP steps up 2.5 mV at each frame's first LATCH edge
+    result = convert.figures(vectors)
+    assert result["topp_excess_positive_v"] == pytest.approx(0.705 + 0.62 - VDD, abs=1e-6)
+    assert result["topn_excess_negative_v"] == pytest.approx(0.08, abs=1e-6)
+    assert result["topp_excess_negative_v"] == pytest.approx(0.705 - VDD, abs=1e-6)
+    assert result["topn_excess_positive_v"] == pytest.approx(0.7 - VDD, abs=1e-6)
+    assert result["top_excess_v"] == pytest.approx(0.7075 + 0.9 - VDD, abs=1e-6)
+
+
+def test_convert_refuses_inputs_short_of_full_scale():
+    vectors = convert_record()
+    for name in ("v(vinp_source)", "v(vinn_source)"):
+        vectors[name] = 0.5 + 0.9 * (vectors[name] - 0.5)
+    with pytest.raises(MeasureError):
+        convert.figures(vectors)
+
+
 @pytest.mark.parametrize("flipped", [0, 5])
 def test_convert_cmp_mismatch(flipped):
     assert convert.figures(convert_record(flipped=flipped))["cmp_mismatches"] == 1
