@@ -75,7 +75,7 @@ CROSSING_CORNERS = ff_1p08V_85C ff_1p32V_m40C ss_1p32V_85C ff_1p32V_85C_wcs ss_1
 WINDOW_CORNERS = ss_1p08V_m40C ff_1p32V_85C
 BOOTSTRAP_CORNERS = tt_1p20V_27C ff_1p32V_85C ss_1p08V_m40C
 CROSSING_RUNS ?= convert.mismatch midscale.mismatch \
-	$(foreach corner,$(CROSSING_CORNERS),decision.$(corner) convert.$(corner)) \
+	$(foreach corner,$(CROSSING_CORNERS),decision.$(corner) convert.$(corner) hold.$(corner)) \
 	$(foreach corner,$(WINDOW_CORNERS),testmode_window.$(corner).0 testmode_window.$(corner).255) \
 	boost_step.ff_1p32V_85C boost_step.tt_1p20V_27C \
 	$(foreach corner,$(BOOTSTRAP_CORNERS),bootstrap.$(corner))

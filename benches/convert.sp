@@ -90,6 +90,7 @@ save v(vinp_source) v(vinn_source) i(vdda) i(vref) i(vddd)
 save v(vdda) v(vinp) v(vinn) v(xcore.drive) v(xcore.boost) v(xcore.liftb) v(xcore.gbp) v(xcore.gbn)
 save v(xcore.xbsp.top) v(xcore.xbsp.bot) v(xcore.xbsp.pg) v(xcore.xbsp.off)
 save v(xcore.xbsn.top) v(xcore.xbsn.bot) v(xcore.xbsn.pg) v(xcore.xbsn.off)
+save v(vcm) v(xcore.gt) v(xcore.topliftb) v(xcore.xbst.top) v(xcore.xbst.bot) v(xcore.xbst.pg) v(xcore.xbst.off)
 save v(xcore.botp7) v(xcore.botp6) v(xcore.botp5) v(xcore.botp4) v(xcore.botp3) v(xcore.botp2) v(xcore.botp1) v(xcore.botp0) v(xcore.botpd)
 save v(xcore.botn7) v(xcore.botn6) v(xcore.botn5) v(xcore.botn4) v(xcore.botn3) v(xcore.botn2) v(xcore.botn1) v(xcore.botn0) v(xcore.botnd)
 tran 0.5n 4.85u

@@ -4,17 +4,20 @@
 + DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 CMP VDDA VSS
 
 * Phases
-XTIM CLK PD SAMPLE FIRE top topb trackb boost boostb liftb drive driveb latch pdb VDDA VSS runsar_timing
+XTIM CLK PD SAMPLE FIRE top topb topliftb trackb boost boostb liftb drive driveb latch pdb pda VDDA VSS runsar_timing
 
 * Sampler
 XSMP VINP VINN VCM topp topn
 + botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd
 + botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd
-+ top topb gbp gbn trackb VDDA VSS runsar_sampler
++ gt pda gbp gbn trackb VDDA VSS runsar_sampler
 
-* Bottom-plate NMOS gates, one bootstrap a side
+* Boosted gates
+* One bootstrap a side for the bottom-plate NMOS halves, and one on VCM for
+* both top switches
 XBSP VINP gbp boost boostb liftb VDDA VSS runsar_bootstrap
 XBSN VINN gbn boost boostb liftb VDDA VSS runsar_bootstrap
+XBST VCM gt top topb topliftb VDDA VSS runsar_bootstrap
 
 * Capacitor array
 XDAC topp topn
@@ -55,8 +58,11 @@ XWbn0 botn0 VSS cparasitic c=3f
 XWbpd botpd VSS cparasitic c=3f
 XWbnd botnd VSS cparasitic c=3f
 XWlatch latch VSS cparasitic c=5f
-XWtop top VSS cparasitic c=10f
-XWtopb topb VSS cparasitic c=10f
+XWtop top VSS cparasitic c=5f
+XWtopb topb VSS cparasitic c=5f
+XWtopliftb topliftb VSS cparasitic c=5f
+XWgt gt VSS cparasitic c=10f
+XWpda pda VSS cparasitic c=5f
 XWgbp gbp VSS cparasitic c=5f
 XWgbn gbn VSS cparasitic c=5f
 XWboost boost VSS cparasitic c=5f

@@ -1,4 +1,4 @@
-* runsar_sampler: bottom-plate and top-plate transmission gates
+* runsar_sampler: bottom-plate transmission gates and top-plate switches
 
 * One CMOS transmission gate. L stays minimum, since on-resistance sets the
 * tracking time constant and its spread over the input range. The bottom-plate
@@ -11,13 +11,27 @@ XMp A ONB B VDDA sg13_lv_pmos w={wp} l=0.13u
 .subckt runsar_sampler VINP VINN VCM TOPP TOPN
 + BOTP7 BOTP6 BOTP5 BOTP4 BOTP3 BOTP2 BOTP1 BOTP0 BOTPD
 + BOTN7 BOTN6 BOTN5 BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 BOTND
-+ TOP TOPB GBP GBN TRACKB VDDA VSS
++ GT PDA GBP GBN TRACKB VDDA VSS
 
 * Top plates to VCM
-* Opened first, so they set the sampling instant. The PMOS carries VCM at
-* ss, 1.08 V, -40 C, where the NMOS has only 0.3 V of gate drive.
-XTP VCM TOPP TOP TOPB VDDA VSS runsar_sampler_tg wn=1u wp=2u
-XTN VCM TOPN TOP TOPB VDDA VSS runsar_sampler_tg wn=1u wp=2u
+* Opened first, so they set the sampling instant. Each is a lone NMOS on the
+* third bootstrap's gate, because a PMOS with its gate and well at VDDA
+* conducts from a top plate that a trial lifts above VDDA.
+XTP VCM GT TOPP VSS sg13_lv_nmos w=2u l=0.13u                 ; 0.92 V of gate drive at ff, 1.08 V, 85 C, and with 10 fF of wire within the bootstrap's 20 fF
+XTN VCM GT TOPN VSS sg13_lv_nmos w=2u l=0.13u
+
+* Top-plate clamps for power-down
+* The bootstrap cannot hold its gate up through a long power-down, so it
+* rests off there, and these hold the plates at VSS against the input's
+* coupling. A clamp to VCM has only VDDA - VCM of gate drive, and with one
+* the hold bench found no operating point at ss, 1.08 V, -40 C. Tracking
+* restores VCM after release.
+* Each clamp is two long devices in series, because a single 0.15u/0.5u one
+* leaked 0.07 LSB from the high plate over a search at ff, 85 C.
+XCP1 TOPP PDA cp VSS sg13_lv_nmos w=0.15u l=1u
+XCP2 cp PDA VSS VSS sg13_lv_nmos w=0.15u l=1u
+XCN1 TOPN PDA cn VSS sg13_lv_nmos w=0.15u l=1u
+XCN2 cn PDA VSS VSS sg13_lv_nmos w=0.15u l=1u
 
 * P bottom plates to VINP
 * The NMOS halves sit on the bootstrap's gate, about 0.95 V above the input at

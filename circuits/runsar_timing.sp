@@ -36,10 +36,11 @@ X1 A m VDDA VSS runsar_timing_inv wn=0.15u wp=0.3u l=1u
 X2 m Y VDDA VSS runsar_timing_inv wn=0.15u wp=0.3u l=1u
 .ends runsar_timing_delay
 
-.subckt runsar_timing CLK PD SAMPLE FIRE TOP TOPB TRACKB BOOST BOOSTB LIFTB DRIVE DRIVEB LATCH PDB VDDA VSS
+.subckt runsar_timing CLK PD SAMPLE FIRE TOP TOPB TOPLIFTB TRACKB BOOST BOOSTB LIFTB DRIVE DRIVEB LATCH PDB PDA VDDA VSS
 
 * Power-down
 XIpd PD PDB VDDA VSS runsar_timing_inv                            ; one SR-latch reset gate, minimum size
+XIpda PDB PDA VDDA VSS runsar_timing_inv                          ; two top-plate clamps, minimum size
 
 * Comparator clock
 * PD meets CLK in the first gate, so no core node follows CLK in power-down.
@@ -53,24 +54,33 @@ XGs SAMPLE PD sb VDDA VSS runsar_timing_nor2
 XIs sb s VDDA VSS runsar_timing_inv
 XD1 s sd VDDA VSS runsar_timing_delay
 XD2 sd sdd VDDA VSS runsar_timing_delay
+XD3 sdd sddd VDDA VSS runsar_timing_delay
 
 * Top plates: open at s, close one delay after s
-XGtop s sd topn VDDA VSS runsar_timing_nand2
-XItop topn TOP VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u          ; 2 um of top-switch NMOS gate
-XItopb TOP TOPB VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u         ; 4 um of top-switch PMOS gate
+* TOP and TOPB run the top plates' bootstrap, which holds its gate off in
+* power-down, where the clamps hold the plates instead.
+XGtop s sd PDB topn VDDA VSS runsar_timing_nand3
+XItop topn TOP VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u          ; the bootstrap's start gate, TOPB, the lift gates and 5 fF of wire
+XItopb TOP TOPB VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u         ; its lower discharge gate, at once, since it sets the sampling instant
+XDtoplift TOP topd VDDA VSS runsar_timing_delay
+XGtoplift TOP topd TOPLIFTB VDDA VSS runsar_timing_nand2          ; one 1 um bottom-plate switch, no hurry
 
-* Bottom plates: open one delay after the top plates, close two delays after s
-XGtrack sd sdd trackn VDDA VSS runsar_timing_nand2
+* Bottom plates: open one delay after the top plates, close three delays after s
+* The drivers' release kicks the floating plates up, and the top switches'
+* boosted gate needs about a delay to rise. The bottom plates start tracking a
+* delay after that, so that the top switches hold both top plates near VCM
+* before the bottom plates pull on them.
+XGtrack sd sddd trackn VDDA VSS runsar_timing_nand2
 XItrack trackn track VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u
 XItrackb track TRACKB VDDA VSS runsar_timing_inv wn=1u wp=2u       ; 26 um of sampler PMOS gate and 20 fF of wire
 
-* Bootstraps
+* Bottom-plate bootstraps
 * The boost starts with the PMOS halves, while each bootstrap's capacitor
 * still sits on VSS, so its gates rise only to about VDDA. One delay later the
 * capacitor is lifted onto the input, and the gates follow the input from
 * then on, no faster than the plates. PD holds the bootstraps charging with
 * their gates off.
-XGboost sd sdd PDB boostn VDDA VSS runsar_timing_nand3
+XGboost sd sddd PDB boostn VDDA VSS runsar_timing_nand3
 XIboost boostn BOOST VDDA VSS runsar_timing_inv                   ; two bootstraps' start and stop gates and 5 fF of wire
 XIboostb BOOST BOOSTB VDDA VSS runsar_timing_inv                  ; two lower discharge gates and 5 fF of wire
 XDlift BOOST boostd VDDA VSS runsar_timing_delay

@@ -83,7 +83,7 @@ def loads_deck():
         f"Xdriver {' '.join(f'dac{bit}' for bit in range(7, -1, -1))} drive driveb",
         "+ botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd",
         "+ botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd vref vdda 0 runsar_driver",
-        "Xtiming clk pd sample fire top topb trackb boost boostb liftb drive_out driveb_out latch pdb vdda 0 runsar_timing",
+        "Xtiming clk pd sample fire top topb topliftb trackb boost boostb liftb drive_out driveb_out latch pdb pda vdda 0 runsar_timing",
         "",
         f".tran 10p {stop:g}",
         ".control",

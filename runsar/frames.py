@@ -84,8 +84,8 @@ def plate_extremes(vectors, start, stop):
 BOTTOM_PLATES = ("7", "6", "5", "4", "3", "2", "1", "0", "d")
 
 # Devices that carry a boosted node, as (gate, source, drain) in each
-# bootstrap (nodes under xcore.xbsp and xcore.xbsn) or the core; the sampler's
-# bottom-plate NMOS halves are added per plate below.
+# bootstrap (nodes under xcore.xbsp, xcore.xbsn and xcore.xbst) or the core;
+# the switches that each bootstrap drives are added per plate below.
 BOOSTED = {
     "bootstrap_charge": ("gate", "top", "vdda"),
     "bootstrap_discharge": ("vdda", "off", "gate"),
@@ -96,32 +96,43 @@ BOOSTED = {
     "bootstrap_release": ("gate", "top", "pg"),
     "bootstrap_bottom": ("liftb", "vss", "bot"),
 }
-CORE_NODES = {"vdda": "v(vdda)", "boost": "v(xcore.boost)", "liftb": "v(xcore.liftb)"}
+CORE_NODES = {"vdda": "v(vdda)"}
+
+# Bootstraps: the bottom plates' two sides, and the top plates' on VCM
+BOOTSTRAPS = "pnt"
+TOP_PLATES = ("p", "n")
+
+
+def switches(side):
+    """The switches that one bootstrap drives, each with its plate's raw-file name."""
+    if side == "t":
+        return {f"top_switch_{plate}": f"v(xcore.top{plate})" for plate in TOP_PLATES}
+    return {f"sampler{plate}": f"v(xcore.bot{side}{plate})" for plate in BOTTOM_PLATES}
 
 
 def boosted_nodes(side):
-    """Raw-file names of one side's bootstrap and sampler nodes."""
+    """Raw-file names of one bootstrap's nodes and of the plates it switches."""
     nodes = dict(CORE_NODES)
     nodes.update({name: f"v(xcore.xbs{side}.{name})" for name in ("top", "bot", "pg", "off")})
-    nodes["gate"] = f"v(xcore.gb{side})"
-    nodes["vin"] = f"v(vin{side})"
+    if side == "t":
+        nodes.update(boost="v(xcore.top)", liftb="v(xcore.topliftb)", gate="v(xcore.gt)", vin="v(vcm)")
+    else:
+        nodes.update(boost="v(xcore.boost)", liftb="v(xcore.liftb)", gate=f"v(xcore.gb{side})",
+                     vin=f"v(vin{side})")
+    nodes.update(switches(side))
     return nodes
 
 
 def boosted_stress(vectors):
     """Largest gate-to-source and gate-to-drain voltage of every device that
-    carries a boosted node, over the whole run and both sides, in volts."""
+    carries a boosted node, over the whole run and every bootstrap, in volts."""
     t = vectors["time"]
-    devices = dict(BOOSTED)
-    for plate in BOTTOM_PLATES:
-        devices[f"sampler{plate}"] = ("gate", "vin", f"plate{plate}")
     result = {}
-    for side in "pn":
-        nodes = boosted_nodes(side)
-        waves = {name: vectors[vector] for name, vector in nodes.items()}
+    for side in BOOTSTRAPS:
+        devices = dict(BOOSTED)
+        devices.update({switch: ("gate", "vin", switch) for switch in switches(side)})
+        waves = {name: vectors[vector] for name, vector in boosted_nodes(side).items()}
         waves["vss"] = np.zeros_like(t)
-        for plate in BOTTOM_PLATES:
-            waves[f"plate{plate}"] = vectors[f"v(xcore.bot{side}{plate})"]
         for device, (gate, source, drain) in devices.items():
             for kind, terminal in (("gs", source), ("gd", drain)):
                 name = f"boost_{kind}_{device}_v"
@@ -159,9 +170,8 @@ def boost_release(vectors, instants, threshold):
 def boosted_saves():
     """The save line of every node that boosted_stress reads."""
     names = set()
-    for side in "pn":
+    for side in BOOTSTRAPS:
         names.update(boosted_nodes(side).values())
-        names.update(f"v(xcore.bot{side}{plate})" for plate in BOTTOM_PLATES)
     return "save " + " ".join(sorted(names))
 
 

@@ -18,7 +18,7 @@ def boosted(t, vectors, held, inputs):
     plates and each capacitor follow the input, so the charging PMOS sets the
     stress at VDDA while the gates are off."""
     for name in frames.boosted_saves().split()[1:]:
-        vectors[name] = np.full_like(t, 0.5)
+        vectors.setdefault(name, np.full_like(t, 0.5))
     vectors["v(vdda)"] = np.full_like(t, VDD)
     tracking = pulses(t, held - 167e-9, 168.4e-9, 1.0)
     vectors["v(xcore.boost)"] = VDD * tracking

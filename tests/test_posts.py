@@ -161,7 +161,7 @@ def convert_record(outputs=CODES, conversions=8, flipped=None):
     # boosted gates 1 V above their inputs while tracking, off 1.4 ns after
     # each sampling instant, and the drivers on at 3 ns
     for name in frames.boosted_saves().split()[1:]:
-        vectors[name] = np.full_like(t, 0.5)
+        vectors.setdefault(name, np.full_like(t, 0.5))
     vectors["v(vdda)"] = np.full_like(t, VDD)
     for side in "pn":
         vectors[f"v(xcore.gb{side})"] = pulses(t, HELD - 167e-9, 168e-9, 1.5)
@@ -227,6 +227,21 @@ def test_convert_boosted_stress():
     assert result["boost_gs_samplerd_v"] == pytest.approx(1.9)
     assert result["boost_gd_sampler7_v"] == pytest.approx(1.9)
     assert result["boost_stress_v"] == pytest.approx(2.4)
+
+
+def test_convert_top_switch_stress():
+    vectors = convert_record()
+    t = vectors["time"]
+    # the top switches' gate at 1.9 V while tracking, and the P plate kicked
+    # 0.6 V down for a nanosecond there (it sits a few millivolts over VCM)
+    vectors["v(vcm)"] = np.full_like(t, 0.7)
+    vectors["v(xcore.gt)"] = pulses(t, HELD - 167e-9, 167e-9, 1.9)
+    vectors["v(xcore.topp)"] = vectors["v(xcore.topp)"] - pwl(t, [(1.0e-6, 0), (1.0005e-6, 0.6), (1.0015e-6, 0.6), (1.002e-6, 0)])
+    result = convert.figures(vectors)
+    assert result["boost_gs_top_switch_p_v"] == pytest.approx(1.2)
+    assert result["boost_gd_top_switch_p_v"] == pytest.approx(1.8, abs=0.01)
+    assert result["boost_gd_top_switch_n_v"] == pytest.approx(1.2)
+    assert result["boost_stress_v"] == pytest.approx(1.8, abs=0.01)
 
 
 def test_convert_boost_release_after_drive():
