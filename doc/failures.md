@@ -71,3 +71,11 @@ Found in design review R22 from the pdn step's log (ODB-0383 five times): the ro
 ## Timestep collapse at a clock edge at slow and cold
 
 Seen in `signoff sim signoff/runsar.toml convert` at ss_1p08V_m40C once the bootstraps were in: ngspice stopped with 'timestep too small' at 4.4796 µs, 'cause unrecorded', before the third comparison of the eighth conversion. The same deck with bcs passives had stopped at the same instant before the bootstraps existed (the crossing ss_1p08V_m40C_bcs). A rerun of the deck with every node saved showed nothing moving in the last nanosecond but CLK, which was falling through VDDD/2 at that instant, where the adc_bridge hands it to the logic 1 ps later. No analog node was near a limit, and the solver's steps had just shrunk to 6 ps and were growing again when it failed. Cause, as far as it was found: the 1 ps bridge delay makes XSPICE place the logic's event a picosecond after the crossing, and at that one edge the analog step that has to land there kept failing to converge. Fix: the adc_bridge delays are 10 ps. The same deck then finished, `signoff sim signoff/runsar.toml convert --corner ss_1p08V_m40C` converts all eight codes exactly, and so does the bcs crossing, with the sign-off options unchanged. The extra 9 ps is small beside the 300 ps that d_cosim takes.
+
+## Top switches conducting above VDDA
+
+The top switches were CMOS transmission gates whose PMOS had its gate and well at VDDA while off. At ff, 1.08 V, 85 °C the MSB trial of a full-scale input lifts a top plate to about 1.17 V, with an overshoot to 1.36 V, and the PMOS then conducts from the plate's side. The hold bench, which holds that trial for the eight periods of a search, measured 1.24 LSB of drift there on the circuits of commit c95ae92 (`signoff sim crossings/runsar_crossings.toml hold --corner ff_1p08V_85C`), against 0.006 to 0.022 LSB at the four sign-off corners.
+
+Two convert runs at ff_1p08V_85C showed how much of that corner's gain error the leak explains. One used the old switch, the other a copy whose PMOS gate and well were lifted 0.6 V above VDDA by ideal sources. The transistors' codes were identical in both: the full-scale inputs read 3 and 252 against 1 and 254. The leak caused the model's error instead, because the model's array block read bit steps up to 1.21 LSB while the plate drifted. Without the leak every model code was right and model_error_lsb fell from 3 to 2. The transistors' error comes from the comparator's kick (see the next section).
+
+Fix: each top switch is a lone NMOS on a third bootstrap with VCM as its input. A PMOS with its gate and well lifted far enough to stay off would need a node near 1.45 V that the macro does not have, and a lift referred to VDDA would put 1.69 V across it to the low plate at 1.32 V, over the 1.5 V allowed. In power-down the new bootstrap rests off and two stacked long NMOS a side hold the top plates at VSS. A clamp to VCM had too little gate drive at ss, 1.08 V, −40 °C, and a single 0.15u/0.5u clamp leaked 0.07 LSB over a search at ff, 85 °C. The bottom plates now start tracking one delay later, so that the boosted top gate has risen before they pull on the plates; with two delays the P top plate reached 1.31 V at the start of tracking at ff_1p08V_85C. After the mend hold_drift_lsb is at most 0.012 LSB at every sign-off corner and at the crossing, and at ff_1p08V_85C the model reads every code right.
