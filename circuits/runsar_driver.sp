@@ -3,70 +3,95 @@
 * One bottom plate: NAND/NOR predriver on VDDA, output stage between VREF and VSS.
 * The output PMOS sits in its own well on VREF, so it has no body effect and its
 * gate at VDDA (up to 0.32 V above VREF) holds it firmly off.
-.subckt runsar_driver_slice D DRIVE DRIVEB OUT VREF VDDA VSS wp=0.15u wn=0.15u
-XMpa pg D VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u         ; NAND: on only when D and DRIVE
-XMpb pg DRIVE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMna pg D na VSS sg13_lv_nmos w=0.3u l=0.13u
-XMnb na DRIVE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMqa nb D VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u        ; NOR: on only when not D and DRIVE
-XMqb ng DRIVEB nb VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMra ng D VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMrb ng DRIVEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMop OUT pg VREF VREF sg13_lv_pmos w={wp} l=0.13u       ; 3.6x the NMOS for equal resistance
-XMon OUT ng VSS VSS sg13_lv_nmos w={wn} l=0.13u       ; by bit weight from the MSB to bit 5
+* The predriver scales with the output stage it drives, so every slice's gates
+* move alike after the one enable edge and only the plate time constant differs.
+.subckt runsar_driver_slice D EN ENB OUT VREF VDDA VSS
++ wp=0.45u wn=0.15u lup=0.13u ldn=0.13u nfp=1 nfn=1
+XMpa pg D VDDA VDDA sg13_lv_pmos w={max(wp/8, 0.15u)} l=0.13u      ; NAND: on only when D and EN
+XMpb pg EN VDDA VDDA sg13_lv_pmos w={max(wp/8, 0.15u)} l=0.13u     ; releases pg only, no hurry
+XMna pg D na VSS sg13_lv_nmos w={max(wp/4, 0.15u)} l=0.13u         ; a quarter of the output PMOS, so pg falls in about 40 ps
+XMnb na EN VSS VSS sg13_lv_nmos w={max(wp/4, 0.15u)} l=0.13u
+XMqa nb D VDDA VDDA sg13_lv_pmos w={max(wn/2, 0.15u)} l=0.13u      ; NOR: on only when not D and EN
+XMqb ng ENB nb VDDA sg13_lv_pmos w={max(wn/2, 0.15u)} l=0.13u      ; half the output NMOS, so ng rises in about 85 ps
+XMra ng D VSS VSS sg13_lv_nmos w={max(wn/4, 0.15u)} l=0.13u
+XMrb ng ENB VSS VSS sg13_lv_nmos w={max(wn/4, 0.15u)} l=0.13u
+XMop OUT pg VREF VREF sg13_lv_pmos w={wp} l={lup} ng={nfp}         ; sets the pull-up time constant
+XMon OUT ng VSS VSS sg13_lv_nmos w={wn} l={ldn} ng={nfn}           ; sets the pull-down time constant
 .ends runsar_driver_slice
 
 .subckt runsar_driver DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 DRIVE DRIVEB
 + BOTP7 BOTP6 BOTP5 BOTP4 BOTP3 BOTP2 BOTP1 BOTP0 BOTPD
 + BOTN7 BOTN6 BOTN5 BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 BOTND VREF VDDA VSS
 
-* N-side complements
-XMi7p dacb7 DAC7 VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMi7n dacb7 DAC7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMi6p dacb6 DAC6 VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMi6n dacb6 DAC6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMi5p dacb5 DAC5 VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMi5n dacb5 DAC5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* Enables
+* Both enables are buffered here from DRIVE, and DRIVEB is left unconnected.
+* Under the eighteen NOR inputs DRIVEB followed DRIVE by 185 ps at typical and
+* 316 ps at ss, -40 C, so every pull-down came on after the pull-ups and the
+* plates that should hold their level floated with the top plate. Now ng
+* reaches half way some 40 ps ahead of pg at typical, which errs towards the low
+* side, where the top plates have 0.38 V to spare against 0.06 V on the high side.
+XMea enb DRIVE VDDA VDDA sg13_lv_pmos w=6u l=0.13u
+XMeb enb DRIVE VSS VSS sg13_lv_nmos w=3u l=0.13u                   ; 32 um of NOR and buffer gates
+XMec en enb VDDA VDDA sg13_lv_pmos w=8u l=0.13u
+XMed en enb VSS VSS sg13_lv_nmos w=4u l=0.13u                      ; 30 um of NAND gates
+
+* N-side complements, sized for the slice inputs they drive
+XMi7p dacb7 DAC7 VDDA VDDA sg13_lv_pmos w=3.2u l=0.13u
+XMi7n dacb7 DAC7 VSS VSS sg13_lv_nmos w=2.1u l=0.13u
+XMi6p dacb6 DAC6 VDDA VDDA sg13_lv_pmos w=1.6u l=0.13u
+XMi6n dacb6 DAC6 VSS VSS sg13_lv_nmos w=1.1u l=0.13u
+XMi5p dacb5 DAC5 VDDA VDDA sg13_lv_pmos w=0.84u l=0.13u
+XMi5n dacb5 DAC5 VSS VSS sg13_lv_nmos w=0.56u l=0.13u
 XMi4p dacb4 DAC4 VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
 XMi4n dacb4 DAC4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMi3p dacb3 DAC3 VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMi3n dacb3 DAC3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMi2p dacb2 DAC2 VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMi2n dacb2 DAC2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMi1p dacb1 DAC1 VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMi1n dacb1 DAC1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMi0p dacb0 DAC0 VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMi0n dacb0 DAC0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMi3p dacb3 DAC3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMi3n dacb3 DAC3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMi2p dacb2 DAC2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMi2n dacb2 DAC2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMi1p dacb1 DAC1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMi1n dacb1 DAC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMi0p dacb0 DAC0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMi0n dacb0 DAC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * P side
-* Pull-up and pull-down are matched (about 630 ohm for the MSB at typical).
-* The comparator's tail kicks both top plates by some 80 mV when it fires,
-* and that charge returns through these stages. With unequal up and down
-* resistance the two sides, which hold complementary codes, answered the
-* kick differently and the last decision leaked into the next one.
-* Bits 4 to 0 and the dummies are stiffer than their weight asks for. At
-* minimum width their pull-ups still bounced 10 mV more than the pull-downs
-* during the kick, which put 1.3 to 2 mV on the top plates against the MSB
-* trial. 0.3/0.9 um holds that under 0.2 mV at the decision at every corner.
-XP7 DAC7 DRIVE DRIVEB BOTP7 VREF VDDA VSS runsar_driver_slice wp=4u wn=1.1u
-XP6 DAC6 DRIVE DRIVEB BOTP6 VREF VDDA VSS runsar_driver_slice wp=2u wn=0.55u
-XP5 DAC5 DRIVE DRIVEB BOTP5 VREF VDDA VSS runsar_driver_slice wp=1u wn=0.28u
-XP4 DAC4 DRIVE DRIVEB BOTP4 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XP3 DAC3 DRIVE DRIVEB BOTP3 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XP2 DAC2 DRIVE DRIVEB BOTP2 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XP1 DAC1 DRIVE DRIVEB BOTP1 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XP0 DAC0 DRIVE DRIVEB BOTP0 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XPD VSS DRIVE DRIVEB BOTPD VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
+* Every slice is sized for one time constant of its own plate, R times the
+* plate's capacitance to the top plate plus its wire and junctions, about
+* 120 ps at typical (the MSB about 250 ohm). When all plates share it, the top
+* plate steps to its settled level at the MSB trial and overshoots nothing. A
+* time constant taken against the plate in series with the rest of the array
+* is not the one to match. It halves the MSB's load and barely changes the
+* small bits', and a first sizing by it overshot 0.03 V at typical.
+* Pull-up and pull-down are close to matched, so the comparator's kick (some
+* 80 mV on both top plates when LATCH rises) returns alike through the two
+* sides, which hold complementary codes. It did not when the small bits'
+* pull-ups were several times weaker than their pull-downs.
+* The NMOS is 15 % wider than a match at typical asks for, because at both ss
+* corners the pull-down came out 1.3 times slower than the pull-up. A slow
+* pull-down on a plate that holds ground lets the top plate overshoot VDDA,
+* while a slow pull-up only takes the low top plate further towards VSS.
+* Bits 1, 0 and the dummies are at minimum width and take longer gates to
+* reach the same time constant on 1 to 2 units.
+* Outputs above 3 um are split into fingers. A single-finger 23 um PMOS carried
+* so much drain junction that widening it made the MSB slower.
+XP7 DAC7 en enb BOTP7 VREF VDDA VSS runsar_driver_slice wp=18.7u wn=5.63u nfp=7 nfn=2           ; 128 units
+XP6 DAC6 en enb BOTP6 VREF VDDA VSS runsar_driver_slice wp=9.4u wn=2.99u nfp=4                  ; 64 units
+XP5 DAC5 en enb BOTP5 VREF VDDA VSS runsar_driver_slice wp=4.7u wn=1.58u nfp=2                  ; 32 units
+XP4 DAC4 en enb BOTP4 VREF VDDA VSS runsar_driver_slice wp=2.4u wn=0.851u                       ; 16 units
+XP3 DAC3 en enb BOTP3 VREF VDDA VSS runsar_driver_slice wp=1.26u wn=0.46u                       ; 8 units
+XP2 DAC2 en enb BOTP2 VREF VDDA VSS runsar_driver_slice wp=0.68u wn=0.196u                      ; 4 units
+XP1 DAC1 en enb BOTP1 VREF VDDA VSS runsar_driver_slice wp=0.54u wn=0.15u lup=0.17u ldn=0.28u   ; 2 units
+XP0 DAC0 en enb BOTP0 VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.15u lup=0.24u ldn=0.43u   ; 1 unit
+XPD VSS en enb BOTPD VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.15u lup=0.24u ldn=0.43u    ; 1 unit
 
 * N side, complement code, dummy to VREF
-XN7 dacb7 DRIVE DRIVEB BOTN7 VREF VDDA VSS runsar_driver_slice wp=4u wn=1.1u
-XN6 dacb6 DRIVE DRIVEB BOTN6 VREF VDDA VSS runsar_driver_slice wp=2u wn=0.55u
-XN5 dacb5 DRIVE DRIVEB BOTN5 VREF VDDA VSS runsar_driver_slice wp=1u wn=0.28u
-XN4 dacb4 DRIVE DRIVEB BOTN4 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XN3 dacb3 DRIVE DRIVEB BOTN3 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XN2 dacb2 DRIVE DRIVEB BOTN2 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XN1 dacb1 DRIVE DRIVEB BOTN1 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XN0 dacb0 DRIVE DRIVEB BOTN0 VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
-XND VDDA DRIVE DRIVEB BOTND VREF VDDA VSS runsar_driver_slice wp=0.9u wn=0.3u
+XN7 dacb7 en enb BOTN7 VREF VDDA VSS runsar_driver_slice wp=18.7u wn=5.63u nfp=7 nfn=2
+XN6 dacb6 en enb BOTN6 VREF VDDA VSS runsar_driver_slice wp=9.4u wn=2.99u nfp=4
+XN5 dacb5 en enb BOTN5 VREF VDDA VSS runsar_driver_slice wp=4.7u wn=1.58u nfp=2
+XN4 dacb4 en enb BOTN4 VREF VDDA VSS runsar_driver_slice wp=2.4u wn=0.851u
+XN3 dacb3 en enb BOTN3 VREF VDDA VSS runsar_driver_slice wp=1.26u wn=0.46u
+XN2 dacb2 en enb BOTN2 VREF VDDA VSS runsar_driver_slice wp=0.68u wn=0.196u
+XN1 dacb1 en enb BOTN1 VREF VDDA VSS runsar_driver_slice wp=0.54u wn=0.15u lup=0.17u ldn=0.28u
+XN0 dacb0 en enb BOTN0 VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.15u lup=0.24u ldn=0.43u
+XND VDDA en enb BOTND VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.15u lup=0.24u ldn=0.43u
 
 .ends runsar_driver
