@@ -8,7 +8,7 @@ runsar bootstrap: both bootstraps on their own VDDA beside the sampler, array an
 .subckt bootstrap_core VINP VINN VCM VREF CLK PD SAMPLE FIRE
 + DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 VDDA VDDB VSS
 
-XTIM CLK PD SAMPLE FIRE top topb topliftb trackb boost boostb liftb drive driveb latch pdb pda VDDA VSS runsar_timing
+XTIM CLK PD SAMPLE FIRE top topb topliftb trackb boost boostb liftb drive latch pdb pda VDDA VSS runsar_timing
 
 XSMP VINP VINN VCM topp topn
 + botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd
@@ -23,7 +23,7 @@ XDAC topp topn
 + botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd
 + botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd runsar_cdac
 
-XDRV DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 drive driveb
+XDRV DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 drive
 + botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd
 + botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd VREF VDDA VSS runsar_driver
 
@@ -61,7 +61,6 @@ XWboostb boostb VSS cparasitic c=5f
 XWliftb liftb VSS cparasitic c=5f
 XWtrackb trackb VSS cparasitic c=20f
 XWdrive drive VSS cparasitic c=15f
-XWdriveb driveb VSS cparasitic c=15f
 
 .ends bootstrap_core
 

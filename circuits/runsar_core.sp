@@ -4,7 +4,7 @@
 + DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 CMP VDDA VSS
 
 * Phases
-XTIM CLK PD SAMPLE FIRE top topb topliftb trackb boost boostb liftb drive driveb latch pdb pda VDDA VSS runsar_timing
+XTIM CLK PD SAMPLE FIRE top topb topliftb trackb boost boostb liftb drive latch pdb pda VDDA VSS runsar_timing
 
 * Sampler
 XSMP VINP VINN VCM topp topn
@@ -25,7 +25,7 @@ XDAC topp topn
 + botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd runsar_cdac
 
 * Reference drivers
-XDRV DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 drive driveb
+XDRV DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 drive
 + botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd
 + botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd VREF VDDA VSS runsar_driver
 
@@ -70,6 +70,5 @@ XWboostb boostb VSS cparasitic c=5f
 XWliftb liftb VSS cparasitic c=5f
 XWtrackb trackb VSS cparasitic c=20f
 XWdrive drive VSS cparasitic c=15f
-XWdriveb driveb VSS cparasitic c=15f
 
 .ends runsar_core

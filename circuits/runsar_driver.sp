@@ -19,14 +19,14 @@ XMop OUT pg VREF VREF sg13_lv_pmos w={wp} l={lup} ng={nfp}         ; sets the pu
 XMon OUT ng VSS VSS sg13_lv_nmos w={wn} l={ldn} ng={nfn}           ; sets the pull-down time constant
 .ends runsar_driver_slice
 
-.subckt runsar_driver DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 DRIVE DRIVEB
+.subckt runsar_driver DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 DRIVE
 + BOTP7 BOTP6 BOTP5 BOTP4 BOTP3 BOTP2 BOTP1 BOTP0 BOTPD
 + BOTN7 BOTN6 BOTN5 BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 BOTND VREF VDDA VSS
 
 * Enables
-* Both enables are buffered here from DRIVE, and DRIVEB is left unconnected.
-* Under the eighteen NOR inputs DRIVEB followed DRIVE by 185 ps at typical and
-* 316 ps at ss, -40 C, so every pull-down came on after the pull-ups and the
+* Both enables are buffered here from DRIVE. A DRIVEB from the timing block
+* followed DRIVE by 185 ps at typical and 316 ps at ss, -40 C under the
+* eighteen NOR inputs, so every pull-down came on after the pull-ups and the
 * plates that should hold their level floated with the top plate. Now ng
 * reaches half way some 40 ps ahead of pg at typical, which errs towards the low
 * side, where the top plates have 0.38 V to spare against 0.06 V on the high side.

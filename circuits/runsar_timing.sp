@@ -36,7 +36,7 @@ X1 A m VDDA VSS runsar_timing_inv wn=0.15u wp=0.3u l=1u
 X2 m Y VDDA VSS runsar_timing_inv wn=0.15u wp=0.3u l=1u
 .ends runsar_timing_delay
 
-.subckt runsar_timing CLK PD SAMPLE FIRE TOP TOPB TOPLIFTB TRACKB BOOST BOOSTB LIFTB DRIVE DRIVEB LATCH PDB PDA VDDA VSS
+.subckt runsar_timing CLK PD SAMPLE FIRE TOP TOPB TOPLIFTB TRACKB BOOST BOOSTB LIFTB DRIVE LATCH PDB PDA VDDA VSS
 
 * Power-down
 XIpd PD PDB VDDA VSS runsar_timing_inv                            ; one SR-latch reset gate, minimum size
@@ -89,7 +89,6 @@ XGlift BOOST boostd LIFTB VDDA VSS runsar_timing_nand2             ; two 1 um bo
 * Drivers: on two delays after s falls, off as soon as s rises
 XGdrive s sdd driven VDDA VSS runsar_timing_nor2
 XIdrive1 driven drivem VDDA VSS runsar_timing_inv
-XIdrive2 drivem DRIVE VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u   ; 18 NAND inputs and the DRIVEB inverter
-XIdriveb DRIVE DRIVEB VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u   ; 18 NOR inputs
+XIdrive2 drivem DRIVE VDDA VSS runsar_timing_inv wn=0.6u wp=1.2u   ; the drivers' 9 um enable buffer and 15 fF of wire
 
 .ends runsar_timing
