@@ -79,3 +79,20 @@ The top switches were CMOS transmission gates whose PMOS had its gate and well a
 Two convert runs at ff_1p08V_85C showed how much of that corner's gain error the leak explains. One used the old switch, the other a copy whose PMOS gate and well were lifted 0.6 V above VDDA by ideal sources. The transistors' codes were identical in both: the full-scale inputs read 3 and 252 against 1 and 254. The leak caused the model's error instead, because the model's array block read bit steps up to 1.21 LSB while the plate drifted. Without the leak every model code was right and model_error_lsb fell from 3 to 2. The transistors' error comes from the comparator's kick (see the next section).
 
 Fix: each top switch is a lone NMOS on a third bootstrap with VCM as its input. A PMOS with its gate and well lifted far enough to stay off would need a node near 1.45 V that the macro does not have, and a lift referred to VDDA would put 1.69 V across it to the low plate at 1.32 V, over the 1.5 V allowed. In power-down the new bootstrap rests off and two stacked long NMOS a side hold the top plates at VSS. A clamp to VCM had too little gate drive at ss, 1.08 V, −40 °C, and a single 0.15u/0.5u clamp leaked 0.07 LSB over a search at ff, 85 °C. The bottom plates now start tracking one delay later, so that the boosted top gate has risen before they pull on the plates; with two delays the P top plate reached 1.31 V at the start of tracking at ff_1p08V_85C. After the mend hold_drift_lsb is at most 0.012 LSB at every sign-off corner and at the crossing, and at ff_1p08V_85C the model reads every code right.
+
+## Top-plate overshoot at the MSB trial
+
+Seen in the convert bench at ss_1p08V_m40C on commit c95ae92: the N top plate reached 1.387 V at the MSB trial of a full-scale input, 0.307 V above VDDA (`top_excess_v`), against the 0.15 V of design review R5. There were two causes. DRIVEB came from an inverter on DRIVE that carried the eighteen NOR inputs, and it lagged DRIVE by 185 ps at typical and 316 ps at ss, −40 °C, so every pull-down came on 140 to 234 ps after the pull-ups. A plate that should have held VSS floated up with the top plate meanwhile; in a scratch bench of the drivers and the array at typical the MSB plate rose to 0.71 V while bits 6 to 0 were driven up. Second, each plate's own time constant was about 540 ps for bits 7 to 5 and 40 to 300 ps for bits 4 to 0 and the dummies, a ratio of 14.8 at typical.
+
+Fix: the drivers buffer both enables from DRIVE themselves, and the NOR's enable reaches half way about 40 ps ahead of the NAND's, which errs toward the low side, where the plates have 0.38 V to spare. Every slice is sized for the same time constant on its own plate, about 115 ps at typical (the MSB about 250 Ω), its predriver scaled with its output stage, wide outputs in fingers, and bits 1, 0 and the dummies on longer gates at minimum width. The pull-downs are 15 % wider than a match at typical, because matched there they were 1.3 times slower than the pull-ups at both ss corners. With the top switches of the next section, `top_excess_v` is 0.119 V at ss_1p08V_m40C and 0.091 V at the crossing ff_1p08V_85C (runs named in doc/crossings.md).
+
+What did not work, in the scratch bench:
+
+- Sizing each slice for one time constant with the rest of the array held halves the MSB's load and barely changes the small bits', so it left them too fast. Sized exactly that way the top plate overshot 0.060 V at typical and 0.118 V at ss, −40 °C. The own-plate sizing overshoots 0 V there.
+- NANDs on DRIVE itself and NORs behind a local inverter gave 1.506 V at typical, because the pull-ups led.
+- A NOR as strong as the NAND made the pull-downs lead by about 80 ps, and the low plate fell to −0.148 V.
+- A single-finger MSB PMOS got slower as it got wider (10 to 90 % in 321 ps at 18.7 µm, 360 ps at 35 µm) from its drain junction. In eight fingers 30 µm gave 170 ps.
+
+## Full-scale codes pulled toward mid-scale by the comparator's kick at ff, 1.08 V
+
+Seen at the crossing ff_1p08V_85C on commit c95ae92: the full-scale inputs read 3 and 252 against 1 and 254, and ff_1p32V_85C read 2 and 253. In conversion 1 (code 1) the plates differed by +0.43 LSB before the bit-1 decision and by −1.14 LSB 0.2 ns after LATCH rose, because the P bottom plates, pulled down, dipped 77 mV under the kick and the N ones, pulled up, only 64 mV. That is the mechanism of "Converter offset from the comparator's kick on unequal bottom plates" above, at the corner where the NMOS pull-downs have the least gate drive against the PMOS pull-ups' fixed VREF. Fix: the stiffer drivers of the section above, about 2.5 times stiffer for bits 7 to 5, with the pull-downs 15 % over a match at typical. The crossing then converts all eight codes exactly, with model_error_lsb 0.
