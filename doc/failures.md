@@ -95,4 +95,4 @@ What did not work, in the scratch bench:
 
 ## Full-scale codes pulled toward mid-scale by the comparator's kick at ff, 1.08 V
 
-Seen at the crossing ff_1p08V_85C on commit c95ae92: the full-scale inputs read 3 and 252 against 1 and 254, and ff_1p32V_85C read 2 and 253. In conversion 1 (code 1) the plates differed by +0.43 LSB before the bit-1 decision and by −1.14 LSB 0.2 ns after LATCH rose, because the P bottom plates, pulled down, dipped 77 mV under the kick and the N ones, pulled up, only 64 mV. That is the mechanism of "Converter offset from the comparator's kick on unequal bottom plates" above, at the corner where the NMOS pull-downs have the least gate drive against the PMOS pull-ups' fixed VREF. Fix: the stiffer drivers of the section above, about 2.5 times stiffer for bits 7 to 5, with the pull-downs 15 % over a match at typical. The crossing then converts all eight codes exactly, with model_error_lsb 0.
+Seen at the crossing ff_1p08V_85C on commit c95ae92: the full-scale inputs read 3 and 252 against 1 and 254, and ff_1p32V_85C read 2 and 253. In conversion 1 (code 1) the plates differed by +0.43 LSB before the bit-1 decision and by −1.14 LSB 0.2 ns after LATCH rose, because the P bottom plates, pulled down, dipped 77 mV under the kick and the N ones, pulled up, only 64 mV. That is the mechanism of "Converter offset from the comparator's kick on unequal bottom plates" above, at the corner where the NMOS pull-downs have the least gate drive against the PMOS pull-ups' fixed VREF. Fix: the stiffer drivers of the section above (the MSB about 250 Ω against 630 Ω before), with the pull-downs 15 % over a match at typical. `signoff sim crossings/runsar_crossings.toml convert --corner ff_1p08V_85C` on commit 4ca5149 then converted all eight codes exactly, with model_error_lsb 0.
