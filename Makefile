@@ -128,3 +128,21 @@ datasheet-plots: rtl layout
 	signoff sim $(DATASHEET_CONFIG) offset --corner tt_1p20V_27C --samples 30 -j 4 --out $(DATASHEET)/offset
 	$(PYTHON) scripts/plot_datasheet.py --model $(DATASHEET)/model/spec/model/tt_1p20V_27C \
 		--decision $(DATASHEET)/decision_tt $(DATASHEET)/decision_ss --offset $(DATASHEET)/offset --doc doc
+
+# The converter's transitions away from mid-scale at typical and at slow and
+# cold, a table per corner in build/transitions (not part of all or check).
+# Each search keeps two simulations running, so the corners run in turn.
+.PHONY: transitions
+TRANSITIONS = build/transitions
+TRANSITION_CORNERS = tt_1p20V_27C ss_1p08V_m40C
+
+transitions: rtl layout
+	@mkdir -p $(TRANSITIONS)
+	@failed=0; for corner in $(TRANSITION_CORNERS); do \
+		echo "== transitions.$$corner: signoff sim $(CROSSINGS_CONFIG) transitions --corner $$corner"; \
+		if signoff sim $(CROSSINGS_CONFIG) transitions --corner $$corner --samples 0 -j 1 \
+			--out $(TRANSITIONS)/$$corner > $(TRANSITIONS)/$$corner.log 2>&1; then echo "== transitions.$$corner: done"; \
+		else echo "== transitions.$$corner: FAILED, see $(TRANSITIONS)/$$corner.log"; failed=1; fi; \
+		table=$(TRANSITIONS)/$$corner/spec/transitions/$$corner/transitions.md; \
+		if [ -f $$table ]; then cp $$table $(TRANSITIONS)/$$corner.md; cat $$table; fi; \
+	done; exit $$failed
