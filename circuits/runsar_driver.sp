@@ -1,8 +1,11 @@
 * runsar_driver: tri-state reference drivers for both DAC sides
 
-* One bottom plate: NAND/NOR predriver on VDDA, output stage between VREF and VSS.
+* One bottom plate: NAND/NOR predriver, output stage between VREF and VSS.
 * The output PMOS sits in its own well on VREF, so it has no body effect and its
 * gate at VDDA (up to 0.32 V above VREF) holds it firmly off.
+* The NOR pulls up from VREF, so the output NMOS gets the same 1.0 V of gate
+* drive as the output PMOS at every supply, and their ratio no longer moves
+* with VDDA.
 * The predriver scales with the output stage it drives, so every slice's gates
 * move alike after the one enable edge and only the plate time constant differs.
 .subckt runsar_driver_slice D EN ENB OUT VREF VDDA VSS
@@ -11,8 +14,8 @@ XMpa pg D VDDA VDDA sg13_lv_pmos w={max(wp/8, 0.15u)} l=0.13u      ; NAND: on on
 XMpb pg EN VDDA VDDA sg13_lv_pmos w={max(wp/8, 0.15u)} l=0.13u     ; releases pg only, no hurry
 XMna pg D na VSS sg13_lv_nmos w={max(wp/4, 0.15u)} l=0.13u         ; a quarter of the output PMOS, so pg falls in about 40 ps
 XMnb na EN VSS VSS sg13_lv_nmos w={max(wp/4, 0.15u)} l=0.13u
-XMqa nb D VDDA VDDA sg13_lv_pmos w={max(wn/2, 0.15u)} l=0.13u      ; NOR: on only when not D and EN
-XMqb ng ENB nb VDDA sg13_lv_pmos w={max(wn/2, 0.15u)} l=0.13u      ; half the output NMOS, so ng rises in about 85 ps
+XMqa nb D VREF VREF sg13_lv_pmos w={max(wn/2, 0.15u)} l=0.13u      ; NOR: on only when not D and EN
+XMqb ng ENB nb VREF sg13_lv_pmos w={max(wn/2, 0.15u)} l=0.13u      ; half the output NMOS, so ng rises in about 85 ps
 XMra ng D VSS VSS sg13_lv_nmos w={max(wn/4, 0.15u)} l=0.13u
 XMrb ng ENB VSS VSS sg13_lv_nmos w={max(wn/4, 0.15u)} l=0.13u
 XMop OUT pg VREF VREF sg13_lv_pmos w={wp} l={lup} ng={nfp}         ; sets the pull-up time constant
@@ -62,36 +65,36 @@ XMi0n dacb0 DAC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * is not the one to match. It halves the MSB's load and barely changes the
 * small bits', and a first sizing by it overshot 0.03 V at typical.
 * Pull-up and pull-down are close to matched, so the comparator's kick (some
-* 80 mV on both top plates when LATCH rises) returns alike through the two
-* sides, which hold complementary codes. It did not when the small bits'
-* pull-ups were several times weaker than their pull-downs.
-* The NMOS is 15 % wider than a match at typical asks for, because at both ss
-* corners the pull-down came out 1.3 times slower than the pull-up. A slow
-* pull-down on a plate that holds ground lets the top plate overshoot VDDA,
-* while a slow pull-up only takes the low top plate further towards VSS.
+* 50 mV on both top plates when LATCH rises) returns alike through the two
+* sides. The sides hold complementary codes, so near either end of the range
+* one answers the kick mostly through pull-ups and the other through
+* pull-downs, and the ratio of the two shifts the end transitions.
+* The NMOS widths balance the end transitions' shift between typical and ss
+* (pull-down too strong) and ff (too weak), about 0.2 LSB each way. With the
+* NOR on VDDA no width held the ff, 1.08 V end under 0.4 LSB.
 * Bits 1, 0 and the dummies are at minimum width and take longer gates to
 * reach the same time constant on 1 to 2 units.
 * Outputs above 3 um are split into fingers. A single-finger 23 um PMOS carried
 * so much drain junction that widening it made the MSB slower.
-XP7 DAC7 en enb BOTP7 VREF VDDA VSS runsar_driver_slice wp=18.7u wn=5.63u nfp=7 nfn=2           ; 128 units
-XP6 DAC6 en enb BOTP6 VREF VDDA VSS runsar_driver_slice wp=9.4u wn=2.99u nfp=4                  ; 64 units
-XP5 DAC5 en enb BOTP5 VREF VDDA VSS runsar_driver_slice wp=4.7u wn=1.58u nfp=2                  ; 32 units
-XP4 DAC4 en enb BOTP4 VREF VDDA VSS runsar_driver_slice wp=2.4u wn=0.851u                       ; 16 units
-XP3 DAC3 en enb BOTP3 VREF VDDA VSS runsar_driver_slice wp=1.26u wn=0.46u                       ; 8 units
-XP2 DAC2 en enb BOTP2 VREF VDDA VSS runsar_driver_slice wp=0.68u wn=0.196u                      ; 4 units
-XP1 DAC1 en enb BOTP1 VREF VDDA VSS runsar_driver_slice wp=0.54u wn=0.15u lup=0.17u ldn=0.28u   ; 2 units
-XP0 DAC0 en enb BOTP0 VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.15u lup=0.24u ldn=0.43u   ; 1 unit
-XPD VSS en enb BOTPD VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.15u lup=0.24u ldn=0.43u    ; 1 unit
+XP7 DAC7 en enb BOTP7 VREF VDDA VSS runsar_driver_slice wp=18.7u wn=6.76u nfp=7 nfn=2           ; 128 units
+XP6 DAC6 en enb BOTP6 VREF VDDA VSS runsar_driver_slice wp=9.4u wn=3.59u nfp=4                  ; 64 units
+XP5 DAC5 en enb BOTP5 VREF VDDA VSS runsar_driver_slice wp=4.7u wn=1.9u nfp=2                   ; 32 units
+XP4 DAC4 en enb BOTP4 VREF VDDA VSS runsar_driver_slice wp=2.4u wn=1.02u                        ; 16 units
+XP3 DAC3 en enb BOTP3 VREF VDDA VSS runsar_driver_slice wp=1.26u wn=0.552u                      ; 8 units
+XP2 DAC2 en enb BOTP2 VREF VDDA VSS runsar_driver_slice wp=0.68u wn=0.235u                      ; 4 units
+XP1 DAC1 en enb BOTP1 VREF VDDA VSS runsar_driver_slice wp=0.54u wn=0.18u lup=0.17u ldn=0.28u   ; 2 units
+XP0 DAC0 en enb BOTP0 VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.18u lup=0.24u ldn=0.43u   ; 1 unit
+XPD VSS en enb BOTPD VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.18u lup=0.24u ldn=0.43u    ; 1 unit
 
 * N side, complement code, dummy to VREF
-XN7 dacb7 en enb BOTN7 VREF VDDA VSS runsar_driver_slice wp=18.7u wn=5.63u nfp=7 nfn=2
-XN6 dacb6 en enb BOTN6 VREF VDDA VSS runsar_driver_slice wp=9.4u wn=2.99u nfp=4
-XN5 dacb5 en enb BOTN5 VREF VDDA VSS runsar_driver_slice wp=4.7u wn=1.58u nfp=2
-XN4 dacb4 en enb BOTN4 VREF VDDA VSS runsar_driver_slice wp=2.4u wn=0.851u
-XN3 dacb3 en enb BOTN3 VREF VDDA VSS runsar_driver_slice wp=1.26u wn=0.46u
-XN2 dacb2 en enb BOTN2 VREF VDDA VSS runsar_driver_slice wp=0.68u wn=0.196u
-XN1 dacb1 en enb BOTN1 VREF VDDA VSS runsar_driver_slice wp=0.54u wn=0.15u lup=0.17u ldn=0.28u
-XN0 dacb0 en enb BOTN0 VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.15u lup=0.24u ldn=0.43u
-XND VDDA en enb BOTND VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.15u lup=0.24u ldn=0.43u
+XN7 dacb7 en enb BOTN7 VREF VDDA VSS runsar_driver_slice wp=18.7u wn=6.76u nfp=7 nfn=2
+XN6 dacb6 en enb BOTN6 VREF VDDA VSS runsar_driver_slice wp=9.4u wn=3.59u nfp=4
+XN5 dacb5 en enb BOTN5 VREF VDDA VSS runsar_driver_slice wp=4.7u wn=1.9u nfp=2
+XN4 dacb4 en enb BOTN4 VREF VDDA VSS runsar_driver_slice wp=2.4u wn=1.02u
+XN3 dacb3 en enb BOTN3 VREF VDDA VSS runsar_driver_slice wp=1.26u wn=0.552u
+XN2 dacb2 en enb BOTN2 VREF VDDA VSS runsar_driver_slice wp=0.68u wn=0.235u
+XN1 dacb1 en enb BOTN1 VREF VDDA VSS runsar_driver_slice wp=0.54u wn=0.18u lup=0.17u ldn=0.28u
+XN0 dacb0 en enb BOTN0 VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.18u lup=0.24u ldn=0.43u
+XND VDDA en enb BOTND VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.18u lup=0.24u ldn=0.43u
 
 .ends runsar_driver
