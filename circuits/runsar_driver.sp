@@ -5,17 +5,21 @@
 * gate at VDDA (up to 0.32 V above VREF) holds it firmly off.
 * The NOR pulls up from VREF, so the output NMOS gets the same 1.0 V of gate
 * drive as the output PMOS at every supply, and their ratio no longer moves
-* with VDDA.
+* with VDDA. Between trials one bit is cleared as the next is set, and a
+* cleared bit's plate floats up with the top plate until its pull-down is on,
+* so the predriver turns a slice off and its pull-down on faster than it
+* turns the pull-up on. With the NOR's PMOS at half the output NMOS the top
+* plate rose 0.20 V past VDDA at the bit-6 trial at ss, -40 C.
 * The predriver scales with the output stage it drives, so every slice's gates
 * move alike after the one enable edge and only the plate time constant differs.
 .subckt runsar_driver_slice D EN ENB OUT VREF VDDA VSS
 + wp=0.45u wn=0.15u lup=0.13u ldn=0.13u nfp=1 nfn=1
-XMpa pg D VDDA VDDA sg13_lv_pmos w={max(wp/8, 0.15u)} l=0.13u      ; NAND: on only when D and EN
-XMpb pg EN VDDA VDDA sg13_lv_pmos w={max(wp/8, 0.15u)} l=0.13u     ; releases pg only, no hurry
+XMpa pg D VDDA VDDA sg13_lv_pmos w={max(wp/4, 0.15u)} l=0.13u      ; NAND: on only when D and EN; a cleared bit lets go of VREF fast
+XMpb pg EN VDDA VDDA sg13_lv_pmos w={max(wp/8, 0.15u)} l=0.13u     ; releases pg at DRIVE's fall only, no hurry
 XMna pg D na VSS sg13_lv_nmos w={max(wp/4, 0.15u)} l=0.13u         ; a quarter of the output PMOS, so pg falls in about 40 ps
 XMnb na EN VSS VSS sg13_lv_nmos w={max(wp/4, 0.15u)} l=0.13u
-XMqa nb D VREF VREF sg13_lv_pmos w={max(wn/2, 0.15u)} l=0.13u      ; NOR: on only when not D and EN
-XMqb ng ENB nb VREF sg13_lv_pmos w={max(wn/2, 0.15u)} l=0.13u      ; half the output NMOS, so ng rises in about 85 ps
+XMqa nb D VREF VREF sg13_lv_pmos w={max(1.5*wn, 0.15u)} l=0.13u    ; NOR: on only when not D and EN
+XMqb ng ENB nb VREF sg13_lv_pmos w={max(1.5*wn, 0.15u)} l=0.13u    ; a cleared bit's pull-down must beat the next bit's pull-up
 XMra ng D VSS VSS sg13_lv_nmos w={max(wn/4, 0.15u)} l=0.13u
 XMrb ng ENB VSS VSS sg13_lv_nmos w={max(wn/4, 0.15u)} l=0.13u
 XMop OUT pg VREF VREF sg13_lv_pmos w={wp} l={lup} ng={nfp}         ; sets the pull-up time constant
