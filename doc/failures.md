@@ -96,3 +96,13 @@ What did not work, in the scratch bench:
 ## Full-scale codes pulled toward mid-scale by the comparator's kick at ff, 1.08 V
 
 Seen at the crossing ff_1p08V_85C on commit c95ae92: the full-scale inputs read 3 and 252 against 1 and 254, and ff_1p32V_85C read 2 and 253. In conversion 1 (code 1) the plates differed by +0.43 LSB before the bit-1 decision and by −1.14 LSB 0.2 ns after LATCH rose, because the P bottom plates, pulled down, dipped 77 mV under the kick and the N ones, pulled up, only 64 mV. That is the mechanism of "Converter offset from the comparator's kick on unequal bottom plates" above, at the corner where the NMOS pull-downs have the least gate drive against the PMOS pull-ups' fixed VREF. Fix: the stiffer drivers of the section above (the MSB about 250 Ω against 630 Ω before), with the pull-downs 15 % over a match at typical. `signoff sim crossings/runsar_crossings.toml convert --corner ff_1p08V_85C` on commit 4ca5149 then converted all eight codes exactly, with model_error_lsb 0.
+
+## End transitions shifted by the comparator's kick through the drivers
+
+Seen with the transitions bench (`signoff sim crossings/runsar_crossings.toml transitions --corner tt_1p20V_27C`) on the circuits of commit c95ae92: seven of ten transitions were more than 0.25 LSB off, the lower half about +0.33 LSB and 254/255 −0.26 LSB, while 127/128 was exact and the model put every transition within 0.04 LSB. Four traced runs of the transitions deck at typical, each converting inputs 0.24 LSB inside codes 64, 254 and 2, found the cause. With the plates settled the top-plate difference agreed with the model. When LATCH rose, the bottom plates bounced by about 60 mV and the two sides 2.5 mV apart, which put ±2.3 mV (0.32 LSB) on the top plates while the comparator integrated. Drivers eight times as wide read the same wrong codes, so did top switches whose PMOS gate and well were lifted to 1.8 V, and ideal 20 Ω switches in place of the driver outputs read every code right. Near either end of the range one side holds its plates mostly through pull-ups and the other mostly through pull-downs, so any difference between the two answers to the kick becomes a differential error, which is zero at mid-scale.
+
+The drivers matched for the MSB trial (commit 4ca5149) made it worse at the ends: a traced run read 255 for an input 0.24 LSB inside code 254 and 1 for one inside code 2, with 3.8 mV on the top plates. A scratch bench of the array, drivers, sampler and extracted comparator, with the top plates set by ideal switches and the DAC held at one code, searches the comparator's trip at codes 255, 2 and 128 and gives the end transitions' shift in seven runs. With the NOR predrivers on VDDA it gave +0.32 and −0.28 LSB at typical and +0.05 and +0.03 LSB at ff_1p32V_85C, and no NMOS width held typical, ss_1p08V_m40C and the crossing ff_1p08V_85C all under 0.4 LSB, because the pull-downs' gate drive follows VDDA while the pull-ups' is VREF. Fix: the NORs pull up from VREF, so both output devices have 1.0 V of gate drive at every supply, and the output NMOS are 1.2 times their former width. The scratch bench then gives 0.14 to 0.22 LSB at both ends at tt_1p20V_27C, ss_1p08V_m40C, ss_1p08V_85C, ff_1p32V_85C and ff_1p08V_85C. What is left is the ratio of NMOS to PMOS between the process corners, which pulls typical and ss one way and ff the other.
+
+## Top plate past VDDA at a bit trial
+
+Seen in `signoff sim signoff/runsar.toml convert --corner ss_1p08V_m40C` on commit f316c7b, the first with the NORs on VREF: top_excess_v rose from 0.119 V to 0.204 V. The peak was not at the MSB trial but at the bit-6 trial of the −FS input, where the MSB plate is cleared as bit 6 is set. Bit 6's pull-up came on before the MSB's pull-down, so the MSB plate floated up to 1.18 V with the top plate, and the top plate reached 1.284 V. A slice turned its pull-up on through the NAND's pull-down and its pull-down on through the NOR's two series PMOS at half the output NMOS's width, which the lower gate drive from VREF had made slower. In a scratch bench of the array, drivers and sampler that clears the MSB and sets bit 6 at once, the top plate went 0.284 V past VDDA at ss_1p08V_m40C, against 0.208 V with the NORs on VDDA. Fix: the NOR's PMOS are 1.5 times the output NMOS and the NAND's D-gated PMOS a quarter of the output PMOS, so a cleared bit lets go of VREF and takes VSS faster than the next bit's pull-up comes on. The scratch bench then gave 0.146 V, and NOR PMOS at the output NMOS's width gave 0.181 V. The comparator trip shifts were unchanged.
