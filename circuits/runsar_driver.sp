@@ -26,6 +26,15 @@ XMop OUT pg VREF VREF sg13_lv_pmos w={wp} l={lup} ng={nfp}         ; sets the pu
 XMon OUT ng VSS VSS sg13_lv_nmos w={wn} l={ldn} ng={nfn}           ; sets the pull-down time constant
 .ends runsar_driver_slice
 
+.subckt runsar_driver_input D DP DN VDDA VSS wpa=0.3u wna=0.15u wp=0.3u wn=0.15u
+XMap a D VDDA VDDA sg13_lv_pmos w={wpa} l=0.13u
+XMan a D VSS VSS sg13_lv_nmos w={wna} l=0.13u
+XMbp DP a VDDA VDDA sg13_lv_pmos w={wp} l=0.13u                      ; the P slice and the next inverter
+XMbn DP a VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XMcp DN DP VDDA VDDA sg13_lv_pmos w={wp} l=0.13u                     ; the N slice
+XMcn DN DP VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.ends runsar_driver_input
+
 .subckt runsar_driver DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 DRIVE
 + BOTP7 BOTP6 BOTP5 BOTP4 BOTP3 BOTP2 BOTP1 BOTP0 BOTPD
 + BOTN7 BOTN6 BOTN5 BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 BOTND VREF VDDA VSS
@@ -42,23 +51,19 @@ XMeb enb DRIVE VSS VSS sg13_lv_nmos w=3u l=0.13u                   ; 32 um of NO
 XMec en enb VDDA VDDA sg13_lv_pmos w=8u l=0.13u
 XMed en enb VSS VSS sg13_lv_nmos w=4u l=0.13u                      ; 30 um of NAND gates
 
-* N-side complements, sized for the slice inputs they drive
-XMi7p dacb7 DAC7 VDDA VDDA sg13_lv_pmos w=3.2u l=0.13u
-XMi7n dacb7 DAC7 VSS VSS sg13_lv_nmos w=2.1u l=0.13u
-XMi6p dacb6 DAC6 VDDA VDDA sg13_lv_pmos w=1.6u l=0.13u
-XMi6n dacb6 DAC6 VSS VSS sg13_lv_nmos w=1.1u l=0.13u
-XMi5p dacb5 DAC5 VDDA VDDA sg13_lv_pmos w=0.84u l=0.13u
-XMi5n dacb5 DAC5 VSS VSS sg13_lv_nmos w=0.56u l=0.13u
-XMi4p dacb4 DAC4 VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u
-XMi4n dacb4 DAC4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMi3p dacb3 DAC3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMi3n dacb3 DAC3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMi2p dacb2 DAC2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMi2n dacb2 DAC2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMi1p dacb1 DAC1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMi1n dacb1 DAC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMi0p dacb0 DAC0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XMi0n dacb0 DAC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* Code inputs
+* Each bit is buffered here, so the controller sees about 3 fF a line. With
+* the slices' own inputs on the lines, the MSB's was 50 fF. Every P slice
+* takes its bit after two inverters and every N slice its complement after
+* three, so no cleared bit lets go later than the bit set with it.
+XU7 DAC7 dac7p dacb7 VDDA VSS runsar_driver_input wpa=0.9u wna=0.6u wp=3.2u wn=2.1u
+XU6 DAC6 dac6p dacb6 VDDA VSS runsar_driver_input wpa=0.6u wna=0.4u wp=1.6u wn=1.1u
+XU5 DAC5 dac5p dacb5 VDDA VSS runsar_driver_input wpa=0.45u wna=0.3u wp=0.84u wn=0.56u
+XU4 DAC4 dac4p dacb4 VDDA VSS runsar_driver_input wpa=0.3u wna=0.15u wp=0.45u wn=0.3u
+XU3 DAC3 dac3p dacb3 VDDA VSS runsar_driver_input wpa=0.3u wna=0.15u wp=0.3u wn=0.15u
+XU2 DAC2 dac2p dacb2 VDDA VSS runsar_driver_input wpa=0.3u wna=0.15u wp=0.3u wn=0.15u
+XU1 DAC1 dac1p dacb1 VDDA VSS runsar_driver_input wpa=0.3u wna=0.15u wp=0.3u wn=0.15u
+XU0 DAC0 dac0p dacb0 VDDA VSS runsar_driver_input wpa=0.3u wna=0.15u wp=0.3u wn=0.15u
 
 * P side
 * Every slice is sized for one time constant of its own plate, R times the
@@ -80,14 +85,14 @@ XMi0n dacb0 DAC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * reach the same time constant on 1 to 2 units.
 * Outputs above 3 um are split into fingers. A single-finger 23 um PMOS carried
 * so much drain junction that widening it made the MSB slower.
-XP7 DAC7 en enb BOTP7 VREF VDDA VSS runsar_driver_slice wp=18.7u wn=6.76u nfp=7 nfn=2           ; 128 units
-XP6 DAC6 en enb BOTP6 VREF VDDA VSS runsar_driver_slice wp=9.4u wn=3.59u nfp=4                  ; 64 units
-XP5 DAC5 en enb BOTP5 VREF VDDA VSS runsar_driver_slice wp=4.7u wn=1.9u nfp=2                   ; 32 units
-XP4 DAC4 en enb BOTP4 VREF VDDA VSS runsar_driver_slice wp=2.4u wn=1.02u                        ; 16 units
-XP3 DAC3 en enb BOTP3 VREF VDDA VSS runsar_driver_slice wp=1.26u wn=0.552u                      ; 8 units
-XP2 DAC2 en enb BOTP2 VREF VDDA VSS runsar_driver_slice wp=0.68u wn=0.235u                      ; 4 units
-XP1 DAC1 en enb BOTP1 VREF VDDA VSS runsar_driver_slice wp=0.54u wn=0.18u lup=0.17u ldn=0.28u   ; 2 units
-XP0 DAC0 en enb BOTP0 VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.18u lup=0.24u ldn=0.43u   ; 1 unit
+XP7 dac7p en enb BOTP7 VREF VDDA VSS runsar_driver_slice wp=18.7u wn=6.76u nfp=7 nfn=2           ; 128 units
+XP6 dac6p en enb BOTP6 VREF VDDA VSS runsar_driver_slice wp=9.4u wn=3.59u nfp=4                  ; 64 units
+XP5 dac5p en enb BOTP5 VREF VDDA VSS runsar_driver_slice wp=4.7u wn=1.9u nfp=2                   ; 32 units
+XP4 dac4p en enb BOTP4 VREF VDDA VSS runsar_driver_slice wp=2.4u wn=1.02u                        ; 16 units
+XP3 dac3p en enb BOTP3 VREF VDDA VSS runsar_driver_slice wp=1.26u wn=0.552u                      ; 8 units
+XP2 dac2p en enb BOTP2 VREF VDDA VSS runsar_driver_slice wp=0.68u wn=0.235u                      ; 4 units
+XP1 dac1p en enb BOTP1 VREF VDDA VSS runsar_driver_slice wp=0.54u wn=0.18u lup=0.17u ldn=0.28u   ; 2 units
+XP0 dac0p en enb BOTP0 VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.18u lup=0.24u ldn=0.43u   ; 1 unit
 XPD VSS en enb BOTPD VREF VDDA VSS runsar_driver_slice wp=0.47u wn=0.18u lup=0.24u ldn=0.43u    ; 1 unit
 
 * N side, complement code, dummy to VREF
