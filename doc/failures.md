@@ -106,3 +106,7 @@ The drivers matched for the MSB trial (commit 4ca5149) made it worse at the ends
 ## Top plate past VDDA at a bit trial
 
 Seen in `signoff sim signoff/runsar.toml convert --corner ss_1p08V_m40C` on commit f316c7b, the first with the NORs on VREF: top_excess_v rose from 0.119 V to 0.204 V. The peak was not at the MSB trial but at the bit-6 trial of the −FS input, where the MSB plate is cleared as bit 6 is set. Bit 6's pull-up came on before the MSB's pull-down, so the MSB plate floated up to 1.18 V with the top plate, and the top plate reached 1.284 V. A slice turned its pull-up on through the NAND's pull-down and its pull-down on through the NOR's two series PMOS at half the output NMOS's width, which the lower gate drive from VREF had made slower. In a scratch bench of the array, drivers and sampler that clears the MSB and sets bit 6 at once, the top plate went 0.284 V past VDDA at ss_1p08V_m40C, against 0.208 V with the NORs on VDDA. Fix: the NOR's PMOS are 1.5 times the output NMOS and the NAND's D-gated PMOS a quarter of the output PMOS, so a cleared bit lets go of VREF and takes VSS faster than the next bit's pull-up comes on. The scratch bench then gave 0.146 V, and NOR PMOS at the output NMOS's width gave 0.181 V. The comparator trip shifts were unchanged.
+
+## Code lines loaded with 50 fF
+
+Seen in the CI run on a fresh clone of commit 5fb4338: the flow bench's converting run stopped with 'timestep too small' at 458.7 ns, at node cmp. The short simulation of the drivers and timing block that gives the controller's output loads had found 50 fF on DAC7, 26 fF on DAC6 and 13 fF on DAC5, against 3.9 fF before, because the predrivers that now scale with their output stages sat straight on the code lines. The same converting deck with 3.9 fF on DAC7 to DAC4 ran through. Fix: each code line is buffered inside the drivers by one small inverter and a sized pair, so the controller sees about 3 fF a line. Every P slice takes its bit after two inverters and every N slice its complement after three, so no cleared bit lets go later than the bit set with it. In the scratch bench of the bit-6 trial at ss_1p08V_m40C the top plate went 0.132 V past VDDA, against 0.146 V unbuffered.
