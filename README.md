@@ -1,6 +1,6 @@
 # runsar
 
-runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microcontroller's general-purpose analog input, on IHP SG13G2 with sg13_lv devices. The differential input (±1.0 V full scale) is sampled on the bottom plates of a binary-weighted cap_cmim DAC, through transmission gates whose NMOS halves are driven by a bootstrap on each side, while the top plates sit at VCM. A Lewis-Gray dynamic latch with no preamplifier decides each bit straight from the top plates, a NAND SR latch holds the decision, and a synchronous SystemVerilog controller runs the search. One conversion takes twelve periods of the 24 MHz clock. Power-down is the tracking state with every clocked node stopped, so the first frame after PD release is an ordinary conversion. A test mode lets a production tester find the trip point of any code.
+runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microcontroller's general-purpose analog input, on IHP SG13G2 with sg13_lv devices. The differential input (±1.0 V full scale) is sampled on the bottom plates of a binary-weighted cap_cmim DAC, through transmission gates whose NMOS halves are driven by a bootstrap on each side, while the top plates sit at VCM through NMOS switches on a third bootstrap. A Lewis-Gray dynamic latch with no preamplifier decides each bit straight from the top plates, a NAND SR latch holds the decision, and a synchronous SystemVerilog controller runs the search. One conversion takes twelve periods of the 24 MHz clock. Power-down is the tracking state with every clocked node stopped, so the first frame after PD release is an ordinary conversion. A test mode lets a production tester find the trip point of any code.
 
 ```
  VCM ────────────► top switches ──────────────┐ TOPP, TOPN
@@ -46,7 +46,9 @@ The comparator and SR latch are drawn (doc/comparator.md) and every comparator f
 | Controller outputs unknown after PD, from power-up and mid-frame | 0 | 0 | | RTL in Icarus |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | 1.452 ns and 0.069 ns | at least 0 | | routed, 172 cells |
 | Controller detailed-route violations | 0 | 0 | | routed |
-| Highest top plate during the conversions | 1.387 V, 0.307 V above VDDA for about 1 ns (pending msb_drive_overshoot) | VDDA + 0.15 V (design review R5) | ss_1p08V_m40C | extracted comparator, other blocks schematic |
+| Top plate past VDDA or below VSS over the eight conversions, both full-scale polarities (the project's own row) | 0.111 V (0.083 V ss hot, −0.029 V tt, −0.134 V ff, negative inside the rails) | at most 0.15 V (design review R5) | ss_1p08V_m40C (worst of four) | extracted comparator, other blocks schematic |
+| Top plates' drift over a search after a full-scale MSB trial (the project's own row) | 0.012 LSB worst (0.007 to 0.012 LSB; 1.24 LSB at the crossing ff_1p08V_85C with the former top switches) | at most 0.25 LSB | every corner | hold bench, schematic |
+| The converter's transitions on transistors, ten from 1/2 to 254/255 (outside CI) | @TRANS_RM@ | 0.25 LSB (the project's goal) | tt_1p20V_27C, ss_1p08V_m40C | transitions bench (doc/crossings.md) |
 | Comparator layout | 0 DRC errors, LVS match, 864 µm² | | | `signoff run signoff/comparator.toml`, same CI run |
 | LU.b and wide-metal spacing, the project's own script | 0 violations | 0 | | `make kit-rules`, same CI run |
 | Planted faults | all four caught: the crossed via by lvs, the driver slip by conversion_typical (32 LSB), the bootstrap capacitor's lower plate on VSS by model_sndr_typical (44.26 dB), DONE in test frames by logic_bench (106 frames) | | | both configurations, same CI run |
@@ -85,6 +87,8 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 | model | the model's block simulations (array, sampler, comparator offset, decision time at two levels, noise), then a 4096-point sine and the static transfer, ten mismatch samples at typical | 94 to 111 s a sample | 77 to 145 s |
 | logic | the controller in Icarus against 399 frames written by the model's SAR search with an ideal comparator | 0.4 s | 0.8 s |
 | reset | the controller in Icarus from power-up and from PD mid-frame, every output checked for X and Z | 0.1 s | 0.3 s |
+| hold | the core without the controller, a +FS and a −FS input sampled, the MSB trial held for the eight periods of a search with the comparator idle, the top plates' drift and the top switches' fall before TRACKB | 19 to 31 s a corner (`signoff sim signoff/runsar.toml hold` on commit 47ecb83) | |
+| transitions (outside CI) | ten transitions searched at once over runs of many frames from PD release, whole code judged, 0.05 LSB | about 80 CPU-minutes a corner | about 40 minutes on two cores |
 | flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, the cells' supply pins in the flow's CDL netlist, and on that netlist with the kit's cell netlists the power-down current and one frame of conversion | 394 s | 436 s |
 
 The wall times are those of each run folder in the sign-off run of the CI run on a fresh clone of commit 2999081, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s` in that run. The flow bench alone on an otherwise idle machine took 340 s of CPU, 23 s of it in power-down and 248 s in the converting frame (`signoff sim signoff/runsar.toml flow` on commit 46b1de9). The decision bench's is from `signoff sim signoff/runsar.toml decision -j 4` on the tree of commit 0100282 (93 s for the four corners, with the comparator's extraction), and the offset bench's from `signoff sim signoff/runsar.toml offset --corner tt_1p20V_27C --samples 30 -j 2` on the tree of commit fcb274d (287 s for 30 samples). Neither bench simulates the sampler or the controller.

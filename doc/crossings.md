@@ -84,9 +84,33 @@ benches/bootstrap.sp joins the timing block, sampler, array, drivers and both bo
 
 The bootstrap's budget is 0.2 pC a side a conversion, which is 0.8 µA for both sides at 2 MS/s, and the row holds them to the rounded 1 µA. The power-down current is a few picoamperes at slow and cold, so the bench lists bootstrap_powerdown_ua in as_printed.
 
+## Transitions away from mid-scale
+
+The midscale row judges only the MSB decision at mid-scale, and the agreement row's 1 LSB is coarser than the static errors that matter, so the transitions bench measures the converter's own transitions on transistors. It searches ten of them at once: 1/2, 31/32, 63/64, 64/65, 95/96, 127/128, 159/160, 191/192, 223/224 and 254/255. Between them every bit decides against both outcomes of the bits above it. Each transition has its own bisection (runsar/trips.py) within ±2 LSB of its ideal input, (k + 1 − 128)·LSB, down to 0.05 LSB, judged on the whole code of a frame: a code of k + 1 or more puts the input above the transition.
+
+benches/transitions.sp is the testmode deck in normal mode with one input a frame. A run converts the current point of every open search in turn from PD release, and the input steps about 160 ns after each sampling instant, while the bottom plates are off the input. The first frame repeats the run's last point and is discarded, so every judged frame follows a whole frame at another input, as in continuous conversion: its bottom plates start tracking from that frame's last trial levels and its SR latch holds that frame's last decision. Neighbours in the order sit far apart, so every judged frame tracks a large step. Each round's points go to at most two runs at once. The post refuses a run in which a frame's input was not steady while tracking, a frame has other than eight LATCH edges, or a DONE or sampling instant is missing.
+
+```sh
+make transitions
+```
+
+runs `signoff sim crossings/runsar_crossings.toml transitions --corner CORNER --samples 0 -j 1` at tt_1p20V_27C and ss_1p08V_m40C and writes a table per corner to build/transitions/CORNER/spec/transitions/CORNER/transitions.md. The row transition_error holds the worst error to 0.25 LSB at those two corners. It is not part of CI, because a corner costs about 80 CPU-minutes.
+
 ## Results
 
 The runs below were made with `make crossings`, a few runs at a time by naming them in CROSSING_RUNS, or with the `signoff sim` line that the target prints for a run. Each table names the commit that was checked out when its runs started. The comparator is its extracted layout from commit 605e774 on, and its schematic before that, as the table says. Every other block is a schematic with estimated wire loads.
+
+### Final circuits of the drive-and-top work
+
+Commit 314113e, the matched drivers with their NORs on VREF and buffered code lines, and the NMOS top switches on their own bootstrap. Of the crossing runs only these were made on it, one command each, on a machine shared with a CI run and the transitions bench. The tables further down are from the earlier circuits named with them, and `make crossings` as a whole was not rerun on these circuits.
+
+| Run | Result |
+|---|---|
+| `signoff sim crossings/runsar_crossings.toml convert --corner ff_1p08V_85C --samples 0 -j 1` | every code exact (170, 1, 254, 83, 128, 40, 213, 127), model_error_lsb 0, model SNDR 48.71 dB, HD3 −73.9 dBc, Δτ 0.40 ns, top_excess_v 0.085 V (TOPN in the +FS frame; TOPP 0.083 V in the −FS frame), boost_stress_v 1.276 V, boost_release_ns 0.87, 11.52 µA converting, 0.399 µA in power-down, 651 s of CPU; every row met |
+| `signoff sim crossings/runsar_crossings.toml hold --corner ff_1p08V_85C --samples 0 -j 1` | hold_drift_lsb 0.010 (1.24 LSB on the circuits of commit c95ae92), top_release_ns 1.23, highest top plate 1.220 V |
+| `signoff sim crossings/runsar_crossings.toml testmode_window --corner ss_1p08V_m40C --at tc=255 --samples 0 -j 1` | DAC 255, CMP 0, high plate 1.277 V, 0.197 V above VDDA, past the 0.15 V of design review R5 (1.205 V on commit 605e774); the normal frame read 126 for −7.8 mV, on the 126/127 transition; row met (pending testmode_window_overshoot) |
+| the same at `--at tc=0` | DAC 0, CMP 1, high plate 1.278 V, 0.198 V above VDDA (1.207 V before); the normal frame read 127 for 0 V, on the 127/128 transition; row met (pending testmode_window_overshoot) |
+On commit c95ae92 the same convert run read 169, 3, 252, 84, 128, 41, 212 and 127, 2 LSB toward mid-scale at full scale, with model_error_lsb 3 and a model SNDR of 46.24 dB. The leak of the former top switches caused the model's part of that, and the comparator's kick through the drivers the transistors' part (doc/failures.md).
 
 ### Comparator: decision
 
