@@ -167,7 +167,9 @@ def deck(netlist, subcircuit_path, supplies, loads):
         "",
         f"Xcontroller {' '.join(nodes + supplies)} vss {netlist.name}",
         "",
-        f".tran 50p {FRAME_END:g} 0 1n",
+        # Steps of at most 0.2 ns: with 1 ns the solver lost node cmp, which only
+        # gate inputs load behind its source, at a clock edge in the search
+        f".tran 50p {FRAME_END:g} 0 0.2n",
         ".control",
         "set num_threads=1",
         "run",

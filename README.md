@@ -48,7 +48,7 @@ The comparator and SR latch are drawn (doc/comparator.md) and every comparator f
 | Controller detailed-route violations | 0 | 0 | | routed |
 | Top plate past VDDA or below VSS over the eight conversions, both full-scale polarities (the project's own row) | 0.111 V (0.083 V ss hot, −0.029 V tt, −0.134 V ff, negative inside the rails) | at most 0.15 V (design review R5) | ss_1p08V_m40C (worst of four) | extracted comparator, other blocks schematic |
 | Top plates' drift over a search after a full-scale MSB trial (the project's own row) | 0.012 LSB worst (0.007 to 0.012 LSB; 1.24 LSB at the crossing ff_1p08V_85C with the former top switches) | at most 0.25 LSB | every corner | hold bench, schematic |
-| The converter's transitions on transistors, ten from 1/2 to 254/255 (outside CI) | @TRANS_RM@ | 0.25 LSB (the project's goal) | tt_1p20V_27C, ss_1p08V_m40C | transitions bench (doc/crossings.md) |
+| The converter's transitions on transistors, ten from 1/2 to 254/255 (outside CI) | 0.21 LSB worst at typical (1/2), 0.23 LSB at ss_1p08V_m40C, against 0.36 LSB before the drivers' mend | 0.25 LSB (the project's goal) | tt_1p20V_27C, ss_1p08V_m40C | transitions bench (doc/crossings.md) |
 | Comparator layout | 0 DRC errors, LVS match, 864 µm² | | | `signoff run signoff/comparator.toml`, same CI run |
 | LU.b and wide-metal spacing, the project's own script | 0 violations | 0 | | `make kit-rules`, same CI run |
 | Planted faults | all four caught: the crossed via by lvs, the driver slip by conversion_typical (32 LSB), the bootstrap capacitor's lower plate on VSS by model_sndr_typical (44.26 dB), DONE in test frames by logic_bench (106 frames) | | | both configurations, same CI run |

@@ -112,6 +112,26 @@ Commit 314113e, the matched drivers with their NORs on VREF and buffered code li
 | the same at `--at tc=0` | DAC 0, CMP 1, high plate 1.278 V, 0.198 V above VDDA (1.207 V before); the normal frame read 127 for 0 V, on the 127/128 transition; row met (pending testmode_window_overshoot) |
 On commit c95ae92 the same convert run read 169, 3, 252, 84, 128, 41, 212 and 127, 2 LSB toward mid-scale at full scale, with model_error_lsb 3 and a model SNDR of 46.24 dB. The leak of the former top switches caused the model's part of that, and the comparator's kick through the drivers the transistors' part (doc/failures.md).
 
+### Transitions
+
+Commit 314113e, `signoff sim crossings/runsar_crossings.toml transitions --corner CORNER --samples 0 -j 1`, the two corners at once, each on two cores of its own, while a CI run had four others. Errors are the centre of each final bracket against the ideal input, in LSB.
+
+| Transition | tt_1p20V_27C | Bracket | ss_1p08V_m40C | Bracket |
+|---|---|---|---|---|
+| 1/2 | +0.212 | +0.195 to +0.229 | +0.225 | +0.208 to +0.242 |
+| 31/32 | +0.162 | +0.147 to +0.178 | +0.150 | +0.125 to +0.175 |
+| 63/64 | +0.121 | +0.096 to +0.146 | +0.100 | +0.075 to +0.125 |
+| 64/65 | +0.119 | +0.094 to +0.144 | +0.100 | +0.075 to +0.125 |
+| 95/96 | +0.050 | +0.025 to +0.075 | +0.050 | +0.025 to +0.075 |
+| 127/128 | +0.050 | +0.025 to +0.075 | +0.050 | +0.025 to +0.075 |
+| 159/160 | 0.000 | −0.025 to +0.025 | 0.000 | −0.025 to +0.025 |
+| 191/192 | −0.045 | −0.065 to −0.025 | −0.100 | −0.125 to −0.075 |
+| 223/224 | −0.119 | −0.137 to −0.100 | −0.150 | −0.175 to −0.125 |
+| 254/255 | −0.136 | −0.158 to −0.114 | −0.150 | −0.175 to −0.125 |
+| Runs, CPU | 8 runs, 3943 s | | 11 runs, 4300 s | |
+
+Every transition is within 0.25 LSB at both corners, and the row transition_error is met at typical (0.212 LSB). At ss_1p08V_m40C it is met too (0.225 LSB). The errors grow toward both ends with opposite signs, as the comparator's kick through the pull-ups of one side and the pull-downs of the other predicts, and the scratch trip bench of doc/failures.md gave about 0.2 LSB at the ends at every corner. On the circuits of commit c95ae92 the same bench at typical gave +0.358 LSB at 1/2, about +0.33 LSB at 31/32, 63/64 and 64/65, +0.29 at 95/96 and −0.26 at 254/255, so seven of the ten were more than 0.25 LSB off, and the run at ss_1p08V_m40C stopped with 'timestep too small' in its third round.
+
 ### Comparator: decision
 
 Extracted comparator, commit fd0dd01, `make crossings CROSSING_JOBS=2 CROSSING_RUNS="decision.ff_1p08V_85C decision.ff_1p32V_m40C decision.ss_1p32V_85C decision.ff_1p32V_85C_wcs decision.ss_1p08V_m40C_bcs"`. The limit is 3 ns from the clock edge to the SR latch output at 1 mV.

@@ -66,6 +66,7 @@ Each figure names its source (model, schematic, or extracted layout) and the run
 | ENOB | 7.78 bit worst | | tt_1p20V_27C | model |
 | SFDR, set by HD3 | 67.0 dB worst (THD −64.8 dB) | | tt_1p20V_27C | model |
 | INL, end-point fit | 0.082 LSB worst | | tt_1p20V_27C, ten samples | model |
+| Transition error on transistors, ten transitions from 1/2 to 254/255 | 0.21 LSB worst (1/2; 0.23 LSB at ss_1p08V_m40C) | | tt_1p20V_27C | transitions bench on commit 314113e, outside CI (doc/crossings.md) |
 | DNL | 0.148 LSB worst | | tt_1p20V_27C, ten samples | model |
 | Model against transistors, eight DC conversions | 1 LSB | at most 1 LSB | ff_1p32V_85C (0 at the other three) | model and schematic |
 | Controller against the model's frames | 0 failed of 399 frames, 33,059 checks | 0 | | RTL in Icarus |
@@ -177,5 +178,5 @@ The first four were drawn by `make datasheet-plots` on the tree of commit 127f27
 ## Known limits
 
 - The decision time at the slow corners (1.79 ns) misses the 1.5 ns stretch row. Wiring of the drawn cell adds 0.22 ns to the schematic's 1.57 ns.
-- The comparator's kick, returned through pull-ups on one side and pull-downs on the other, shifts the transitions near both ends of the range by about 0.2 LSB in a scratch trip bench at every corner (doc/failures.md). @TRANS_KL@
+- The comparator's kick, returned through pull-ups on one side and pull-downs on the other, shifts the transitions near both ends of the range by about 0.2 LSB in a scratch trip bench at every corner (doc/failures.md). The transitions bench measured 0.21 LSB at typical and 0.23 LSB at ss_1p08V_m40C at the 1/2 transition, the worst of ten (doc/crossings.md).
 - The comparator's noise figure leaves out the latch devices and is an estimate, and the model has no DAC settling error or supply noise (doc/model.md).
