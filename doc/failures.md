@@ -110,3 +110,7 @@ Seen in `signoff sim signoff/runsar.toml convert --corner ss_1p08V_m40C` on comm
 ## Code lines loaded with 50 fF
 
 Seen in the CI run on a fresh clone of commit 5fb4338: the flow bench's converting run stopped with 'timestep too small' at 458.7 ns, at node cmp. The short simulation of the drivers and timing block that gives the controller's output loads had found 50 fF on DAC7, 26 fF on DAC6 and 13 fF on DAC5, against 3.9 fF before, because the predrivers that now scale with their output stages sat straight on the code lines. The same converting deck with 3.9 fF on DAC7 to DAC4 ran through. Fix: each code line is buffered inside the drivers by one small inverter and a sized pair, so the controller sees about 3 fF a line. Every P slice takes its bit after two inverters and every N slice its complement after three, so no cleared bit lets go later than the bit set with it. In the scratch bench of the bit-6 trial at ss_1p08V_m40C the top plate went 0.132 V past VDDA, against 0.146 V unbuffered.
+
+## Flow bench's converting run lost node cmp
+
+Seen in the CI runs on fresh clones of commits 5fb4338 and 314113e: the flow bench's converting run stopped with 'timestep too small, trouble with node "cmp"', at 458.7 ns with 50 fF on DAC7 and at 500.5 ns with the buffered code lines' 3 fF. Node cmp carries only gate inputs of the controller behind its 50 Ω source, and the run allowed steps up to 1 ns. The failing deck ran through with 3.9 fF on DAC7 to DAC4, failed at 271 ns with 10 fF added on cmp, and ran through with steps of at most 0.2 ns. Cause, as far as it was found: a numerical fragility of that node, which moved with small changes of the loads. Fix: the converting run's largest step is 0.2 ns. It is a bench setting of the flow's own deck, and the sign-off options are unchanged.
