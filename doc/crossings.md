@@ -160,7 +160,7 @@ With the bootstraps, on the tree of commit d8627c7 (the logic's input bridges at
 
 Every run had zero CMP mismatches, and every row of convert that the crossings judge was met except model_agreement at ff_1p08V_85C. The transistors' codes are the same as before the bootstraps at all four crossings that finished then (the table of commits a76d24b and fd0dd01 in the history of this file): the fast crossings lose gain at full scale and ss_1p32V_85C gains 1 LSB there, all inside the 3 LSB row. The boosted voltages stay under the 1.5 V of design review R18 at every crossing, and the boosted gates are down to a tenth of VDDA at least 0.48 ns before the drivers turn on.
 
-At ff_1p08V_85C the model's SNDR is 46.24 dB, 0.24 dB over the limit, and its codes differ from the transistors' by up to 3 LSB, against the 1 LSB that model_agreement allows at the sign-off corners. The model's INL there is 1.02 LSB, against 0.008 LSB at the other crossings, because its array block simulation reads the bit steps as 1.21, 1.10, 1.05, 1.02 and 1.01 LSB for bits 0 to 4. The steps are read one clock period apart, and a fixed excess of about 0.2 LSB a step is what a held top plate drifting over each period would give. The rising top plate goes 0.29 V past VDDA at this crossing, where the top switches' PMOS, its gate and well at VDDA, conducts from the plate's side. That is the open item of the top switches (pending msb_drive_overshoot and the plan's section "Top switches above VDDA"), and it was not looked into further here.
+At ff_1p08V_85C the model's SNDR is 46.24 dB, 0.24 dB over the limit, and its codes differ from the transistors' by up to 3 LSB, against the 1 LSB that model_agreement allows at the sign-off corners. The model's INL there is 1.02 LSB, against 0.008 LSB at the other crossings, because its array block simulation reads the bit steps as 1.21, 1.10, 1.05, 1.02 and 1.01 LSB for bits 0 to 4. The steps are read one clock period apart, and a fixed excess of about 0.2 LSB a step is what a held top plate drifting over each period would give. The rising top plate goes 0.29 V past VDDA at this crossing, where the top switches' PMOS, its gate and well at VDDA, conducts from the plate's side. The top switches are now NMOS on their own bootstrap, and the same crossing converts every code exactly (the section on the final circuits above, and doc/failures.md).
 
 The ss_1p08V_m40C_bcs run used to stop with "timestep too small" at 4.480 µs (commit fd0dd01), and the sign-off corner ss_1p08V_m40C did the same once the bootstraps were in. Both stopped just as CLK crossed the logic's threshold, and both finish with the logic's input bridges at 10 ps (doc/failures.md). The earlier runs with gmin=1e-13 and rshunt=1e12 are in the history of this file.
 

@@ -36,7 +36,7 @@ The two noise figures are estimates, because ngspice has no periodic noise analy
 
 ## What the model leaves out
 
-The model has no DAC settling error (the MSB residue before each decision is printed by `convert` as `msb_drift_mv`), no charge lost at the top plates' junctions when a full-scale MSB trial overshoots VDDA (pending `msb_drive_overshoot`), and no supply or reference noise. The first is under 0.4 mV by the convert bench. At ff_1p32V_85C the transistors read the inputs near both ends of the range 1 LSB toward mid-scale (codes 2, 253 and 212 for inputs at the centres of 1, 254 and 213), where the model reads the ideal codes, so `model_agreement` is 1 LSB there. The overshoot is the likely cause, but that has not been shown.
+The model has no DAC settling error (the MSB residue before each decision is printed by `convert` as `msb_drift_mv`), no kick of the comparator returned through the drivers, and no supply or reference noise. The first is under 0.4 mV by the convert bench. The second shifts the converter's transitions near both ends of the range by up to 0.23 LSB on transistors (the transitions bench in doc/crossings.md), which the model reads as ideal. With the matched drivers and the NMOS top switches the model and the transistors give the same eight codes at every corner and at the crossing ff_1p08V_85C.
 
 ## Outputs
 
