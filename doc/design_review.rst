@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - In test mode the DAC takes the whole code at once, so TC = 255 at Vin = −1 V puts the top plates at 1.65 V and −0.15 V. A higher VCM adds to this in normal frames too.
      - medium
      - VCM = 0.70 V, so VCM + α·VREF/2 = 1.17 V, 0.09 V above VDDA at 1.08 V. The datasheet limits the test-mode input to within 1.0 V of the trip point of the code under test.
-     - The test-mode window runs at TC = 0 and 255 at the window edges, at ss_1p08V_m40C and ff_1p32V_85C (doc/crossings.md): the plates reach 1.207 V, 0.127 V above VDDA, and the normal frame after each test frame converts within 1 LSB. ``convert`` prints ``top_excess_v`` at every corner, and each plate's excess in the −FS and +FS frames, under the project's row ``top_excess`` at 0.15 V (0.111 V at ss_1p08V_m40C, 0.083 V at ss_1p08V_85C, −0.029 V at typical and −0.134 V at ff_1p32V_85C in the CI run on a fresh clone of commit 314113e, and 0.085 V at the crossing ff_1p08V_85C (doc/crossings.md)). The top switches are NMOS on a bootstrap with VCM as its input, so a plate above VDDA no longer leaks to VCM (``hold_drift`` below 0.25 LSB, 0.007 to 0.012 LSB at the four corners in the same CI run, and 0.010 LSB at the crossing ff_1p08V_85C against 1.24 LSB with the former CMOS top switches).
+     - The test-mode window runs at TC = 0 and 255 at the window edges, at ss_1p08V_m40C and ff_1p32V_85C (doc/crossings.md): the plates reach 1.207 V, 0.127 V above VDDA, and the normal frame after each test frame converts within 1 LSB. ``convert`` prints ``top_excess_v`` at every corner, and each plate's excess in the −FS and +FS frames, under the project's row ``top_excess`` at 0.15 V (0.111 V at ss_1p08V_m40C, 0.083 V at ss_1p08V_85C, −0.029 V at typical and −0.134 V at ff_1p32V_85C in .ci/run on a fresh clone of commit 314113e (its convert and hold runs; its flow bench failed, doc/failures.md), and 0.085 V at the crossing ff_1p08V_85C (doc/crossings.md)). The top switches are NMOS on a bootstrap with VCM as its input, so a plate above VDDA no longer leaks to VCM (``hold_drift`` below 0.25 LSB, 0.007 to 0.012 LSB at the four corners in the same CI run, and 0.010 LSB at the crossing ff_1p08V_85C against 1.24 LSB with the former CMOS top switches).
    * - R6
      - The DAC settling line was 0.5 mV, but the MSB group is 0.51 pF at the wcs corner and the driver was not counted.
      - low
@@ -97,7 +97,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The plan let the MSB take its plate first through an earlier DRIVE. For a −FS input the other plates then float, so the top plate follows the MSB plate almost fully (about 0.79 V) and reaches about 1.49 V, 0.41 V above VDDA at 1.08 V, worse than the overshoot it was meant to cure. The overshoot of a +FS input comes from the ratio of the plates' time constants, which an earlier edge does not change.
      - high
      - One DRIVE edge for every slice, each slice and its predriver sized for one plate time constant (slowest to fastest at most 1.3), and ``top_excess_v`` printed for both polarities on both sides.
-     - Built with one DRIVE edge: each slice is sized for one time constant on its own plate (the MSB about 250 Ω), both enables are buffered from DRIVE inside the drivers, the NORs pull up from VREF, and a cleared bit's pull-down comes on faster than the next bit's pull-up. ``convert`` prints ``top_excess_v`` and ``top{p,n}_excess_{negative,positive}_v`` at every corner under the project's row ``top_excess`` at 0.15 V (0.111 V at ss_1p08V_m40C, 0.083 V at ss_1p08V_85C, −0.029 V at typical and −0.134 V at ff_1p32V_85C in the CI run on a fresh clone of commit 314113e, and 0.085 V at the crossing ff_1p08V_85C (doc/crossings.md)). The slowest to fastest own-plate time constant, in a scratch bench of the drivers and the array on the tree of commit 838878a, was 1.19 to 1.47 by the 10 to 90 % time and 1.08 to 1.32 by the time to 63 %, over the four corners, so r ≤ 1.3 is not met by every measure; sizing to r with the rest of the array held brought the overshoot back (doc/failures.md). The old overshoot came mostly from DRIVEB lagging DRIVE (doc/failures.md).
+     - Built with one DRIVE edge: each slice is sized for one time constant on its own plate (the MSB about 250 Ω), both enables are buffered from DRIVE inside the drivers, the NORs pull up from VREF, and a cleared bit's pull-down comes on faster than the next bit's pull-up. ``convert`` prints ``top_excess_v`` and ``top{p,n}_excess_{negative,positive}_v`` at every corner under the project's row ``top_excess`` at 0.15 V (0.111 V at ss_1p08V_m40C, 0.083 V at ss_1p08V_85C, −0.029 V at typical and −0.134 V at ff_1p32V_85C in .ci/run on a fresh clone of commit 314113e (its convert and hold runs; its flow bench failed, doc/failures.md), and 0.085 V at the crossing ff_1p08V_85C (doc/crossings.md)). The slowest to fastest own-plate time constant, in a scratch bench of the drivers and the array on the tree of commit 838878a, was 1.19 to 1.47 by the 10 to 90 % time and 1.08 to 1.32 by the time to 63 %, over the four corners, so r ≤ 1.3 is not met by every measure; sizing to r with the rest of the array held brought the overshoot back (doc/failures.md). The old overshoot came mostly from DRIVEB lagging DRIVE (doc/failures.md).
    * - R18
      - At the start of tracking a bottom plate can sit at the opposite rail from the input, and the P dummy always does. A bottom-plate gate boosted at once to about 0.91·(VDDA + V_IN) is 2.1 V at 1.32 V and +1 V of input against a drain at VSS, beyond the 1.5 V of R5 until the plate follows.
      - medium

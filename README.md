@@ -24,10 +24,10 @@ The comparator and SR latch are drawn (doc/comparator.md) and every comparator f
 | Decision time at 1 mV, clock edge to SR output | 1.79 ns (tt 1.11, ss hot 1.76, ff 0.86) | at most 3 ns | ss_1p08V_m40C (worst of four) | extracted |
 | Decision time at the slow corners (stretch) | 1.79 ns, missed | at most 1.5 ns | ss_1p08V_m40C | extracted |
 | Comparator offset sigma, 30 fixed-seed samples | 2.30 mV (trip search, 0.31 mV resolution) | at most 4 mV (stretch 3 mV, met) | tt_1p20V_27C | extracted |
-| Worst code error, eight DC conversions from PD release | 0 LSB at every corner (@CI@) | at most 3 LSB | all four | extracted comparator, other blocks schematic |
-| The converter's own 127/128 transition (midscale bench, the project's own row) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket; @CI@) | at most 0.5 LSB | ff_1p32V_85C (worst of four) | extracted comparator, other blocks schematic |
-| VDDA plus VREF current converting at 2 MS/s | 11.29 µA (VDDA 7.97, VREF 3.32; @CI@; 9.78 µA before the drivers' mend; the bottom-plate bootstraps 0.19 µA of it in their own bench outside CI) | at most 30 µA | tt_1p20V_27C | extracted comparator, other blocks schematic |
-| Power-down current, VDDA plus VREF plus VDDD buffers | 0.44 µA (VDDA 0.278, buffers 0.161; @CI@; the bottom-plate bootstraps 0.008 µA of it in their own bench) | at most 2 µA | ff_1p32V_85C | extracted comparator, other blocks schematic |
+| Worst code error, eight DC conversions from PD release | 0 LSB at every corner (.ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 3 LSB | all four | extracted comparator, other blocks schematic |
+| The converter's own 127/128 transition (midscale bench, the project's own row) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 0.5 LSB | ff_1p32V_85C (worst of four) | extracted comparator, other blocks schematic |
+| VDDA plus VREF current converting at 2 MS/s | 11.29 µA (VDDA 7.97, VREF 3.32; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md); 9.78 µA before the drivers' mend; the bottom-plate bootstraps 0.19 µA of it in their own bench outside CI) | at most 30 µA | tt_1p20V_27C | extracted comparator, other blocks schematic |
+| Power-down current, VDDA plus VREF plus VDDD buffers | 0.44 µA (VDDA 0.278, buffers 0.161; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md); the bottom-plate bootstraps 0.008 µA of it in their own bench) | at most 2 µA | ff_1p32V_85C | extracted comparator, other blocks schematic |
 | The routed controller's VDDD current in power-down (the project's own row) | 1.29 µA | at most 1.5 µA | ff_1p32V_85C | routed netlist on the kit's cell netlists, flow bench |
 | The whole macro in power-down, analog core plus controller | 1.57 µA (1.73 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above, same run |
 | Supply pins of the routed controller's cells that are not on VDD or VSS (the project's own row) | 0 | 0 | | the flow's CDL netlist, flow bench |
@@ -37,11 +37,11 @@ The comparator and SR latch are drawn (doc/comparator.md) and every comparator f
 | Margin of the delayed PD over the root clock's extra edge (the project's own row) | 0.338 ns | at least 0 | fast | routed, OpenSTA |
 | Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at 0.00 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | extracted comparator, other blocks schematic |
 | SNDR at −1 dBFS, 999.5 kHz, ten mismatch samples | 48.59 dB worst (48.59 to 48.89, ENOB 7.78, SFDR 67.0 dB) | at least 46 dB | tt_1p20V_27C | model |
-| SNDR at the nominal sample, from the convert run (the project's own rows) | 48.52 dB worst (48.64 tt, 48.55 ss_1p08V_m40C, 48.52 ss_1p08V_85C, 48.69 ff; @CI@) | at least 46 dB | every corner | model, convert bench |
-| Sampler delay spread Δτ over 0 to 1 V | 0.66 ns worst (0.33 tt, 0.63 ss hot, 0.25 ff; @CI@) | at most 1 ns at ss_1p08V_m40C (design) | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
-| Largest gate-to-source or gate-to-drain voltage on a boosted node, the top switches' bootstrap included (the project's own row) | 1.386 V (@CI@; 1.430 V with a 50 Ω source stepping −FS to +FS, outside CI, on commit 47ecb83) | at most 1.5 V | ff_1p32V_85C | convert bench, and the boost_step bench (doc/crossings.md) |
+| SNDR at the nominal sample, from the convert run (the project's own rows) | 48.52 dB worst (48.64 tt, 48.55 ss_1p08V_m40C, 48.52 ss_1p08V_85C, 48.69 ff; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at least 46 dB | every corner | model, convert bench |
+| Sampler delay spread Δτ over 0 to 1 V | 0.66 ns worst (0.33 tt, 0.63 ss hot, 0.25 ff; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 1 ns at ss_1p08V_m40C (design) | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
+| Largest gate-to-source or gate-to-drain voltage on a boosted node, the top switches' bootstrap included (the project's own row) | 1.386 V (.ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md); 1.430 V with a 50 Ω source stepping −FS to +FS, outside CI, on commit 47ecb83) | at most 1.5 V | ff_1p32V_85C | convert bench, and the boost_step bench (doc/crossings.md) |
 | Boosted gates down to a tenth of VDDA before the drivers turn on (the project's own row) | 0.58 ns least | at least 0 | ss_1p08V_m40C | convert bench |
-| Model against transistors on the eight DC conversions | 0 LSB at every corner (@CI@) | at most 1 LSB | all four | model and schematic |
+| Model against transistors on the eight DC conversions | 0 LSB at every corner (.ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 1 LSB | all four | model and schematic |
 | Controller against the model's frames, test mode and PD mid-frame included | 0 failed of 399 frames | 0 | | RTL in Icarus |
 | Controller outputs unknown after PD, from power-up and mid-frame | 0 | 0 | | RTL in Icarus |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | 1.452 ns and 0.069 ns | at least 0 | | routed, 172 cells |

@@ -48,12 +48,12 @@ Each figure names its source (model, schematic, or extracted layout) and the run
 | Decision time at 1 mV, clock edge to SR output | 1.79 ns (tt 1.11, ss hot 1.76, ff 0.86) | at most 3 ns | ss_1p08V_m40C, worst of four | extracted |
 | Decision time at the slow corners (stretch) | 1.79 ns, missed | at most 1.5 ns | ss_1p08V_m40C | extracted |
 | Comparator offset sigma, 30 fixed-seed samples | 2.30 mV (mean +0.32 mV, trip search at 0.31 mV resolution) | at most 4 mV, stretch 3 mV (met) | tt_1p20V_27C | extracted |
-| Worst code error, eight DC conversions from PD release | 0 LSB at every corner (@CI@) | at most 3 LSB | all four | schematic, extracted comparator |
+| Worst code error, eight DC conversions from PD release | 0 LSB at every corner (.ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 3 LSB | all four | schematic, extracted comparator |
 | The same at typical | 0 LSB | at most 3 LSB | tt_1p20V_27C | schematic, extracted comparator |
-| The converter's own 127/128 transition (the project's own row) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket; @CI@) | at most 0.5 LSB | ff_1p32V_85C, worst of four | schematic, extracted comparator |
-| VDDA plus VREF current at 2 MS/s, controller excluded | 11.29 µA (VDDA 7.97, VREF 3.32; @CI@) | at most 30 µA | tt_1p20V_27C | schematic, extracted comparator |
+| The converter's own 127/128 transition (the project's own row) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 0.5 LSB | ff_1p32V_85C, worst of four | schematic, extracted comparator |
+| VDDA plus VREF current at 2 MS/s, controller excluded | 11.29 µA (VDDA 7.97, VREF 3.32; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 30 µA | tt_1p20V_27C | schematic, extracted comparator |
 | The bootstraps' share of it | 0.19 µA (0.22 µA at ff_1p32V_85C) | | tt_1p20V_27C | the bootstrap bench, outside CI (doc/crossings.md) |
-| Power-down current, VDDA plus VREF plus the bench's VDDD interface buffers | 0.44 µA (VDDA 0.278, buffers 0.161; @CI@) | at most 2 µA | ff_1p32V_85C | schematic, extracted comparator |
+| Power-down current, VDDA plus VREF plus the bench's VDDD interface buffers | 0.44 µA (VDDA 0.278, buffers 0.161; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 2 µA | ff_1p32V_85C | schematic, extracted comparator |
 | The bootstraps' share of it | 0.008 µA | | ff_1p32V_85C | the bootstrap bench, outside CI |
 | The routed controller's own VDDD current in power-down (the project's own row) | 1.29 µA, all of it leakage | at most 1.5 µA | ff_1p32V_85C | routed netlist on the kit's cell netlists, flow bench |
 | The whole macro in power-down, analog core plus controller | 1.57 µA (1.73 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above |
@@ -155,7 +155,7 @@ The Walden figure of merit, P / (2^ENOB · fs), with the model's ENOB of 7.78 bi
 
 The first conversion after PD release is valid. The release is synchronised on two clock edges, the input is held at the seventh rising edge after release, and the first code and DONE come at the fifteenth. In the convert bench at tt_1p20V_27C, PD falls 17 ns after a rising edge and DONE rises 609 ns later. The bench checks all eight conversions from the first.
 
-In power-down no analog node toggles, and PD holds the controller's root clock (CLK AND NOT PD, an AND gate whose other input is PD through its own inverter) low, so no clocked cell sees the free-running clock. The analog core draws 0.279 µA from VDDA and VREF at ff_1p32V_85C, 0.008 µA of it in the bottom-plate bootstraps, and the bench's VDDD interface buffers 0.161 µA (convert bench, @CI@). The routed controller draws 1.29 µA on VDDD, all of it leakage of its 172 cells (flow bench). The macro therefore draws 1.57 µA, or 1.73 µA with the bench's buffers, against the 2 µA of the specification. In power-down the bottom-plate bootstraps hold their gates at VSS, so only the PMOS halves of the bottom-plate gates follow the input, and the top plates are clamped to VSS. The synchroniser's first flip-flop samples PD through three delay cells, so the AND gate's extra rising edge when PD falls while CLK is high does not count as a clock edge. A gate-level run of the routed netlist with its slow and fast delays releases PD from 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, and every first frame converts. A release within the delay before an edge starts the first frame one clock later.
+In power-down no analog node toggles, and PD holds the controller's root clock (CLK AND NOT PD, an AND gate whose other input is PD through its own inverter) low, so no clocked cell sees the free-running clock. The analog core draws 0.279 µA from VDDA and VREF at ff_1p32V_85C, 0.008 µA of it in the bottom-plate bootstraps, and the bench's VDDD interface buffers 0.161 µA (convert bench, .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)). The routed controller draws 1.29 µA on VDDD, all of it leakage of its 172 cells (flow bench). The macro therefore draws 1.57 µA, or 1.73 µA with the bench's buffers, against the 2 µA of the specification. In power-down the bottom-plate bootstraps hold their gates at VSS, so only the PMOS halves of the bottom-plate gates follow the input, and the top plates are clamped to VSS. The synchroniser's first flip-flop samples PD through three delay cells, so the AND gate's extra rising edge when PD falls while CLK is high does not count as a clock edge. A gate-level run of the routed netlist with its slow and fast delays releases PD from 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, and every first frame converts. A release within the delay before an edge starts the first frame one clock later.
 
 ## Test mode
 
