@@ -93,7 +93,7 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 
 The wall times are those of each run folder in the sign-off run of the CI run on a fresh clone of commit 2999081, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s` in that run. The flow bench alone on an otherwise idle machine took 340 s of CPU, 23 s of it in power-down and 248 s in the converting frame (`signoff sim signoff/runsar.toml flow` on commit 46b1de9). The decision bench's is from `signoff sim signoff/runsar.toml decision -j 4` on the tree of commit 0100282 (93 s for the four corners, with the comparator's extraction), and the offset bench's from `signoff sim signoff/runsar.toml offset --corner tt_1p20V_27C --samples 30 -j 2` on the tree of commit fcb274d (287 s for 30 samples). Neither bench simulates the sampler or the controller.
 
-In that CI run the spec check of signoff/runsar.toml took 786 s and its three planted faults 409 s (two convert runs at typical and the logic bench). The whole .ci/run took 20.9 minutes on eight cores and 102.4 CPU-minutes, which it prints at its end, against 80.5 CPU-minutes on commit 0100282. The budget is 150 CPU-minutes. The largest shares are the four convert runs (35 CPU-minutes), the two convert runs of the faults (about 17), the midscale and testmode searches (18), the ten model samples (17), the flow bench (7) and the thirty offset samples (5). Every whole-core run costs more than on commit 0100282 (convert 522 s against 414 s of CPU at typical, midscale 159 s against 108 s), since the core now has the two bootstraps and convert saves 33 more nodes, and the flow bench's converting frame added about 4 CPU-minutes. The same .ci/run on a fresh clone of commit e1b6e6b, whose circuits and benches differ from those of commit 2999081 only in comments, took 126.8 CPU-minutes and 25.7 minutes on the same machine an hour and a half later, with every spec and fault line the same and every bench a fifth to a third slower (convert 624 to 684 s). So this machine alone spreads by about a quarter, and a machine 40 % slower than the faster run would take about 143 of the 150 CPU-minutes. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit 127f273, whose circuits and benches are those of commit 2999081, .ci/run took 56.5 minutes of CI's 120 and 109.9 CPU-minutes, with every spec and fault line as in the eight-core run, while `make datasheet-plots` ran on the other six cores for its first eight minutes. A machine 40 % slower would need about 79 minutes there.
+In that CI run the spec check of signoff/runsar.toml took 786 s and its three planted faults 409 s (two convert runs at typical and the logic bench). The whole .ci/run took 20.9 minutes on eight cores and 102.4 CPU-minutes, which it prints at its end, against 80.5 CPU-minutes on commit 0100282. The budget is 150 CPU-minutes. The largest shares are the four convert runs (35 CPU-minutes), the two convert runs of the faults (about 17), the midscale and testmode searches (18), the ten model samples (17), the flow bench (7) and the thirty offset samples (5). Every whole-core run costs more than on commit 0100282 (convert 522 s against 414 s of CPU at typical, midscale 159 s against 108 s), since the core now has the two bootstraps and convert saves 33 more nodes, and the flow bench's converting frame added about 4 CPU-minutes. The same .ci/run on a fresh clone of commit e1b6e6b, whose circuits and benches differ from those of commit 2999081 only in comments, took 126.8 CPU-minutes and 25.7 minutes on the same machine an hour and a half later, with every spec and fault line the same and every bench a fifth to a third slower (convert 624 to 684 s). So this machine alone spreads by about a quarter, and a machine 40 % slower than the faster run would take about 143 of the 150 CPU-minutes. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit 127f273, whose circuits and benches are those of commit 2999081, .ci/run took 56.5 minutes of CI's 120 and 109.9 CPU-minutes, with every spec and fault line as in the eight-core run, while `make datasheet-plots` ran on the other six cores for its first eight minutes. A machine 40 % slower would need about 79 minutes there. With the matched drivers, the NMOS top switches and their bootstrap, every whole-core run costs more again: in .ci/run on a fresh clone of commit 314113e, pinned to four cores while the transitions bench ran on the other four, convert took 655 to 764 s of CPU a corner, midscale 302 to 532 s and testmode 593 s, and the new hold bench about 25 s a corner. That run stopped on the flow bench (doc/failures.md), so it gives no total, and the CPU time of a whole .ci/run on these circuits is not yet measured on an idle machine.
 
 ## Use
 
