@@ -44,12 +44,14 @@ CLC cmpraw 0 5f
 * The noise on the top plates at mid-scale, which the top switches hold when
 * they open, with the core in power-down, since the bootstraps' floating
 * nodes have no operating point while they boost. Then the ramps, from which
-* each bottom plate's lag behind its input gives its delay.
+* each bottom plate's lag behind its input gives its delay, and the top-plate
+* difference that the ramps leave against the top switches gives the time
+* constant with which those switches reset the top plates.
 .control
 set num_threads=1
 noise v(xcore.topp,xcore.topn) vinp dec 20 1k 100g
 print onoise_total
-save v(vinp_source) v(vinn_source)
+save v(vinp_source) v(vinn_source) v(xcore.topp) v(xcore.topn)
 save v(xcore.botp7) v(xcore.botp6) v(xcore.botp5) v(xcore.botp4) v(xcore.botp3) v(xcore.botp2) v(xcore.botp1) v(xcore.botp0) v(xcore.botpd)
 save v(xcore.botn7) v(xcore.botn6) v(xcore.botn5) v(xcore.botn4) v(xcore.botn3) v(xcore.botn2) v(xcore.botn1) v(xcore.botn0) v(xcore.botnd)
 tran 0.2n 600n 0 0.5n

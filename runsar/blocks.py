@@ -102,12 +102,15 @@ SAMPLER_INPUTS = np.linspace(0.0, 1.0, 21)
 @dataclass
 class Sampler:
     """Each bottom plate's delay behind its input against the P-side input
-    (0 to 1 V; the N side is at 1 V minus it), and the sampled noise on
-    the top-plate difference in volts rms."""
+    (0 to 1 V; the N side is at 1 V minus it), the sampled noise on the
+    top-plate difference in volts rms, and the time constant in seconds
+    with which the top switches pull the top-plate difference to zero
+    while tracking (infinite when they do not pull it at all)."""
     inputs: np.ndarray
     delay_p: dict
     delay_n: dict
     noise: float
+    top_tau: float
 
 
 def ramp_delays(vectors):
@@ -146,18 +149,52 @@ def ramp_delays(vectors):
     return delays
 
 
-def sampler_figures(log, vectors):
+# the ramps' stretches over which the top plates' pull is fitted, clear of the turns
+TOP_WINDOWS = ((210e-9, 390e-9), (410e-9, 590e-9))
+
+
+def top_time_constant(vectors, gain):
+    """Time constant of the top-plate difference e while the array tracks.
+
+    Held by the top switches through a time constant tau, e obeys
+    de/dt = -gain * dv/dt - e / tau for a differential input v, so over a
+    stretch of ramp -(e(t2) - e(t1)) - gain * (v(t2) - v(t1)) equals 1/tau
+    times the integral of e. 1/tau is the least-squares fit of that over
+    the rising and the falling ramp. With working switches e settles at
+    -gain * tau * dv/dt, some millivolts; switches that hold nothing let
+    the plates follow the input, and tau is infinite.
+    """
+    t = vectors["time"]
+    source = vectors["v(vinp_source)"] - vectors["v(vinn_source)"]
+    difference = vectors["v(xcore.topn)"] - vectors["v(xcore.topp)"]
+    pulled, integrals = [], []
+    for start, stop in TOP_WINDOWS:
+        if not t[0] <= start < stop <= t[-1]:
+            raise MeasureError(f"the sampler run does not cover {start:.3g} to {stop:.3g} s")
+        inside = (t >= start) & (t <= stop)
+        ends = sample_at(t, difference, [start, stop])
+        moved = sample_at(t, source, [start, stop])
+        pulled.append(-(ends[1] - ends[0]) - gain * (moved[1] - moved[0]))
+        integrals.append(np.trapezoid(difference[inside], t[inside]))
+    pulled, integrals = np.array(pulled), np.array(integrals)
+    if not np.all(np.isfinite(pulled)) or not np.all(np.isfinite(integrals)) or not np.any(integrals):
+        raise MeasureError("the top-plate difference does not move on the sampler's ramps")
+    rate = float(pulled @ integrals / (integrals @ integrals))
+    return 1 / rate if rate > 0 else math.inf
+
+
+def sampler_figures(log, vectors, gain):
     noise = NOISE.findall(log)
     if len(noise) != 1:
         raise MeasureError(f"{len(noise)} onoise_total lines in the sampler log, expected one")
     delays = ramp_delays(vectors)
     return Sampler(inputs=SAMPLER_INPUTS.copy(), delay_p=delays["p"], delay_n=delays["n"],
-                   noise=float(noise[0]))
+                   noise=float(noise[0]), top_tau=top_time_constant(vectors, gain))
 
 
-def sampler(folder, header, netlist):
+def sampler(folder, header, netlist, gain):
     log = runner.run_ngspice(folder, deck("model_sampler.sp", header, netlist))
-    return sampler_figures(log, read_raw(folder / "model_sampler.raw"))
+    return sampler_figures(log, read_raw(folder / "model_sampler.raw"), gain)
 
 
 # Comparator: offset, decision time against input, noise
@@ -259,7 +296,7 @@ def simulate_blocks(run_dir, header, netlist, with_sampler=True):
 
     def passives():
         levels = array(run_dir / "array", header, netlist)
-        delays = sampler(run_dir / "sampler", header, netlist) if with_sampler else None
+        delays = sampler(run_dir / "sampler", header, netlist, levels.gain) if with_sampler else None
         return levels, delays
 
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -118,8 +118,9 @@ def model_figures(measured, parts, run_dir):
     converter = model.Converter(parts, noise=False)
     result = {}
     errors = []
+    held = converter.track([1e-3 * measured[f"vin_{index}_mv"] for index in range(CONVERSIONS)])
     for index in range(CONVERSIONS):
-        code = converter.convert(1e-3 * measured[f"vin_{index}_mv"])
+        code = converter.convert(held[index])
         result[f"model_code_{index}"] = code
         errors.append(abs(code - measured[f"code_{index}"]))
     result["model_error_lsb"] = max(errors)

@@ -15,6 +15,8 @@ MIDSCALE = 1 << (BITS - 1)
 CODES = 1 << BITS
 PERIOD = 1 / 24e6
 SAMPLE_RATE = 2e6
+# The controller tracks the input in c11 to c2 of its frame, four periods
+TRACK = 4 * PERIOD
 
 
 # SAR search
@@ -50,8 +52,15 @@ class Converter:
 
     Sampling: bottom plate k holds its input delayed by its own time
     constant at that input, v_k = v(t - tau_k(v)), and the array holds the
-    capacitance-weighted mean of the plates, plus the top plates' sampled
-    noise.  Comparison at DAC code D puts
+    capacitance-weighted mean v of the plates.  The top plates start each
+    track with the difference that the last held input h' leaves against
+    the new one, and the top switches pull it down through tau_top for the
+    track time T, so the array holds
+
+        h = v + r * (h' - v),   r = exp(-T / tau_top)
+
+    plus the top plates' sampled noise.  After power-down the clamps leave
+    no difference (h' = 0).  Comparison at DAC code D puts
 
         v_gate = gain * (v_held - level(D))
 
@@ -89,9 +98,26 @@ class Converter:
                 delay_p = np.interp(positive, sampler.inputs, sampler.delay_p[plate])
                 delay_n = np.interp(positive, sampler.inputs, sampler.delay_n[plate])
                 held += weight * (signal(times - delay_p) + signal(times - delay_n)) / 2
-        if self.noise:
-            held = held + self.random.normal(0.0, self.top_noise(), held.shape)
+        return self.track(held)
+
+    def track(self, inputs):
+        """Held inputs for a sequence of tracked inputs, from power-down."""
+        inputs = np.asarray(inputs, dtype=float)
+        residue = self.reset_residue()
+        noise = self.random.normal(0.0, self.top_noise(), inputs.shape) if self.noise else np.zeros(inputs.shape)
+        held = np.empty_like(inputs)
+        last = 0.0
+        for index, value in enumerate(inputs):
+            last = value + residue * (last - value) + noise[index]
+            held[index] = last
         return held
+
+    def reset_residue(self):
+        """Share of the last held input's difference left on the top plates
+        when they are held again."""
+        if self.blocks.sampler is None:
+            return 0.0
+        return math.exp(-TRACK / self.blocks.sampler.top_tau)
 
     def top_noise(self):
         """The top plates' sampled noise referred to the input."""

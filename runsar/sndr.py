@@ -1,5 +1,6 @@
 """Model bench: the block simulations, then the model's spectrum and linearity."""
 
+import math
 import os
 import subprocess
 import sys
@@ -47,6 +48,10 @@ def parameters(parts):
         delays = [np.mean((parts.sampler.delay_p[plate] + parts.sampler.delay_n[plate]) / 2)
                   for plate in blocks.PLATES]
         figures["sampler_delay_ns"] = 1e9 * float(np.dot(weights, delays))
+        # an infinite time constant (top switches that hold nothing) shows as a residue of 1
+        if math.isfinite(parts.sampler.top_tau):
+            figures["top_tau_ns"] = 1e9 * parts.sampler.top_tau
+        figures["top_residue"] = model.Converter(parts, noise=False).reset_residue()
     return figures
 
 

@@ -10,13 +10,13 @@ LSB = 2.0 / 256
 PLATES = ["7", "6", "5", "4", "3", "2", "1", "0", "d"]
 
 
-def ideal_blocks(offset=0.0, noise=0.0, delays=None, tau=50e-12, gain=0.9):
+def ideal_blocks(offset=0.0, noise=0.0, delays=None, tau=50e-12, gain=0.9, top_tau=0.5e-9):
     array = blocks.Array(gain=gain, weights=LSB * 2.0 ** np.arange(8), midscale=0.0)
     sampler = None
     if delays is not None:
         inputs = np.linspace(0, 1, 21)
         table = {plate: delays(inputs) for plate in PLATES}
-        sampler = blocks.Sampler(inputs=inputs, delay_p=table, delay_n=table, noise=0.0)
+        sampler = blocks.Sampler(inputs=inputs, delay_p=table, delay_n=table, noise=0.0, top_tau=top_tau)
     regeneration = blocks.Regeneration(delay=1e-9, tau=tau, reference=10e-3)
     return blocks.Blocks(array=array, sampler=sampler, comparator_offset=offset,
                          comparator_noise=noise, regeneration=regeneration)
@@ -97,6 +97,33 @@ def test_delay_varying_with_input_distorts():
     assert result.harmonic_order == 3
 
 
+def test_top_residue_carries_the_last_held_input():
+    # a residue of a half: each held input keeps half the difference to the last
+    top_tau = model.TRACK / math.log(2)
+    converter = model.Converter(ideal_blocks(delays=lambda v: np.zeros_like(v), top_tau=top_tau), noise=False)
+    assert converter.reset_residue() == pytest.approx(0.5)
+    assert converter.track([0.4, 0.4, -0.2]) == pytest.approx([0.2, 0.3, 0.05])
+
+
+def test_working_top_switches_leave_no_residue():
+    converter = model.Converter(ideal_blocks(delays=lambda v: np.zeros_like(v)), noise=False)
+    assert converter.reset_residue() < 1e-100
+    assert converter.track([0.4, -0.2]) == pytest.approx([0.4, -0.2])
+
+
+def test_top_residue_lowers_the_sndr_near_nyquist():
+    # the residue is a first-order filter, which loses (1 - r) / (1 + r) of a tone near Nyquist
+    tone = measure.coherent_tone(1e6, model.SAMPLE_RATE, 4096)
+    figures = []
+    for residue in (0.0, 0.35):
+        top_tau = model.TRACK / -math.log(residue) if residue else 0.5e-9
+        converter = model.Converter(ideal_blocks(delays=lambda v: np.zeros_like(v), top_tau=top_tau), noise=False)
+        codes = model.sine_record(converter, 4096, tone.frequency, 10 ** (-1 / 20))
+        figures.append(measure.spectrum(codes, model.SAMPLE_RATE, tone_bin=tone.bin, count=4096).sndr_db)
+    assert figures[0] > 48.5
+    assert figures[1] < figures[0] - 4
+
+
 def test_noise_lowers_the_sndr():
     tone = measure.coherent_tone(1e6, model.SAMPLE_RATE, 4096)
     figures = []
@@ -111,12 +138,32 @@ def test_noise_lowers_the_sndr():
 
 # Block figures
 
-def sampler_ramps(delay=1.2e-9, end=0.0, lead=None):
-    """The sampler bench's ramps, each plate following its source delay late."""
+def top_difference(t, source, gain, top_tau):
+    """Top-plate difference of plates held through top_tau while the
+    differential input 2 * source - 1 moves: de/dt = -gain * dv/dt - e / top_tau,
+    stepped exactly for a source linear between samples."""
+    difference = np.zeros_like(t)
+    for index in range(1, t.size):
+        step = t[index] - t[index - 1]
+        slope = 2 * (source[index] - source[index - 1]) / step
+        decay = math.exp(-step / top_tau) if math.isfinite(top_tau) else 1.0
+        settled = -gain * top_tau * slope if math.isfinite(top_tau) else 0.0
+        if math.isfinite(top_tau):
+            difference[index] = settled + (difference[index - 1] - settled) * decay
+        else:
+            difference[index] = difference[index - 1] - gain * slope * step
+    return difference
+
+
+def sampler_ramps(delay=1.2e-9, end=0.0, lead=None, gain=0.93, top_tau=0.5e-9):
+    """The sampler bench's ramps, each plate following its source delay late,
+    and the top plates held through top_tau."""
     t = np.linspace(0, 600e-9, 3001)
     corners = ([0, 100e-9, 200e-9, 400e-9, 600e-9], [0.5, 0.5, 0.0, 1.0, end])
     source = np.interp(t, *corners)
-    vectors = {"time": t, "v(vinp_source)": source, "v(vinn_source)": 1 - source}
+    difference = top_difference(t, source, gain, top_tau)
+    vectors = {"time": t, "v(vinp_source)": source, "v(vinn_source)": 1 - source,
+               "v(xcore.topn)": 0.7 + difference / 2, "v(xcore.topp)": 0.7 - difference / 2}
     for side in "pn":
         for plate in PLATES:
             late = -delay if (side + plate) == lead else delay
@@ -126,12 +173,38 @@ def sampler_ramps(delay=1.2e-9, end=0.0, lead=None):
 
 
 def test_sampler_figures_read_every_plate():
-    result = blocks.sampler_figures("onoise_total = 1.5e-04", sampler_ramps())
+    result = blocks.sampler_figures("onoise_total = 1.5e-04", sampler_ramps(), 0.93)
     assert list(result.inputs) == pytest.approx(np.linspace(0, 1, 21))
     for side in (result.delay_p, result.delay_n):
         for plate in PLATES:
             assert side[plate] == pytest.approx(np.full(21, 1.2e-9), rel=1e-3)
     assert result.noise == pytest.approx(1.5e-4)
+    assert result.top_tau == pytest.approx(0.5e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("top_tau", [0.5e-9, 5e-9, 150e-9])
+def test_top_time_constant(top_tau):
+    vectors = sampler_ramps(top_tau=top_tau)
+    assert blocks.top_time_constant(vectors, 0.93) == pytest.approx(top_tau, rel=0.02)
+
+
+def test_top_plates_that_follow_the_input_hold_nothing():
+    # rounding leaves a time constant of hours or an infinite one
+    vectors = sampler_ramps(top_tau=math.inf)
+    assert blocks.top_time_constant(vectors, 0.93) > 1.0
+
+
+def test_top_plates_that_drift_against_the_pull_hold_nothing():
+    vectors = sampler_ramps(top_tau=math.inf)
+    vectors["v(xcore.topn)"] = vectors["v(xcore.topn)"] * 1.01 - 0.007
+    assert blocks.top_time_constant(vectors, 0.93) == math.inf
+
+
+def test_top_time_constant_refuses_a_short_run():
+    vectors = sampler_ramps()
+    keep = vectors["time"] < 500e-9
+    with pytest.raises(MeasureError):
+        blocks.top_time_constant({name: values[keep] for name, values in vectors.items()}, 0.93)
 
 
 @pytest.mark.parametrize("log, vectors", [
@@ -142,7 +215,7 @@ def test_sampler_figures_read_every_plate():
 ])
 def test_sampler_figures_refuse(log, vectors):
     with pytest.raises(MeasureError):
-        blocks.sampler_figures(log, vectors)
+        blocks.sampler_figures(log, vectors, 0.93)
 
 
 def test_regeneration_fit():

@@ -10,6 +10,12 @@ The differential input v(t) is tracked on eighteen bottom plates. Plate k follow
 
 Here c_k are the plates' shares of the array, taken from the measured bit weights (the dummy counts as one unit), τ_k,p and τ_k,n are the P-side and N-side delays at the voltages on VINP and VINN, and n_top is the top plates' sampled noise referred to the input.
 
+The top plates start each track with the difference that the last held input leaves against the new one, and the top switches pull it down through a time constant τ_top for the four clock periods T in which the controller tracks (c11 to c2). What is left is held with the sample:
+
+    v_held,n = v_n + r · (v_held,n−1 − v_n) + n_top,   r = exp(−T / τ_top)
+
+where v_n is the plates' mean above. After power-down the clamps leave both top plates at VSS, so the first frame starts from v_held = 0. The residue r is a first-order filter on the held inputs, which takes (1 − r)/(1 + r) of a tone near Nyquist; with working top switches τ_top is about 0.5 ns and r is nil. The static transfer (INL, DNL) is taken for held DC inputs, where the residue leaves nothing.
+
 At DAC code D the comparator sees
 
     v_gate = A · (v_held − L(D)),   L(D) = L_128 + Σ_i w_i · (d_i − [i = 7])
@@ -25,7 +31,7 @@ and a decision with t_d longer than half a clock period (20.8 ns) is metastable,
 | Parameter | Block simulation | Deck |
 |---|---|---|
 | A, w_i, L_128 | the whole core with its controller lines driven by sources, one held input of 0 V: the comparator fires once at code 128, then the code steps to 0 and to 128 plus each lower bit, one period each | benches/model_array.sp |
-| τ_k against input, n_top | .noise of the top-plate difference with the core in power-down at mid-scale, since the bootstraps' floating nodes have no operating point while they boost; then a transient with SAMPLE held high after PD release, VINP ramped from 0 up to 1 V and back at 5 mV/ns (VINN mirrored), each plate's lag behind its source over the slope read at 21 levels, the upper half on the rising ramp and the lower half on the falling one | benches/model_sampler.sp |
+| τ_k against input, n_top, τ_top | .noise of the top-plate difference with the core in power-down at mid-scale, since the bootstraps' floating nodes have no operating point while they boost; then a transient with SAMPLE held high after PD release, VINP ramped from 0 up to 1 V and back at 5 mV/ns (VINN mirrored), each plate's lag behind its source over the slope read at 21 levels, the upper half on the rising ramp and the lower half on the falling one. τ_top is the least-squares fit of de/dt = −A · dv/dt − e/τ_top to the top-plate difference e over both ramps, 10 ns clear of each turn; top plates that follow the input give an infinite τ_top and r = 1 | benches/model_sampler.sp |
 | V_os | the offset deck's trip-point search on the sample's own mismatch | benches/offset.sp |
 | t_10mV, τ_regen | the decision deck at 10 mV and 1 mV, with the sample's offset added to the inputs | benches/decision.sp |
 | n_cmp | .noise of the input pair at its bias at the onset of regeneration, read from the 1 mV decision run | benches/model_noise.sp |
@@ -40,4 +46,4 @@ The model has no DAC settling error (the MSB residue before each decision is pri
 
 ## Outputs
 
-`model` prints the SNDR, ENOB, SFDR, the largest harmonic and THD of a −1 dBFS coherent sine at 999.5 kHz (4096 samples), the worst INL and DNL from the static transfer without noise (transitions found on a ramp of 1/256 LSB steps, end-point fit), the number of metastable decisions, and every block figure. It writes model_spectrum.txt and model_linearity.txt into its run folder, which the datasheet's plots read. `convert` prints the model's codes beside the transistors', model_error_lsb, every block figure, and the same dynamic figures at its corner under names that start with `model_` (`model_sndr_db`).
+`model` prints the SNDR, ENOB, SFDR, the largest harmonic and THD of a −1 dBFS coherent sine at 999.5 kHz (4096 samples), the worst INL and DNL from the static transfer without noise (transitions found on a ramp of 1/256 LSB steps, end-point fit), the number of metastable decisions, and every block figure (among them `top_tau_ns`, left out when τ_top is infinite, and `top_residue`). It writes model_spectrum.txt and model_linearity.txt into its run folder, which the datasheet's plots read. `convert` prints the model's codes beside the transistors' (the eight inputs held in turn from power-down, so that the residue acts on them as on the transistors), model_error_lsb, every block figure, and the same dynamic figures at its corner under names that start with `model_` (`model_sndr_db`).
