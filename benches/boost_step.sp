@@ -76,6 +76,10 @@ CLC cmp 0 10f
 * The third conversion's DONE rises near 1.71 us.
 .control
 set num_threads=1
+* ngspice lowers the time-step tolerance trtol from 7 to 1 in any deck with
+* XSPICE devices, here d_cosim and its bridges. 3 takes about a fifth less
+* CPU for the same decisions; 7 lost a run at ss, -40 C (doc/failures.md)
+set xtrtol=3
 save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(xcore.top) v(vinp_source) v(vinn_source)
 save v(vdda) v(vinp) v(vinn) v(xcore.boost) v(xcore.liftb) v(xcore.gbp) v(xcore.gbn)

@@ -84,6 +84,10 @@ CLC cmp 0 10f
 * Run
 .control
 set num_threads=1
+* ngspice lowers the time-step tolerance trtol from 7 to 1 in any deck with
+* XSPICE devices, here d_cosim and its bridges. 3 takes about a fifth less
+* CPU for the same decisions; 7 lost a run at ss, -40 C (doc/failures.md)
+set xtrtol=3
 save v(done) v(cmp) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(xcore.topp) v(xcore.topn) v(xcore.top) v(xcore.latch) v(pd)
 save v(vinp_source) v(vinn_source) i(vdda) i(vref) i(vddd)

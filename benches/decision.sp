@@ -52,7 +52,10 @@ Xreplican rdrainn rgaten rsourcen vss sg13_lv_nmos w=2u l=1u ng=1
 set num_threads=1
 save time i(vvdd) v(vdda) v(latch) v(cmp) v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(xdut.dp) v(xdut.dn) v(xdut.tail)
 save @n.xreplicap.nsg13_lv_nmos[vth] @n.xreplican.nsg13_lv_nmos[vth]
-tran 5p 170n
+* Steps of at most 20 ps: the time-step control resolves the regeneration
+* itself, and a 5 ps ceiling cost four times the CPU for 0.3 ps on the
+* decision time at typical
+tran 5p 170n 0 20p
 write decision.raw
 .endc
 

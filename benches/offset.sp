@@ -89,7 +89,9 @@ while searching
   if searching
     alterparam level = $&point
     reset
-    tran 50p $&stop
+    * steps of at most 200 ps: the thirty samples at typical found the same
+    * trips as with the 50 ps ceiling, for 40 % of the CPU
+    tran 50p $&stop 0 200p
     let first = v(cmp)[floor(mean(time le first_read)*length(time) - 0.5)]
     let judged = v(cmp)[length(time) - 1]
     let index = index + 1

@@ -78,6 +78,10 @@ CLC cmp 0 10f
 * place the next search points.
 .control
 set num_threads=1
+* ngspice lowers the time-step tolerance trtol from 7 to 1 in any deck with
+* XSPICE devices, here d_cosim and its bridges. 3 takes about a fifth less
+* CPU for the same decisions; 7 lost a run at ss, -40 C (doc/failures.md)
+set xtrtol=3
 save v(cmp) v(dac7)
 save v(xcore.top) v(xcore.latch) v(xcore.topp) v(xcore.topn)
 tran 0.5n 0.945u

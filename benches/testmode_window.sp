@@ -83,6 +83,10 @@ CLC cmp 0 10f
 * The normal frame's DONE falls near 1.25 us.
 .control
 set num_threads=1
+* ngspice lowers the time-step tolerance trtol from 7 to 1 in any deck with
+* XSPICE devices, here d_cosim and its bridges. 3 takes about a fifth less
+* CPU for the same decisions; 7 lost a run at ss, -40 C (doc/failures.md)
+set xtrtol=3
 save v(done) v(cmp) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(dac7) v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0)
 save v(xcore.top) v(xcore.topp) v(xcore.topn) v(vinp_source) v(vinn_source)

@@ -61,6 +61,10 @@ CLC cmp 0 10f
 * The search sets the stop time a few ns after the last frame's DONE.
 .control
 set num_threads=1
+* ngspice lowers the time-step tolerance trtol from 7 to 1 in any deck with
+* XSPICE devices, here d_cosim and its bridges. 3 takes about a fifth less
+* CPU for the same decisions; 7 lost a run at ss, -40 C (doc/failures.md)
+set xtrtol=3
 save v(done) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(xcore.top) v(xcore.latch) v(xcore.topp) v(xcore.topn) v(vinp_source) v(vinn_source)
 tran 0.5n 0.945u

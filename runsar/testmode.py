@@ -124,6 +124,9 @@ def main():
         return 1
     step = frames.lsb()
     print(f"trip_normal_mv = {1e3 * normal.centre:.4f}")
+    # the normal search is the midscale bench's, so its figures stand for that bench here
+    print(f"midscale_offset_lsb = {normal.centre / step:.4f}")
+    print(f"midscale_error_lsb = {abs(normal.centre) / step:.4f}")
     print(f"trip_test_mv = {1e3 * test.centre:.4f}")
     print(f"trip_error_lsb = {abs(test.centre - normal.centre) / step:.4f}")
     print(f"trip_normal_bracket_lsb = {normal.width / step:.4f}")

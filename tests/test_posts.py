@@ -529,6 +529,18 @@ def test_midscale_fails_with_its_search(monkeypatch, capsys):
     assert capsys.readouterr().err.startswith("midscale:")
 
 
+def test_testmode_prints_the_midscale_figures_of_its_normal_search(monkeypatch, capsys):
+    trips = {False: testmode.Trip(-0.325 * STEP, -0.275 * STEP, 3), True: testmode.Trip(0.1 * STEP, 0.15 * STEP, 4)}
+    monkeypatch.setattr(runner, "setting", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(testmode, "search", lambda run_dir, header, netlist, test_mode, pool: trips[test_mode])
+    assert testmode.main() == 0
+    result = dict((name, float(value)) for name, value in
+                  (line.split(" = ") for line in capsys.readouterr().out.splitlines()))
+    assert result["midscale_offset_lsb"] == pytest.approx(-0.3, abs=1e-4)
+    assert result["midscale_error_lsb"] == pytest.approx(0.3, abs=1e-4)
+    assert result["trip_error_lsb"] == pytest.approx(0.425, abs=1e-4)
+
+
 def test_midscale_needs_the_controller_image(monkeypatch, tmp_path, capsys):
     from runsar import midscale
     monkeypatch.setattr(runner, "VVP", tmp_path / "missing.vvp")

@@ -114,3 +114,11 @@ Seen in the CI run on a fresh clone of commit 5fb4338: the flow bench's converti
 ## Flow bench's converting run lost node cmp
 
 Seen in the CI runs on fresh clones of commits 5fb4338 and 314113e: the flow bench's converting run stopped with 'timestep too small, trouble with node "cmp"', at 458.7 ns with 50 fF on DAC7 and at 500.5 ns with the buffered code lines' 3 fF. Node cmp carries only gate inputs of the controller behind its 50 Ω source, and the run allowed steps up to 1 ns. The failing deck ran through with 3.9 fF on DAC7 to DAC4, failed at 271 ns with 10 fF added on cmp, and ran through with steps of at most 0.2 ns. Cause, as far as it was found: a numerical fragility of that node, which moved with small changes of the loads. Fix: the converting run's largest step is 0.2 ns. It is a bench setting of the flow's own deck, and the sign-off options are unchanged.
+
+## Model blind to top switches that do not reset the top plates
+
+Seen in the CI run on a fresh clone of commit 3226bb2: the planted fault that wires the bootstrap capacitor's lower plate to VSS was no longer caught by model_sndr_typical (47.23 dB against the row's 46 dB), while the transistors converted every input to about code 131 (code_error_lsb 120). Since commit 47ecb83 the top switches run on a third bootstrap of the same cell, so the fault also leaves their gates at about 1.1 V, 0.4 V above VCM. The top plates were then hardly reset while tracking, and each sample kept most of the one before. The model had no term for that. Its sampler block simulation saw only smaller bottom-plate delays (Δτ 2.04 ns against 2.77 ns before), because the loosely held top plates lighten the bottom plates' load. Fix: the model holds each sample with the residue r = exp(−T/τ_top) of the last one, where τ_top is fitted to the top-plate difference on the sampler run's ramps and T is the controller's four tracking periods (doc/model.md). From the faulted run's block simulations the fit gives τ_top = 159 ns, r = 0.35 and 40.7 dB; from the clean ones τ_top = 0.52 ns, r = 0 and the same 48.64 dB as before.
+
+## Time step too small at ss, −40 °C with trtol at 7
+
+ngspice lowers the time-step tolerance trtol from its default of 7 to 1 in any deck with XSPICE devices, here d_cosim and its bridges, and the whole-core decks ran that way until now. Setting it back to 7 (`set xtrtol=7`) cut the time points of the first 1.6 µs of the convert deck at typical from 12205 to 7584 and its CPU time from 168 s to 122 s, with every comparator decision the same and the settled top-plate difference before each decision within 1.3 µV. `signoff sim signoff/runsar.toml convert` with it at the four corners gave the same eight codes at typical, ss_1p08V_85C and ff_1p32V_85C, the other figures within 1.4 % (the top plates' and boosted nodes' peaks, read between time points, up to 15 mV apart), and at ss_1p08V_m40C stopped with 'timestep too small' at 4.646 µs, a time step of 6.25e-22 s. Cause: the coarser steps of the looser tolerance, on a deck that converges with the tighter one; ngspice recorded no node. Fix: trtol 3 (`set xtrtol=3`). The same ss_1p08V_m40C deck then ran through in 679 s of CPU with 35200 time points, against 922 s and 47575 with trtol 1 and 775 s with 2, with the same eight codes, top_excess_v 0.1107 V against 0.1107 V, and the other figures within 0.5 %. The runs were direct ngspice runs of the generated deck, each on its own core.
