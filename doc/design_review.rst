@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - In test mode the DAC takes the whole code at once, so TC = 255 at Vin = −1 V puts the top plates at 1.65 V and −0.15 V. A higher VCM adds to this in normal frames too.
      - medium
      - VCM = 0.70 V, so VCM + α·VREF/2 = 1.17 V, 0.09 V above VDDA at 1.08 V. The datasheet limits the test-mode input to within 1.0 V of the trip point of the code under test.
-     - The test-mode window runs at TC = 0 and 255 at the window edges, at ss_1p08V_m40C and ff_1p32V_85C (doc/crossings.md): the plates reach 1.207 V, 0.127 V above VDDA, and the normal frame after each test frame converts within 1 LSB. ``convert`` prints ``top_excess_v`` at every corner, and each plate's excess in the −FS and +FS frames, under the project's row ``top_excess`` at 0.15 V (0.111 V at ss_1p08V_m40C, 0.083 V at ss_1p08V_85C, −0.029 V at typical and −0.134 V at ff_1p32V_85C in .ci/run on a fresh clone of commit 314113e (its convert and hold runs; its flow bench failed, doc/failures.md), and 0.085 V at the crossing ff_1p08V_85C (doc/crossings.md)). The top switches are NMOS on a bootstrap with VCM as its input, so a plate above VDDA no longer leaks to VCM (``hold_drift`` below 0.25 LSB, 0.007 to 0.012 LSB at the four corners in the same CI run, and 0.010 LSB at the crossing ff_1p08V_85C against 1.24 LSB with the former CMOS top switches).
+     - The test-mode window runs at TC = 0 and 255 at the window edges, at ss_1p08V_m40C and ff_1p32V_85C (doc/crossings.md): the plates reach 1.207 V, 0.127 V above VDDA, and the normal frame after each test frame converts within 1 LSB. ``convert`` prints ``top_excess_v`` at every corner, and each plate's excess in the −FS and +FS frames, under the project's row ``top_excess`` at 0.15 V (0.111 V at ss_1p08V_m40C, 0.083 V at ss_1p08V_85C, −0.030 V at typical and −0.135 V at ff_1p32V_85C in the CI run on a fresh clone of commit e5d9699, and 0.085 V at the crossing ff_1p08V_85C (doc/crossings.md)). The top switches are NMOS on a bootstrap with VCM as its input, so a plate above VDDA no longer leaks to VCM (``hold_drift`` below 0.25 LSB, 0.007 to 0.012 LSB at the four corners in the same CI run, and 0.010 LSB at the crossing ff_1p08V_85C against 1.24 LSB with the former CMOS top switches).
    * - R6
      - The DAC settling line was 0.5 mV, but the MSB group is 0.51 pF at the wcs corner and the driver was not counted.
      - low
@@ -77,7 +77,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The converter decided wrong where the comparator alone did not. At tt, 1.20 V, 27 °C an input of +0.5 LSB read 127 with −3.7 mV on the top plates in favour of the MSB, and the 127/128 transition sat at +4.03 mV. The decision bench feeds the comparator through equal 1 kΩ resistors and cannot see it.
      - medium
      - The comparator's kick returns through the array to the bottom plates, and the small bits' minimum-width pull-ups gave way more than their pull-downs, so at the MSB trial the two top plates moved apart by about 4 mV while the input pair integrated. Bits 4 to 0 and the dummies now have 0.3 µm NMOS and 0.9 µm PMOS drivers (doc/failures.md).
-     - ``midscale``, a search over normal frames at every corner, prints ``trip_normal_mv``, and the project's own row ``midscale_transition`` holds it within 0.5 LSB. The five-sample mismatch run is in doc/crossings.md. The model takes the array's share of the offset, with the comparator's kick, from its own array block simulation (``midscale_offset_mv``).
+     - ``midscale``, a search over normal frames, prints ``trip_normal_mv`` at the three corners other than typical, where the testmode bench's own normal search prints it, and the project's own rows ``midscale_transition`` and ``midscale_transition_typical`` hold it within 0.5 LSB (0.05 to 0.10 LSB in the CI run on a fresh clone of commit e5d9699). The five-sample mismatch run is in doc/crossings.md. The model takes the array's share of the offset, with the comparator's kick, from its own array block simulation (``midscale_offset_mv``).
    * - R14
      - At ss, 1.08 V, −40 °C the input devices are still saturated when the outputs first differ by 1 mV (``vds_over_vov_onset`` = 1.46, 0.58 at typical), so the offset law there may not be the one the sizing assumed.
      - medium
@@ -87,7 +87,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The MSB bottom-plate gate's on-resistance rises from 250 Ω at 0 V to 11.5 kΩ at 0.5 to 0.6 V at ss, 1.08 V, −40 °C, so the sampling time constant moves by about 5 ns over the input range there and HD3 reaches about −42 dBc by hand. The SNDR row is judged at typical only.
      - medium
      - The model takes the sampler's τ against input from a block simulation at every corner, and the model's SNDR is held at 46 dB at every corner. The first sampler gave 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C (CI run on commit 88dd835), and wider gates alone did not reach 46 dB. The NMOS halves of the bottom-plate gates now take their gate from one bootstrap a side (``runsar_bootstrap``), about 0.96 V above the input at ss_1p08V_m40C, and are a third of their former width.
-     - ``convert`` prints the model's SNDR and ``sampler_delta_tau_ns`` at every corner from that corner's own sampler block simulation, under the project's rows ``model_sndr_typical`` and ``model_sndr_corners`` (48.52 to 48.63 dB, Δτ 0.25 to 0.64 ns, in the CI run on a fresh clone of commit 2999081). The same run at the five crossings gives 46.24 to 48.69 dB (doc/crossings.md).
+     - ``convert`` prints the model's SNDR and ``sampler_delta_tau_ns`` at every corner from that corner's own sampler block simulation, under the project's row ``model_sndr_corners``, and the model bench's nominal run at typical under ``model_sndr_typical`` (48.55 to 48.69 dB, Δτ 0.25 to 0.66 ns, in the CI run on a fresh clone of commit e5d9699). The same run at the five crossings gives 46.24 to 48.69 dB (doc/crossings.md).
    * - R16
      - The first fix of R11 left the two synchroniser flip-flops and the clock gate on the free clock. On the routed netlist the clock-tree step put buffers and two delay cells ahead of the gate to balance those flip-flops, and the controller drew 11.04 µA on VDDD in power-down at ff, 1.32 V, 85 °C (1.46 µA of it leakage).
      - high
@@ -97,12 +97,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The plan let the MSB take its plate first through an earlier DRIVE. For a −FS input the other plates then float, so the top plate follows the MSB plate almost fully (about 0.79 V) and reaches about 1.49 V, 0.41 V above VDDA at 1.08 V, worse than the overshoot it was meant to cure. The overshoot of a +FS input comes from the ratio of the plates' time constants, which an earlier edge does not change.
      - high
      - One DRIVE edge for every slice, each slice and its predriver sized for one plate time constant (slowest to fastest at most 1.3), and ``top_excess_v`` printed for both polarities on both sides.
-     - Built with one DRIVE edge: each slice is sized for one time constant on its own plate (the MSB about 250 Ω), both enables are buffered from DRIVE inside the drivers, the NORs pull up from VREF, and a cleared bit's pull-down comes on faster than the next bit's pull-up. ``convert`` prints ``top_excess_v`` and ``top{p,n}_excess_{negative,positive}_v`` at every corner under the project's row ``top_excess`` at 0.15 V (0.111 V at ss_1p08V_m40C, 0.083 V at ss_1p08V_85C, −0.029 V at typical and −0.134 V at ff_1p32V_85C in .ci/run on a fresh clone of commit 314113e (its convert and hold runs; its flow bench failed, doc/failures.md), and 0.085 V at the crossing ff_1p08V_85C (doc/crossings.md)). The slowest to fastest own-plate time constant, in a scratch bench of the drivers and the array on the tree of commit 838878a, was 1.19 to 1.47 by the 10 to 90 % time and 1.08 to 1.32 by the time to 63 %, over the four corners, so r ≤ 1.3 is not met by every measure; sizing to r with the rest of the array held brought the overshoot back (doc/failures.md). The old overshoot came mostly from DRIVEB lagging DRIVE (doc/failures.md).
+     - Built with one DRIVE edge: each slice is sized for one time constant on its own plate (the MSB about 250 Ω), both enables are buffered from DRIVE inside the drivers, the NORs pull up from VREF, and a cleared bit's pull-down comes on faster than the next bit's pull-up. ``convert`` prints ``top_excess_v`` and ``top{p,n}_excess_{negative,positive}_v`` at every corner under the project's row ``top_excess`` at 0.15 V (0.111 V at ss_1p08V_m40C, 0.083 V at ss_1p08V_85C, −0.030 V at typical and −0.135 V at ff_1p32V_85C in the CI run on a fresh clone of commit e5d9699, and 0.085 V at the crossing ff_1p08V_85C (doc/crossings.md)). The slowest to fastest own-plate time constant, in a scratch bench of the drivers and the array on the tree of commit 838878a, was 1.19 to 1.47 by the 10 to 90 % time and 1.08 to 1.32 by the time to 63 %, over the four corners, so r ≤ 1.3 is not met by every measure; sizing to r with the rest of the array held brought the overshoot back (doc/failures.md). The old overshoot came mostly from DRIVEB lagging DRIVE (doc/failures.md).
    * - R18
      - At the start of tracking a bottom plate can sit at the opposite rail from the input, and the P dummy always does. A bottom-plate gate boosted at once to about 0.91·(VDDA + V_IN) is 2.1 V at 1.32 V and +1 V of input against a drain at VSS, beyond the 1.5 V of R5 until the plate follows.
      - medium
      - The boost starts with the PMOS halves while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released and follows the input through a long device, slower than the plates follow their input. The largest V_GS and V_GD of every device on a boosted node is printed at every corner.
-     - ``convert`` prints ``boost_gs_DEVICE_v`` and ``boost_gd_DEVICE_v`` for the eight devices of each bootstrap and the nine NMOS halves, and their largest, under the project's row ``boost_stress`` at 1.5 V (1.248 to 1.385 V at the four corners in the CI run on a fresh clone of commit 2999081). The stiff-source run, ``boost_step`` with 50 Ω and −FS, +FS, −FS at ff_1p32V_85C, gave 1.385 V, and the five crossings 1.27 to 1.40 V (doc/crossings.md). ``boost_release`` holds the gates' fall to a tenth of VDDA ahead of DRIVE (0.58 ns at ss_1p08V_m40C, the least).
+     - ``convert`` prints ``boost_gs_DEVICE_v`` and ``boost_gd_DEVICE_v`` for the eight devices of each bootstrap and the nine NMOS halves, and their largest, under the project's row ``boost_stress`` at 1.5 V (1.267 to 1.387 V at the four corners in the CI run on a fresh clone of commit e5d9699). The stiff-source run, ``boost_step`` with 50 Ω and −FS, +FS, −FS at ff_1p32V_85C, gave 1.385 V, and the five crossings 1.27 to 1.40 V (doc/crossings.md). ``boost_release`` holds the gates' fall to a tenth of VDDA ahead of DRIVE (0.59 ns at ss_1p08V_m40C, the least, same run).
    * - R19
      - An OR root gate falls with PD when PD is released while CLK is low and rises again at the next CLK edge. The frame gate, opaque throughout power-down, may still hold the cut frame's enable, so that edge can reach the frame flip-flops inside their recovery time from PD, and the first frame can run as a test frame or give DONE with code 0. The zero-delay RTL test cannot see it.
      - high
@@ -111,13 +111,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R20
      - The plan's 200 CPU-minutes left nothing for the second revision. ``time`` around .ci/run on a fresh clone of commit 8f1e6de measured 196 CPU-minutes and 38 minutes on eight cores, so a two-core machine needs at least 98 of CI's 120 minutes before the bootstrap, the drawn blocks and their extraction are added.
      - high
-     - A budget of 150 CPU-minutes for the whole .ci/run. One DC run a corner serves the conversion rows and the model's agreement (the ``convert`` bench runs the model's block simulations beside it), the comparator's offset is found by a seven-step search inside one ngspice run in place of a 100-cycle ramp, the converter's trips are found from a pair of runs at the expected trip placed by the top-plate difference, and the sampler fault is aimed at the model's SNDR of the typical ``convert`` run in place of the ten model samples.
+     - A budget of 150 CPU-minutes for the whole .ci/run. One DC run a corner serves the conversion rows and the model's agreement (the ``convert`` bench runs the model's block simulations beside it), the comparator's offset is found by a seven-step search inside one ngspice run in place of a 100-cycle ramp, the converter's trips are found from a pair of runs at the expected trip placed by the top-plate difference, and the sampler fault is aimed at the model's SNDR of the typical ``convert`` run in place of the ten model samples. Since commit e5d9699 it is aimed at the model bench's one nominal run at typical, a sixth of a ``convert`` run.
      - .ci/run prints its own user plus system time. The CI run on a fresh clone of commit 0100282 took 80.5 CPU-minutes and 15.1 minutes on eight cores, and a run pinned to two cores on commit 6f21dc0 took 79.2 CPU-minutes and 40.6 minutes. The README's testbench table gives each bench's CPU time from that run.
    * - R21
      - The planted tenth-width MSB gate stops applying once the sampler is rewritten, and under a boosted gate it barely moves the SNDR, so the fault check would fail and the circuit fault that moves the model's figure would be lost.
      - high
-     - The sampler's fault moves to the bootstrap. The plan's example, the capacitor at a tenth, gave 46.87 dB at typical and would pass its row, so the planted fault is the capacitor's lower plate wired to VSS, which starves the gates as the input rises (doc/failures.md). It is aimed at ``model_sndr_typical``, one ``convert`` run.
-     - The fault check of ``signoff run``: caught by ``model_sndr_typical`` at 44.26 dB (CI run on a fresh clone of commit 2999081). The model bench's ten samples at typical on a copy of the tree of commit c6a3384 with the patch applied (``signoff sim signoff/runsar.toml model --corner tt_1p20V_27C -j 3``) gave 43.66 to 44.64 dB, so the ``sndr`` row fails in every sample.
+     - The sampler's fault moves to the bootstrap. The plan's example, the capacitor at a tenth, gave 46.87 dB at typical and would pass its row, so the planted fault is the capacitor's lower plate wired to VSS, which starves the gates as the input rises (doc/failures.md). It is aimed at ``model_sndr_typical``, now the model bench's nominal run at typical. Since the top switches run on a third bootstrap of the same cell (commit 47ecb83), the patch also starves their gates, and the model gained the top plates' reset residue, without which it passed this fault (doc/failures.md).
+     - The fault check of ``signoff run``: caught by ``model_sndr_typical`` at 44.26 dB (CI run on a fresh clone of commit 2999081); not caught at 47.23 dB once the top switches shared the cell (CI run on a fresh clone of commit 3226bb2), and caught at 40.72 dB with the residue of 0.35 that the model now fits (CI run on a fresh clone of commit e5d9699). The model bench's ten samples at typical on a copy of the tree of commit c6a3384 with the patch applied (``signoff sim signoff/runsar.toml model --corner tt_1p20V_27C -j 3``) gave 43.66 to 44.64 dB, so the ``sndr`` row fails in every sample.
    * - R22
      - The root gate's AND gate and inverter and the three PD delay cells are set dont-touch before the pdn step, and global_connect skips dont-touch instances (ODB-0383 five times in the pdn log). Their VDD and VSS pins sat on single-pin nets in the routed database and in every netlist written from it, so an LVS of the controller would fail. The layout powered them only because their rails abut the rows'.
      - medium
@@ -127,6 +127,6 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - CPU time differs between machines. .ci/run on a fresh clone of commit 4b4f419 took 80.5 CPU-minutes on one machine and 110.8 on another, so a budget met at 150 on a fast machine is about 210 on a slow one, 105 minutes on two cores against CI's 120.
      - medium
      - The budget stays 150 CPU-minutes as .ci/run prints it, for every step, with a run pinned to two cores stated. Each bench's CPU time is part of its design: with the bootstraps a ``convert`` run at typical costs 522 s against 414 s, and the flow bench's converting frame about 4 CPU-minutes.
-     - .ci/run prints its own user plus system time: 102.4 CPU-minutes and 20.9 minutes on eight cores on a fresh clone of commit 2999081, and 126.8 CPU-minutes and 25.7 minutes on the same machine later on commit e1b6e6b (the same circuits, every bench a fifth to a third slower), so the margin to 150 for a slower machine is thin. Pinned to two cores on a fresh clone of commit 127f273, with the same circuits and benches, it took 56.5 minutes of CI's 120 and 109.9 CPU-minutes, with every spec and fault line as in the eight-core run. The README gives each bench's CPU time from the eight-core run.
+     - .ci/run prints its own user plus system time: 102.4 CPU-minutes and 20.9 minutes on eight cores on a fresh clone of commit 2999081, and 126.8 CPU-minutes and 25.7 minutes on the same machine later on commit e1b6e6b (the same circuits, every bench a fifth to a third slower), so the margin to 150 for a slower machine is thin. Pinned to two cores on a fresh clone of commit 127f273, with the same circuits and benches, it took 56.5 minutes of CI's 120 and 109.9 CPU-minutes, with every spec and fault line as in the eight-core run. The README gives each bench's CPU time from the eight-core run. On the drive-and-top circuits .ci/run took 188.3 CPU-minutes on a fresh clone of commit 3226bb2 (and 200.6 in the project's CI on commit 866828b, where its sampler fault was missed); with the time-step tolerance of 3, the coarser step ceilings of the decision and offset decks, the typical midscale search shared with the testmode bench and the sampler fault on one model run, it took 134.9 CPU-minutes and 29.6 minutes on eight cores on a fresh clone of commit e5d9699, with every spec row and fault caught.
 
 One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.

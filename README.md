@@ -17,41 +17,42 @@ runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microco
 
 ## Results
 
-The comparator and SR latch are drawn (doc/comparator.md) and every comparator figure is simulated on their extracted netlist. The other analog blocks are schematics with estimated wire loads, and the controller runs as its RTL inside the whole-core benches. Unless the row says otherwise, each figure is from `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit 2999081, at the corner named. That run ends SIGNOFF PASS, as does `signoff run signoff/comparator.toml` in the same run. The open items of the project are in `signoff/pending`, and the datasheet (doc/datasheet.md) gives every figure with its source.
+The comparator and SR latch are drawn (doc/comparator.md) and every comparator figure is simulated on their extracted netlist. The other analog blocks are schematics with estimated wire loads, and the controller runs as its RTL inside the whole-core benches. Unless the row says otherwise, each figure is from `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit e5d9699, at the corner named. That run ends SIGNOFF PASS, as does `signoff run signoff/comparator.toml` in the same run. The open items of the project are in `signoff/pending`, and the datasheet (doc/datasheet.md) gives every figure with its source.
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
-| Decision time at 1 mV, clock edge to SR output | 1.79 ns (tt 1.11, ss hot 1.76, ff 0.86) | at most 3 ns | ss_1p08V_m40C (worst of four) | extracted |
+| Decision time at 1 mV, clock edge to SR output | 1.79 ns (tt 1.11, ss hot 1.76, ff 0.85) | at most 3 ns | ss_1p08V_m40C (worst of four) | extracted |
 | Decision time at the slow corners (stretch) | 1.79 ns, missed | at most 1.5 ns | ss_1p08V_m40C | extracted |
 | Comparator offset sigma, 30 fixed-seed samples | 2.30 mV (trip search, 0.31 mV resolution) | at most 4 mV (stretch 3 mV, met) | tt_1p20V_27C | extracted |
-| Worst code error, eight DC conversions from PD release | 0 LSB at every corner (.ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 3 LSB | all four | extracted comparator, other blocks schematic |
-| The converter's own 127/128 transition (midscale bench, the project's own row) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 0.5 LSB | ff_1p32V_85C (worst of four) | extracted comparator, other blocks schematic |
-| VDDA plus VREF current converting at 2 MS/s | 11.29 µA (VDDA 7.97, VREF 3.32; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md); 9.78 µA before the drivers' mend; the bottom-plate bootstraps 0.19 µA of it in their own bench outside CI) | at most 30 µA | tt_1p20V_27C | extracted comparator, other blocks schematic |
-| Power-down current, VDDA plus VREF plus VDDD buffers | 0.44 µA (VDDA 0.278, buffers 0.161; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md); the bottom-plate bootstraps 0.008 µA of it in their own bench) | at most 2 µA | ff_1p32V_85C | extracted comparator, other blocks schematic |
+| Worst code error, eight DC conversions from PD release | 0 LSB at every corner | at most 3 LSB | all four | extracted comparator, other blocks schematic |
+| The converter's own 127/128 transition (the project's own rows: the midscale bench at ss and ff, the testmode bench's normal search at typical) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket) | at most 0.5 LSB | ff_1p32V_85C (worst of four) | extracted comparator, other blocks schematic |
+| VDDA plus VREF current converting at 2 MS/s | 11.27 µA (VDDA 7.96, VREF 3.31; 9.78 µA before the drivers' mend; the bottom-plate bootstraps 0.19 µA of it in their own bench outside CI) | at most 30 µA | tt_1p20V_27C | extracted comparator, other blocks schematic |
+| Power-down current, VDDA plus VREF plus VDDD buffers | 0.44 µA (VDDA 0.277, buffers 0.161; the bottom-plate bootstraps 0.008 µA of it in their own bench) | at most 2 µA | ff_1p32V_85C | extracted comparator, other blocks schematic |
 | The routed controller's VDDD current in power-down (the project's own row) | 1.29 µA | at most 1.5 µA | ff_1p32V_85C | routed netlist on the kit's cell netlists, flow bench |
 | The whole macro in power-down, analog core plus controller | 1.57 µA (1.73 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above, same run |
 | Supply pins of the routed controller's cells that are not on VDD or VSS (the project's own row) | 0 | 0 | | the flow's CDL netlist, flow bench |
 | The routed controller's VDDD current over one frame of conversion (no row) | 27.3 µA (clock tree 9.65, flip-flops 12.20, other logic 5.02, root gate and PD delay 0.44) | | tt, VDDD 1.15 V, 27 °C | routed netlist on the kit's cell netlists, flow bench |
-| Walden figure of merit at 2 MS/s (no row) | 25.4 fJ per step for the analog core, 96.7 fJ with the controller | | tt_1p20V_27C | the two currents above and the model's ENOB of 7.78 at the nominal sample |
+| Walden figure of merit at 2 MS/s (no row) | 29.0 fJ per step for the analog core, 99.7 fJ with the controller | | tt_1p20V_27C | the two currents above and the model's ENOB of 7.79 at the nominal sample |
 | PD released 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, first frame wrong (the project's own row) | 0 of 30 (15 at each Liberty corner) | 0 | slow and fast | routed netlist with its SDF delays in Icarus, flow bench |
 | Margin of the delayed PD over the root clock's extra edge (the project's own row) | 0.338 ns | at least 0 | fast | routed, OpenSTA |
-| Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at 0.00 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | extracted comparator, other blocks schematic |
-| SNDR at −1 dBFS, 999.5 kHz, ten mismatch samples | 48.59 dB worst (48.59 to 48.89, ENOB 7.78, SFDR 67.0 dB) | at least 46 dB | tt_1p20V_27C | model |
-| SNDR at the nominal sample, from the convert run (the project's own rows) | 48.52 dB worst (48.64 tt, 48.55 ss_1p08V_m40C, 48.52 ss_1p08V_85C, 48.69 ff; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at least 46 dB | every corner | model, convert bench |
-| Sampler delay spread Δτ over 0 to 1 V | 0.66 ns worst (0.33 tt, 0.63 ss hot, 0.25 ff; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 1 ns at ss_1p08V_m40C (design) | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
-| Largest gate-to-source or gate-to-drain voltage on a boosted node, the top switches' bootstrap included (the project's own row) | 1.386 V (.ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md); 1.430 V with a 50 Ω source stepping −FS to +FS, outside CI, on commit 47ecb83) | at most 1.5 V | ff_1p32V_85C | convert bench, and the boost_step bench (doc/crossings.md) |
-| Boosted gates down to a tenth of VDDA before the drivers turn on (the project's own row) | 0.58 ns least | at least 0 | ss_1p08V_m40C | convert bench |
-| Model against transistors on the eight DC conversions | 0 LSB at every corner (.ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 1 LSB | all four | model and schematic |
+| Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at +0.39 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | extracted comparator, other blocks schematic |
+| SNDR at −1 dBFS, 999.5 kHz, ten mismatch samples | 48.69 dB worst (48.69 to 48.90, ENOB 7.80, SFDR 66.1 dB) | at least 46 dB | tt_1p20V_27C | model |
+| SNDR at the nominal sample (the project's own rows) | 48.55 dB worst (48.67 tt from the model bench's nominal run; 48.55 ss_1p08V_m40C, 48.57 ss_1p08V_85C, 48.69 ff from the convert runs) | at least 46 dB | every corner | model, model bench and convert bench |
+| Sampler delay spread Δτ over 0 to 1 V | 0.66 ns worst (0.33 tt, 0.63 ss hot, 0.25 ff) | at most 1 ns at ss_1p08V_m40C (design) | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
+| Top plates' reset time constant while tracking, and the share of the last sample left after four periods | 0.87 ns worst, residue below 1e-80 (0.52 ns tt, 0.88 ns ss hot, 0.41 ns ff) | | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
+| Largest gate-to-source or gate-to-drain voltage on a boosted node, the top switches' bootstrap included (the project's own row) | 1.387 V (1.430 V with a 50 Ω source stepping −FS to +FS, outside CI, on commit 47ecb83) | at most 1.5 V | ff_1p32V_85C | convert bench, and the boost_step bench (doc/crossings.md) |
+| Boosted gates down to a tenth of VDDA before the drivers turn on (the project's own row) | 0.59 ns least | at least 0 | ss_1p08V_m40C | convert bench |
+| Model against transistors on the eight DC conversions | 0 LSB at every corner | at most 1 LSB | all four | model and schematic |
 | Controller against the model's frames, test mode and PD mid-frame included | 0 failed of 399 frames | 0 | | RTL in Icarus |
 | Controller outputs unknown after PD, from power-up and mid-frame | 0 | 0 | | RTL in Icarus |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | 1.452 ns and 0.069 ns | at least 0 | | routed, 172 cells |
 | Controller detailed-route violations | 0 | 0 | | routed |
-| Top plate past VDDA or below VSS over the eight conversions, both full-scale polarities (the project's own row) | 0.111 V (0.083 V ss hot, −0.029 V tt, −0.134 V ff, negative inside the rails) | at most 0.15 V (design review R5) | ss_1p08V_m40C (worst of four) | extracted comparator, other blocks schematic |
+| Top plate past VDDA or below VSS over the eight conversions, both full-scale polarities (the project's own row) | 0.111 V (0.083 V ss hot, −0.030 V tt, −0.135 V ff, negative inside the rails) | at most 0.15 V (design review R5) | ss_1p08V_m40C (worst of four) | extracted comparator, other blocks schematic |
 | Top plates' drift over a search after a full-scale MSB trial (the project's own row) | 0.012 LSB worst (0.007 to 0.012 LSB; 1.24 LSB at the crossing ff_1p08V_85C with the former top switches) | at most 0.25 LSB | every corner | hold bench, schematic |
 | The converter's transitions on transistors, ten from 1/2 to 254/255 (outside CI) | 0.21 LSB worst at typical (1/2), 0.23 LSB at ss_1p08V_m40C, against 0.36 LSB before the drivers' mend | 0.25 LSB (the project's goal) | tt_1p20V_27C, ss_1p08V_m40C | transitions bench (doc/crossings.md) |
 | Comparator layout | 0 DRC errors, LVS match, 864 µm² | | | `signoff run signoff/comparator.toml`, same CI run |
 | LU.b and wide-metal spacing, the project's own script | 0 violations | 0 | | `make kit-rules`, same CI run |
-| Planted faults | all four caught: the crossed via by lvs, the driver slip by conversion_typical (32 LSB), the bootstrap capacitor's lower plate on VSS by model_sndr_typical (44.26 dB), DONE in test frames by logic_bench (106 frames) | | | both configurations, same CI run |
+| Planted faults | all four caught: the crossed via by lvs, the driver slip by conversion_typical (32 LSB), the bootstrap capacitor's lower plate on VSS by model_sndr_typical (40.72 dB, the top plates' residue 0.35), DONE in test frames by logic_bench (106 frames) | | | both configurations, same CI run |
 
 The runs at the crossings of the ranges, the test-mode window, the five-sample mismatch runs, the bootstraps' own bench and the stiff-source step are in doc/crossings.md.
 
@@ -79,21 +80,23 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 
 | Bench | Purpose | CPU time of one run | Wall time of one run |
 |---|---|---|---|
-| decision | comparator and SR latch at ±1 mV, latch preset to the opposite state, worst polarity, operating point of the input pair from replica fingers in the bench | 23 s a corner | 26 to 28 s |
-| offset | one mismatch sample a run, trip point from a seven-step search inside one ngspice run (0.31 mV) | 9.6 s a sample | 11 to 20 s |
-| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, top-plate excursions, the boosted devices' largest voltages and the gates' fall before DRIVE, CMP check, and beside them the model's block simulations, its codes for the same inputs and its sine at that corner | 522 s tt_1p20V_27C, 546 s ss_1p08V_m40C, 510 s ss_1p08V_85C, 539 s ff_1p32V_85C | 556 to 581 s |
-| midscale | the converter's own 127/128 transition over two-frame whole-core runs in normal mode, every corner, a pair of runs at the expected trip placed by the top-plate difference, widened until it brackets the trip at 0.05 LSB | 159 s tt_1p20V_27C (2 runs), 255 s ss_1p08V_m40C, 218 s ss_1p08V_85C, 214 s ff_1p32V_85C (3 runs each) | 106 to 213 s |
-| testmode | the same search in normal and test mode at typical, two runs each | 248 s | 214 s |
-| model | the model's block simulations (array, sampler, comparator offset, decision time at two levels, noise), then a 4096-point sine and the static transfer, ten mismatch samples at typical | 94 to 111 s a sample | 77 to 145 s |
+| decision | comparator and SR latch at ±1 mV, latch preset to the opposite state, worst polarity, operating point of the input pair from replica fingers in the bench, steps of at most 20 ps | about its wall time, one ngspice run | 9 to 13 s a corner |
+| offset | one mismatch sample a run, trip point from a seven-step search inside one ngspice run (0.31 mV), steps of at most 200 ps | about its wall time, one ngspice run | 7 to 10 s a sample |
+| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, top-plate excursions, the boosted devices' largest voltages and the gates' fall before DRIVE, CMP check, and beside them the model's block simulations, its codes for the same inputs and its sine at that corner | 745 s tt_1p20V_27C, 803 s ss_1p08V_m40C, 688 s ss_1p08V_85C, 755 s ff_1p32V_85C | 756 to 875 s |
+| midscale | the converter's own 127/128 transition over two-frame whole-core runs in normal mode, at ss_1p08V_m40C, ss_1p08V_85C and ff_1p32V_85C (typical comes from the testmode bench's normal search), a pair of runs at the expected trip placed by the top-plate difference, widened until it brackets the trip at 0.05 LSB | 408 s ss_1p08V_m40C, 366 s ss_1p08V_85C (3 runs each), 593 s ff_1p32V_85C (5 runs) | 293 to 412 s |
+| testmode | the same search in normal and test mode at typical, three runs each | 580 s | 425 s |
+| model | the model's block simulations (array, sampler, comparator offset, decision time at two levels, noise), then a 4096-point sine and the static transfer, the nominal sample and ten mismatch samples at typical | 98 to 114 s a sample | 80 to 157 s |
 | logic | the controller in Icarus against 399 frames written by the model's SAR search with an ideal comparator | 0.4 s | 0.8 s |
 | reset | the controller in Icarus from power-up and from PD mid-frame, every output checked for X and Z | 0.1 s | 0.3 s |
-| hold | the core without the controller, a +FS and a −FS input sampled, the MSB trial held for the eight periods of a search with the comparator idle, the top plates' drift and the top switches' fall before TRACKB | 19 to 31 s a corner (`signoff sim signoff/runsar.toml hold` on commit 47ecb83) | |
+| hold | the core without the controller, a +FS and a −FS input sampled, the MSB trial held for the eight periods of a search with the comparator idle, the top plates' drift and the top switches' fall before TRACKB | about its wall time, one ngspice run | 33 to 40 s a corner |
 | transitions (outside CI) | ten transitions searched at once over runs of many frames from PD release, whole code judged, 0.05 LSB | about 80 CPU-minutes a corner | about 40 minutes on two cores |
-| flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, the cells' supply pins in the flow's CDL netlist, and on that netlist with the kit's cell netlists the power-down current and one frame of conversion | 394 s | 436 s |
+| flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, the cells' supply pins in the flow's CDL netlist, and on that netlist with the kit's cell netlists the power-down current and one frame of conversion | 650 s (495 s of it in the converting frame) | 723 s |
 
-The wall times are those of each run folder in the sign-off run of the CI run on a fresh clone of commit 2999081, on eight cores with up to eight simulations at once, and they grow when other simulations share the machine. The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s` in that run. The flow bench alone on an otherwise idle machine took 340 s of CPU, 23 s of it in power-down and 248 s in the converting frame (`signoff sim signoff/runsar.toml flow` on commit 46b1de9). The decision bench's is from `signoff sim signoff/runsar.toml decision -j 4` on the tree of commit 0100282 (93 s for the four corners, with the comparator's extraction), and the offset bench's from `signoff sim signoff/runsar.toml offset --corner tt_1p20V_27C --samples 30 -j 2` on the tree of commit fcb274d (287 s for 30 samples). Neither bench simulates the sampler or the controller.
+The times are those of the sign-off run in the CI run on a fresh clone of commit e5d9699, on eight cores with up to eight simulations at once; the wall time of a run folder grows when other simulations share the machine. The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s` in that run. The deck benches (decision, offset, hold) print none; each is one single-threaded ngspice run, so its CPU time is about its wall time.
 
-In that CI run the spec check of signoff/runsar.toml took 786 s and its three planted faults 409 s (two convert runs at typical and the logic bench). The whole .ci/run took 20.9 minutes on eight cores and 102.4 CPU-minutes, which it prints at its end, against 80.5 CPU-minutes on commit 0100282. The budget is 150 CPU-minutes. The largest shares are the four convert runs (35 CPU-minutes), the two convert runs of the faults (about 17), the midscale and testmode searches (18), the ten model samples (17), the flow bench (7) and the thirty offset samples (5). Every whole-core run costs more than on commit 0100282 (convert 522 s against 414 s of CPU at typical, midscale 159 s against 108 s), since the core now has the two bootstraps and convert saves 33 more nodes, and the flow bench's converting frame added about 4 CPU-minutes. The same .ci/run on a fresh clone of commit e1b6e6b, whose circuits and benches differ from those of commit 2999081 only in comments, took 126.8 CPU-minutes and 25.7 minutes on the same machine an hour and a half later, with every spec and fault line the same and every bench a fifth to a third slower (convert 624 to 684 s). So this machine alone spreads by about a quarter, and a machine 40 % slower than the faster run would take about 143 of the 150 CPU-minutes. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit 127f273, whose circuits and benches are those of commit 2999081, .ci/run took 56.5 minutes of CI's 120 and 109.9 CPU-minutes, with every spec and fault line as in the eight-core run, while `make datasheet-plots` ran on the other six cores for its first eight minutes. A machine 40 % slower would need about 79 minutes there. With the matched drivers, the NMOS top switches and their bootstrap, every whole-core run costs more again: in .ci/run on a fresh clone of commit 314113e, pinned to four cores while the transitions bench ran on the other four, convert took 655 to 764 s of CPU a corner, midscale 302 to 532 s and testmode 593 s, and the new hold bench about 25 s a corner. That run stopped on the flow bench (doc/failures.md), so it gives no total, and the CPU time of a whole .ci/run on these circuits is not yet measured on an idle machine.
+In that CI run the spec check of signoff/runsar.toml took 1122 s and its three planted faults 588 s (one convert run and one model run at typical, and the logic bench). The whole .ci/run took 29.6 minutes on eight cores and 134.9 CPU-minutes, which it prints at its end. The budget is 150 CPU-minutes. The largest shares are the four convert runs (50 CPU-minutes), the midscale and testmode searches (32), the eleven model runs (19), the convert run of the driver fault (11) and the flow bench (11).
+
+The CPU was won back from the drive-and-top circuits, whose first whole run on a fresh clone of commit 3226bb2 took 188.3 CPU-minutes on the same machine (convert 900 to 1028 s a corner). The whole-core decks set ngspice's time-step tolerance to 3 where XSPICE had lowered it to 1, which converted the same codes with 26 % less CPU at ss_1p08V_m40C (doc/failures.md, where the tolerance of 7 lost a run); the decision deck steps at most 20 ps in place of 5 ps, for a quarter of its former CPU and decision times within 3 ps, and the offset search at most 200 ps in place of 50 ps, for two fifths and the same thirty offsets; the testmode bench's normal search stands for the midscale bench at typical; and the sampler's fault reruns one model run in place of a convert run. CPU time on this machine spreads by about a quarter from run to run (126.8 against 102.4 CPU-minutes for the same circuits on commits e1b6e6b and 2999081, design review R23), and the previous submission's CI run took 200.6 CPU-minutes where this machine measured 188.3, so 134.9 leaves about a tenth of the budget for a slower machine. On two cores the run needs at least 68 minutes of CI's 120 at this machine's speed; a run pinned to two cores was not made on these circuits.
 
 ## Use
 

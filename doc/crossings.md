@@ -12,6 +12,8 @@ The four sign-off corners pair slow transistors with low supply and fast transis
 
 In the first three the passives follow the transistors as in sign-off (bcs with ff, wcs with ss), and VREF is 1.0 V at every corner. The corners live in crossings/runsar_crossings.toml, which includes signoff/runsar.toml, so cells, benches and [spice] are shared and only the corners, the test-mode window bench, the two bootstrap benches and their rows are added. It sits outside signoff/ because `make signoff` runs every configuration there.
 
+Every run below was made before commit e5d9699, with ngspice's time-step tolerance at 1 in the decks that co-simulate the controller. Since then those decks set it to 3. In the CI run on a fresh clone of commit e5d9699 that converted the same codes at the four sign-off corners as the CI run on a fresh clone of commit 3226bb2, with the transistors' other figures within 0.5 % and the top plate's excess within 1.2 mV (doc/failures.md); the crossings were not rerun with it.
+
 ## Running
 
 ```sh

@@ -41,58 +41,59 @@ PD is the only reset. Every output is known as soon as PD is asserted (the reset
 
 ## Figures
 
-Each figure names its source (model, schematic, or extracted layout) and the run that made it. In every run the comparator and SR latch are simulated on their extracted netlist, and the other analog blocks are schematics with estimated wire loads. Unless a row says otherwise, the run is `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit 2999081, which ended SIGNOFF PASS.
+Each figure names its source (model, schematic, or extracted layout) and the run that made it. In every run the comparator and SR latch are simulated on their extracted netlist, and the other analog blocks are schematics with estimated wire loads. Unless a row says otherwise, the run is `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit e5d9699, which ended SIGNOFF PASS.
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
-| Decision time at 1 mV, clock edge to SR output | 1.79 ns (tt 1.11, ss hot 1.76, ff 0.86) | at most 3 ns | ss_1p08V_m40C, worst of four | extracted |
+| Decision time at 1 mV, clock edge to SR output | 1.79 ns (tt 1.11, ss hot 1.76, ff 0.85) | at most 3 ns | ss_1p08V_m40C, worst of four | extracted |
 | Decision time at the slow corners (stretch) | 1.79 ns, missed | at most 1.5 ns | ss_1p08V_m40C | extracted |
 | Comparator offset sigma, 30 fixed-seed samples | 2.30 mV (mean +0.32 mV, trip search at 0.31 mV resolution) | at most 4 mV, stretch 3 mV (met) | tt_1p20V_27C | extracted |
-| Worst code error, eight DC conversions from PD release | 0 LSB at every corner (.ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 3 LSB | all four | schematic, extracted comparator |
+| Worst code error, eight DC conversions from PD release | 0 LSB at every corner | at most 3 LSB | all four | schematic, extracted comparator |
 | The same at typical | 0 LSB | at most 3 LSB | tt_1p20V_27C | schematic, extracted comparator |
-| The converter's own 127/128 transition (the project's own row) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 0.5 LSB | ff_1p32V_85C, worst of four | schematic, extracted comparator |
-| VDDA plus VREF current at 2 MS/s, controller excluded | 11.29 µA (VDDA 7.97, VREF 3.32; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 30 µA | tt_1p20V_27C | schematic, extracted comparator |
+| The converter's own 127/128 transition (the project's own rows; typical from the testmode bench's normal search) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket) | at most 0.5 LSB | ff_1p32V_85C, worst of four | schematic, extracted comparator |
+| VDDA plus VREF current at 2 MS/s, controller excluded | 11.27 µA (VDDA 7.96, VREF 3.31) | at most 30 µA | tt_1p20V_27C | schematic, extracted comparator |
 | The bootstraps' share of it | 0.19 µA (0.22 µA at ff_1p32V_85C) | | tt_1p20V_27C | the bootstrap bench, outside CI (doc/crossings.md) |
-| Power-down current, VDDA plus VREF plus the bench's VDDD interface buffers | 0.44 µA (VDDA 0.278, buffers 0.161; .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)) | at most 2 µA | ff_1p32V_85C | schematic, extracted comparator |
+| Power-down current, VDDA plus VREF plus the bench's VDDD interface buffers | 0.44 µA (VDDA 0.277, buffers 0.161) | at most 2 µA | ff_1p32V_85C | schematic, extracted comparator |
 | The bootstraps' share of it | 0.008 µA | | ff_1p32V_85C | the bootstrap bench, outside CI |
 | The routed controller's own VDDD current in power-down (the project's own row) | 1.29 µA, all of it leakage | at most 1.5 µA | ff_1p32V_85C | routed netlist on the kit's cell netlists, flow bench |
 | The whole macro in power-down, analog core plus controller | 1.57 µA (1.73 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above |
 | The routed controller's own VDDD current over one frame of conversion | 27.3 µA | | tt, VDDD 1.15 V, 27 °C | routed netlist on the kit's cell netlists, flow bench |
 | Supply pins of the routed controller's cells off VDD or VSS (the project's own row) | 0 | 0 | | the flow's CDL netlist, flow bench |
 | PD released 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, first frame wrong | 0 of 30 (15 at each Liberty corner) | 0 | slow and fast | routed netlist with its SDF delays in Icarus, flow bench |
-| Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at 0.00 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | schematic, extracted comparator |
-| SNDR, −1 dBFS sine near Nyquist, ten mismatch samples | 48.59 dB worst (48.59 to 48.89) | at least 46 dB | tt_1p20V_27C | model |
-| SNDR at the nominal sample, every corner (the project's rows) | 48.52 dB worst (48.52 to 48.63) | at least 46 dB | ss_1p08V_m40C and ss_1p08V_85C | model, convert bench |
-| ENOB | 7.78 bit worst | | tt_1p20V_27C | model |
-| SFDR, set by HD3 | 67.0 dB worst (THD −64.8 dB) | | tt_1p20V_27C | model |
-| INL, end-point fit | 0.082 LSB worst | | tt_1p20V_27C, ten samples | model |
+| Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at +0.39 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | schematic, extracted comparator |
+| SNDR, −1 dBFS sine near Nyquist, ten mismatch samples | 48.69 dB worst (48.69 to 48.90) | at least 46 dB | tt_1p20V_27C | model |
+| SNDR at the nominal sample, every corner (the project's rows) | 48.55 dB worst (48.55 to 48.69; typical 48.67 from the model bench's nominal run) | at least 46 dB | ss_1p08V_m40C | model, model bench and convert bench |
+| ENOB | 7.80 bit worst | | tt_1p20V_27C | model |
+| SFDR, set by HD3 | 66.1 dB worst (THD −63.8 dB) | | tt_1p20V_27C | model |
+| INL, end-point fit | 0.109 LSB worst | | tt_1p20V_27C, ten samples | model |
 | Transition error on transistors, ten transitions from 1/2 to 254/255 | 0.21 LSB worst (1/2; 0.23 LSB at ss_1p08V_m40C) | | tt_1p20V_27C | transitions bench on commit 314113e, outside CI (doc/crossings.md) |
-| DNL | 0.148 LSB worst | | tt_1p20V_27C, ten samples | model |
-| Model against transistors, eight DC conversions | 1 LSB | at most 1 LSB | ff_1p32V_85C (0 at the other three) | model and schematic |
+| DNL | 0.172 LSB worst | | tt_1p20V_27C, ten samples | model |
+| Model against transistors, eight DC conversions | 0 LSB | at most 1 LSB | all four | model and schematic |
 | Controller against the model's frames | 0 failed of 399 frames, 33,059 checks | 0 | | RTL in Icarus |
 | Controller outputs unknown after PD | 0 of 462 checks | 0 | | RTL in Icarus |
 | Controller setup slack, slow and fast Liberty, 5 % derate | 1.452 ns | at least 0 | slow | routed, 172 cells |
 | Controller hold slack, same | 0.069 ns | at least 0 | fast | routed |
 | Controller detailed-route violations | 0 | 0 | | routed |
 | Comparator and SR latch layout | 864 µm², 0 DRC errors, LVS match | | | `signoff run signoff/comparator.toml`, same CI run |
-| Comparator noise at the gates (estimate) | 0.13 mV rms (0.13 to 0.31 over ten samples) | | tt_1p20V_27C | model's block simulation |
-| Top plates' sampled noise, input-referred (estimate) | 0.35 mV rms | | tt_1p20V_27C | model's block simulation |
-| Sampler delay spread Δτ over 0 to 1 V | 0.33 ns nominal, 0.33 to 0.37 ns over ten samples, 0.64 ns at ss_1p08V_m40C | at most 1 ns at ss_1p08V_m40C (design) | tt_1p20V_27C | model's block simulation |
-| Largest gate-to-source or gate-to-drain voltage on a boosted node (the project's row) | 1.385 V | at most 1.5 V | ff_1p32V_85C | schematic, convert bench |
-| Boosted gates down to a tenth of VDDA before the drivers turn on (the project's row) | 0.58 ns least | at least 0 | ss_1p08V_m40C | schematic, convert bench |
+| Comparator noise at the gates (estimate) | 0.14 mV rms (0.13 to 0.30 over ten samples) | | tt_1p20V_27C | model's block simulation |
+| Top plates' sampled noise, input-referred (estimate) | 0.30 mV rms | | tt_1p20V_27C | model's block simulation |
+| Sampler delay spread Δτ over 0 to 1 V | 0.33 ns nominal, 0.34 to 0.37 ns over ten samples, 0.66 ns at ss_1p08V_m40C | at most 1 ns at ss_1p08V_m40C (design) | tt_1p20V_27C | model's block simulation |
+| Top plates' reset time constant while tracking, and the share of the last sample left after the four tracking periods | 0.52 ns nominal (0.51 to 0.53 over ten samples), 0.88 ns at ss_1p08V_85C; residue below 1e-80 | | tt_1p20V_27C | model's block simulation |
+| Largest gate-to-source or gate-to-drain voltage on a boosted node (the project's row) | 1.387 V | at most 1.5 V | ff_1p32V_85C | schematic, convert bench |
+| Boosted gates down to a tenth of VDDA before the drivers turn on (the project's row) | 0.59 ns least | at least 0 | ss_1p08V_m40C | schematic, convert bench |
 
-The model's SNDR is for a −1 dBFS coherent sine at 999.5 kHz, 4096 samples at 2 MS/s, with the comparator's noise, the top plates' sampled noise, each bottom plate's tracking delay against its input, the array's measured weights and the comparator's offset all taken from block simulations in the same run.
+The model's SNDR is for a −1 dBFS coherent sine at 999.5 kHz, 4096 samples at 2 MS/s, with the comparator's noise, the top plates' sampled noise, each bottom plate's tracking delay against its input, the top plates' reset residue, the array's measured weights and the comparator's offset all taken from block simulations in the same run.
 
 ## Dynamic performance by corner
 
-The convert bench runs the model at every corner with that corner's own block simulations, beside its DC run, so the model's SNDR is held at 46 dB at every corner (rows model_sndr_typical and model_sndr_corners). Δτ is the largest spread of a bottom plate's delay over the input range among the eighteen plates. The sampling delay is the capacitance-weighted mean of the plates' delays behind a 1 kΩ source, so the converter's effective sampling instant lies that long before TOP falls through VDDA/2 (the top switches' boosted gate falls through VCM 0.29 to 0.57 ns after that, in the hold bench at the four corners and ff_1p08V_85C): 1.38 ns before it at typical, and 1.21 to 1.68 ns over the corners. About 1.0 ns of it is the source's own time constant with the array.
+The convert bench runs the model at every corner with that corner's own block simulations, beside its DC run, and the model bench's nominal run at typical makes the same block simulations, so the model's SNDR is held at 46 dB at every corner (rows model_sndr_typical from the model bench and model_sndr_corners from the convert bench). Δτ is the largest spread of a bottom plate's delay over the input range among the eighteen plates. The sampling delay is the capacitance-weighted mean of the plates' delays behind a 1 kΩ source, so the converter's effective sampling instant lies that long before TOP falls through VDDA/2 (the top switches' boosted gate falls through VCM 0.29 to 0.57 ns after that, in the hold bench at the four corners and ff_1p08V_85C): 1.41 ns before it at typical, and 1.23 to 1.72 ns over the corners. About 1.0 ns of it is the source's own time constant with the array.
 
-| Corner | SNDR | SFDR | HD3 | Δτ | Sampling delay | Comparator noise (estimate) | Transistor code error | Model against transistors |
-|---|---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 48.61 dB | 67.0 dB | −71.1 dBc | 0.33 ns | 1.38 ns | 0.13 mV | 0 LSB | 0 LSB |
-| ss_1p08V_m40C | 48.52 dB | 64.0 dB | −64.0 dBc | 0.64 ns | 1.67 ns | 0.10 mV | 0 LSB | 0 LSB |
-| ss_1p08V_85C | 48.52 dB | 66.8 dB | −66.8 dBc | 0.61 ns | 1.68 ns | 0.18 mV | 0 LSB | 0 LSB |
-| ff_1p32V_85C | 48.63 dB | 68.5 dB (HD8) | −77.6 dBc | 0.25 ns | 1.21 ns | 0.17 mV | 1 LSB | 1 LSB |
+| Corner | SNDR | SFDR | HD3 | Δτ | Sampling delay | Top-plate reset τ | Comparator noise (estimate) | Transistor code error | Model against transistors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 48.67 dB | 69.0 dB | −71.0 dBc | 0.33 ns | 1.41 ns | 0.52 ns | 0.14 mV | 0 LSB | 0 LSB |
+| ss_1p08V_m40C | 48.55 dB | 63.8 dB | −63.8 dBc | 0.66 ns | 1.71 ns | 0.87 ns | 0.10 mV | 0 LSB | 0 LSB |
+| ss_1p08V_85C | 48.57 dB | 66.5 dB | −66.5 dBc | 0.63 ns | 1.72 ns | 0.88 ns | 0.16 mV | 0 LSB | 0 LSB |
+| ff_1p32V_85C | 48.69 dB | 69.8 dB (HD8) | −75.8 dBc | 0.25 ns | 1.23 ns | 0.41 ns | 0.17 mV | 0 LSB | 0 LSB |
 
 These are nominal runs without mismatch, from the convert bench in the same CI run. Before the bootstraps the model gave 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C, with Δτ of 40.3 ns and 3.9 ns, because a transmission gate on VDDA has almost no drive for inputs near mid-range at 1.08 V. The delays are each bottom plate's lag behind its source on a ramp of 5 mV/ns through the input range, about the steepest slope of a full-scale sine at 1 MHz. At the five crossings of the supply and temperature ranges the model gave 46.24 to 48.69 dB with the former top switches, the lowest at ff_1p08V_85C, where they conducted from a plate above VDDA. With the NMOS top switches and the matched drivers the same crossing gives 48.71 dB and converts every code exactly (doc/crossings.md).
 
@@ -149,13 +150,13 @@ The controller draws 27.3 µA from VDDD while it converts at 2 MS/s, at tt, VDDD
 
 The flow bench simulates the routed netlist on the kit's cell netlists over the first frame after PD release, with each group on its own VDDD source (`signoff sim signoff/runsar.toml flow` on commit c7a39c5, and the same figures in the CI run). CMP gives the decisions of an input at code 170, 1 ns after each falling CLK edge of the search, so it changes at every trial, and the bench checks that the frame ends with CODE 170 and DONE. Each output that the core takes is loaded by the gate charge that the core's own drivers and timing block draw on a rising edge, found by a short simulation of those two blocks at the same corner: 3.9 fF on each DAC bit, 2.3 fF on SAMPLE and 1.4 fF on FIRE. CODE and DONE carry 10 fF each. The wiring between the controller and the core is not included, because the macro is not assembled yet. The analog core's own current is given in the figures above.
 
-The Walden figure of merit, P / (2^ENOB · fs), with the model's ENOB of 7.78 bits at the nominal sample at typical and 2 MS/s, is 25.4 fJ per conversion step for the analog core alone (VDDA 6.94 µA at 1.20 V and VREF 2.84 µA at 1.0 V, 11.2 µW) and 96.7 fJ per step with the controller's 27.3 µA at 1.15 V (31.4 µW) added. The controller takes three quarters of the macro's power while converting, and most of that is its clock tree and flip-flops.
+The Walden figure of merit, P / (2^ENOB · fs), with the model's ENOB of 7.79 bits at the nominal sample at typical and 2 MS/s, is 29.0 fJ per conversion step for the analog core alone (VDDA 7.96 µA at 1.20 V and VREF 3.31 µA at 1.0 V, 12.9 µW) and 99.7 fJ per step with the controller's 27.3 µA at 1.15 V (31.3 µW) added. The controller takes about seven tenths of the macro's power while converting, and most of that is its clock tree and flip-flops.
 
 ## Wake-up and power-down
 
 The first conversion after PD release is valid. The release is synchronised on two clock edges, the input is held at the seventh rising edge after release, and the first code and DONE come at the fifteenth. In the convert bench at tt_1p20V_27C, PD falls 17 ns after a rising edge and DONE rises 609 ns later. The bench checks all eight conversions from the first.
 
-In power-down no analog node toggles, and PD holds the controller's root clock (CLK AND NOT PD, an AND gate whose other input is PD through its own inverter) low, so no clocked cell sees the free-running clock. The analog core draws 0.279 µA from VDDA and VREF at ff_1p32V_85C, 0.008 µA of it in the bottom-plate bootstraps, and the bench's VDDD interface buffers 0.161 µA (convert bench, .ci/run on a fresh clone of commit 314113e, whose flow bench failed (doc/failures.md)). The routed controller draws 1.29 µA on VDDD, all of it leakage of its 172 cells (flow bench). The macro therefore draws 1.57 µA, or 1.73 µA with the bench's buffers, against the 2 µA of the specification. In power-down the bottom-plate bootstraps hold their gates at VSS, so only the PMOS halves of the bottom-plate gates follow the input, and the top plates are clamped to VSS. The synchroniser's first flip-flop samples PD through three delay cells, so the AND gate's extra rising edge when PD falls while CLK is high does not count as a clock edge. A gate-level run of the routed netlist with its slow and fast delays releases PD from 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, and every first frame converts. A release within the delay before an edge starts the first frame one clock later.
+In power-down no analog node toggles, and PD holds the controller's root clock (CLK AND NOT PD, an AND gate whose other input is PD through its own inverter) low, so no clocked cell sees the free-running clock. The analog core draws 0.279 µA from VDDA and VREF at ff_1p32V_85C, 0.008 µA of it in the bottom-plate bootstraps, and the bench's VDDD interface buffers 0.161 µA (convert bench). The routed controller draws 1.29 µA on VDDD, all of it leakage of its 172 cells (flow bench). The macro therefore draws 1.57 µA, or 1.73 µA with the bench's buffers, against the 2 µA of the specification. In power-down the bottom-plate bootstraps hold their gates at VSS, so only the PMOS halves of the bottom-plate gates follow the input, and the top plates are clamped to VSS. The synchroniser's first flip-flop samples PD through three delay cells, so the AND gate's extra rising edge when PD falls while CLK is high does not count as a clock edge. A gate-level run of the routed netlist with its slow and fast delays releases PD from 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, and every first frame converts. A release within the delay before an edge starts the first frame one clock later.
 
 ## Test mode
 
