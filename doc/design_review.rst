@@ -87,7 +87,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The MSB bottom-plate gate's on-resistance rises from 250 Ω at 0 V to 11.5 kΩ at 0.5 to 0.6 V at ss, 1.08 V, −40 °C, so the sampling time constant moves by about 5 ns over the input range there and HD3 reaches about −42 dBc by hand. The SNDR row is judged at typical only.
      - medium
      - The model takes the sampler's τ against input from a block simulation at every corner, and the model's SNDR is held at 46 dB at every corner. The first sampler gave 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C (CI run on commit 88dd835), and wider gates alone did not reach 46 dB. The NMOS halves of the bottom-plate gates now take their gate from one bootstrap a side (``runsar_bootstrap``), about 0.96 V above the input at ss_1p08V_m40C, and are a third of their former width.
-     - ``convert`` prints the model's SNDR and ``sampler_delta_tau_ns`` at every corner from that corner's own sampler block simulation, under the project's row ``model_sndr_corners``, and the model bench's nominal run at typical under ``model_sndr_typical`` (48.55 to 48.69 dB, Δτ 0.25 to 0.66 ns, in the CI run on a fresh clone of commit e5d9699). The same run at the five crossings gives 46.24 to 48.69 dB (doc/crossings.md).
+     - ``convert`` prints the model's SNDR and ``sampler_delta_tau_ns`` at every corner from that corner's own sampler block simulation, under the project's row ``model_sndr_corners``, and the model bench's nominal run at typical under ``model_sndr_typical`` (48.55 to 48.69 dB, Δτ 0.25 to 0.66 ns, in the CI run on a fresh clone of commit e5d9699). The five crossings give 48.56 to 48.71 dB on commit ea3b129, against 46.24 to 48.69 dB with the former top switches (doc/crossings.md).
    * - R16
      - The first fix of R11 left the two synchroniser flip-flops and the clock gate on the free clock. On the routed netlist the clock-tree step put buffers and two delay cells ahead of the gate to balance those flip-flops, and the controller drew 11.04 µA on VDDD in power-down at ff, 1.32 V, 85 °C (1.46 µA of it leakage).
      - high
@@ -102,7 +102,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At the start of tracking a bottom plate can sit at the opposite rail from the input, and the P dummy always does. A bottom-plate gate boosted at once to about 0.91·(VDDA + V_IN) is 2.1 V at 1.32 V and +1 V of input against a drain at VSS, beyond the 1.5 V of R5 until the plate follows.
      - medium
      - The boost starts with the PMOS halves while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released and follows the input through a long device, slower than the plates follow their input. The largest V_GS and V_GD of every device on a boosted node is printed at every corner.
-     - ``convert`` prints ``boost_gs_DEVICE_v`` and ``boost_gd_DEVICE_v`` for the eight devices of each bootstrap and the nine NMOS halves, and their largest, under the project's row ``boost_stress`` at 1.5 V (1.267 to 1.387 V at the four corners in the CI run on a fresh clone of commit e5d9699). The stiff-source run, ``boost_step`` with 50 Ω and −FS, +FS, −FS at ff_1p32V_85C, gave 1.385 V, and the five crossings 1.27 to 1.40 V (doc/crossings.md). ``boost_release`` holds the gates' fall to a tenth of VDDA ahead of DRIVE (0.59 ns at ss_1p08V_m40C, the least, same run).
+     - ``convert`` prints ``boost_gs_DEVICE_v`` and ``boost_gd_DEVICE_v`` for the eight devices of each bootstrap and the nine NMOS halves, and their largest, under the project's row ``boost_stress`` at 1.5 V (1.267 to 1.387 V at the four corners in the CI run on a fresh clone of commit e5d9699). The stiff-source run, ``boost_step`` with 50 Ω and −FS, +FS, −FS at ff_1p32V_85C, gave 1.428 V on the top switch's gate, and the five crossings 1.27 to 1.39 V (doc/crossings.md, commit ea3b129). ``boost_release`` holds the gates' fall to a tenth of VDDA ahead of DRIVE (0.59 ns at ss_1p08V_m40C, the least, same run).
    * - R19
      - An OR root gate falls with PD when PD is released while CLK is low and rises again at the next CLK edge. The frame gate, opaque throughout power-down, may still hold the cut frame's enable, so that edge can reach the frame flip-flops inside their recovery time from PD, and the first frame can run as a test frame or give DONE with code 0. The zero-delay RTL test cannot see it.
      - high
@@ -127,6 +127,6 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - CPU time differs between machines. .ci/run on a fresh clone of commit 4b4f419 took 80.5 CPU-minutes on one machine and 110.8 on another, so a budget met at 150 on a fast machine is about 210 on a slow one, 105 minutes on two cores against CI's 120.
      - medium
      - The budget stays 150 CPU-minutes as .ci/run prints it, for every step, with a run pinned to two cores stated. Each bench's CPU time is part of its design: with the bootstraps a ``convert`` run at typical costs 522 s against 414 s, and the flow bench's converting frame about 4 CPU-minutes.
-     - .ci/run prints its own user plus system time: 102.4 CPU-minutes and 20.9 minutes on eight cores on a fresh clone of commit 2999081, and 126.8 CPU-minutes and 25.7 minutes on the same machine later on commit e1b6e6b (the same circuits, every bench a fifth to a third slower), so the margin to 150 for a slower machine is thin. Pinned to two cores on a fresh clone of commit 127f273, with the same circuits and benches, it took 56.5 minutes of CI's 120 and 109.9 CPU-minutes, with every spec and fault line as in the eight-core run. The README gives each bench's CPU time from the eight-core run. On the drive-and-top circuits .ci/run took 188.3 CPU-minutes on a fresh clone of commit 3226bb2 (and 200.6 in the project's CI on commit 866828b, where its sampler fault was missed); with the time-step tolerance of 3, the coarser step ceilings of the decision and offset decks, the typical midscale search shared with the testmode bench and the sampler fault on one model run, it took 134.9 CPU-minutes and 29.6 minutes on eight cores on a fresh clone of commit e5d9699, with every spec row and fault caught.
+     - .ci/run prints its own user plus system time: 102.4 CPU-minutes and 20.9 minutes on eight cores on a fresh clone of commit 2999081, and 126.8 CPU-minutes and 25.7 minutes on the same machine later on commit e1b6e6b (the same circuits, every bench a fifth to a third slower), so the margin to 150 for a slower machine is thin. Pinned to two cores on a fresh clone of commit 127f273, with the same circuits and benches, it took 56.5 minutes of CI's 120 and 109.9 CPU-minutes, with every spec and fault line as in the eight-core run. The README gives each bench's CPU time from the eight-core run. On the drive-and-top circuits .ci/run took 188.3 CPU-minutes on a fresh clone of commit 3226bb2 (and 200.6 in the project's CI on commit 866828b, where its sampler fault was missed); with the time-step tolerance of 3, the coarser step ceilings of the decision and offset decks, the typical midscale search shared with the testmode bench and the sampler fault on one model run, it took 134.9 CPU-minutes and 29.6 minutes on eight cores on a fresh clone of commit e5d9699, and 115.1 CPU-minutes and 26.0 minutes on a fresh clone of commit ea3b129 (documents only changed), with every spec row met and every fault caught.
 
 One finding was not taken. A reviewer read the limits as running ``offset_sigma`` and ``sndr`` at every corner. A row with samples and no corners runs at the typical corner alone, so both run at typical, and ``model_agreement`` runs at every corner as intended.

@@ -40,7 +40,7 @@ The comparator and SR latch are drawn (doc/comparator.md) and every comparator f
 | SNDR at the nominal sample (the project's own rows) | 48.55 dB worst (48.67 tt from the model bench's nominal run; 48.55 ss_1p08V_m40C, 48.57 ss_1p08V_85C, 48.69 ff from the convert runs) | at least 46 dB | every corner | model, model bench and convert bench |
 | Sampler delay spread Δτ over 0 to 1 V | 0.66 ns worst (0.33 tt, 0.63 ss hot, 0.25 ff) | at most 1 ns at ss_1p08V_m40C (design) | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
 | Top plates' reset time constant while tracking, and the share of the last sample left after four periods | 0.87 ns worst, residue below 1e-80 (0.52 ns tt, 0.88 ns ss hot, 0.41 ns ff) | | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
-| Largest gate-to-source or gate-to-drain voltage on a boosted node, the top switches' bootstrap included (the project's own row) | 1.387 V (1.430 V with a 50 Ω source stepping −FS to +FS, outside CI, on commit 47ecb83) | at most 1.5 V | ff_1p32V_85C | convert bench, and the boost_step bench (doc/crossings.md) |
+| Largest gate-to-source or gate-to-drain voltage on a boosted node, the top switches' bootstrap included (the project's own row) | 1.387 V (1.428 V with a 50 Ω source stepping −FS to +FS, outside CI, on commit ea3b129) | at most 1.5 V | ff_1p32V_85C | convert bench, and the boost_step bench (doc/crossings.md) |
 | Boosted gates down to a tenth of VDDA before the drivers turn on (the project's own row) | 0.59 ns least | at least 0 | ss_1p08V_m40C | convert bench |
 | Model against transistors on the eight DC conversions | 0 LSB at every corner | at most 1 LSB | all four | model and schematic |
 | Controller against the model's frames, test mode and PD mid-frame included | 0 failed of 399 frames | 0 | | RTL in Icarus |
@@ -96,7 +96,7 @@ The times are those of the sign-off run in the CI run on a fresh clone of commit
 
 In that CI run the spec check of signoff/runsar.toml took 1122 s and its three planted faults 588 s (one convert run and one model run at typical, and the logic bench). The whole .ci/run took 29.6 minutes on eight cores and 134.9 CPU-minutes, which it prints at its end. The budget is 150 CPU-minutes. The largest shares are the four convert runs (50 CPU-minutes), the midscale and testmode searches (32), the eleven model runs (19), the convert run of the driver fault (11) and the flow bench (11).
 
-The CPU was won back from the drive-and-top circuits, whose first whole run on a fresh clone of commit 3226bb2 took 188.3 CPU-minutes on the same machine (convert 900 to 1028 s a corner). The whole-core decks set ngspice's time-step tolerance to 3 where XSPICE had lowered it to 1, which converted the same codes with 26 % less CPU at ss_1p08V_m40C (doc/failures.md, where the tolerance of 7 lost a run); the decision deck steps at most 20 ps in place of 5 ps, for a quarter of its former CPU and decision times within 3 ps, and the offset search at most 200 ps in place of 50 ps, for two fifths and the same thirty offsets; the testmode bench's normal search stands for the midscale bench at typical; and the sampler's fault reruns one model run in place of a convert run. CPU time on this machine spreads by about a quarter from run to run (126.8 against 102.4 CPU-minutes for the same circuits on commits e1b6e6b and 2999081, design review R23), and the previous submission's CI run took 200.6 CPU-minutes where this machine measured 188.3, so 134.9 leaves about a tenth of the budget for a slower machine. On two cores the run needs at least 68 minutes of CI's 120 at this machine's speed; a run pinned to two cores was not made on these circuits.
+The CPU was won back from the drive-and-top circuits, whose first whole run on a fresh clone of commit 3226bb2 took 188.3 CPU-minutes on the same machine (convert 900 to 1028 s a corner). The whole-core decks set ngspice's time-step tolerance to 3 where XSPICE had lowered it to 1, which converted the same codes with 26 % less CPU at ss_1p08V_m40C (doc/failures.md, where the tolerance of 7 lost a run); the decision deck steps at most 20 ps in place of 5 ps, for a quarter of its former CPU and decision times within 3 ps, and the offset search at most 200 ps in place of 50 ps, for two fifths and the same thirty offsets; the testmode bench's normal search stands for the midscale bench at typical; and the sampler's fault reruns one model run in place of a convert run. CPU time on this machine spreads by about a quarter from run to run (126.8 against 102.4 CPU-minutes for the same circuits on commits e1b6e6b and 2999081, design review R23), and the previous submission's CI run took 200.6 CPU-minutes where this machine measured 188.3, so 134.9 leaves about a tenth of the budget for a slower machine. The same .ci/run on a fresh clone of commit ea3b129, which changes only documents, took 115.1 CPU-minutes and 26.0 minutes half an hour later, with every spec and fault line the same. On two cores the run needs at least 68 minutes of CI's 120 at this machine's speed; a run pinned to two cores was not made on these circuits.
 
 ## Use
 

@@ -95,13 +95,13 @@ The convert bench runs the model at every corner with that corner's own block si
 | ss_1p08V_85C | 48.57 dB | 66.5 dB | −66.5 dBc | 0.63 ns | 1.72 ns | 0.88 ns | 0.16 mV | 0 LSB | 0 LSB |
 | ff_1p32V_85C | 48.69 dB | 69.8 dB (HD8) | −75.8 dBc | 0.25 ns | 1.23 ns | 0.41 ns | 0.17 mV | 0 LSB | 0 LSB |
 
-These are nominal runs without mismatch, from the convert bench in the same CI run. Before the bootstraps the model gave 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C, with Δτ of 40.3 ns and 3.9 ns, because a transmission gate on VDDA has almost no drive for inputs near mid-range at 1.08 V. The delays are each bottom plate's lag behind its source on a ramp of 5 mV/ns through the input range, about the steepest slope of a full-scale sine at 1 MHz. At the five crossings of the supply and temperature ranges the model gave 46.24 to 48.69 dB with the former top switches, the lowest at ff_1p08V_85C, where they conducted from a plate above VDDA. With the NMOS top switches and the matched drivers the same crossing gives 48.71 dB and converts every code exactly (doc/crossings.md).
+These are nominal runs without mismatch, from the convert bench in the same CI run. Before the bootstraps the model gave 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C, with Δτ of 40.3 ns and 3.9 ns, because a transmission gate on VDDA has almost no drive for inputs near mid-range at 1.08 V. The delays are each bottom plate's lag behind its source on a ramp of 5 mV/ns through the input range, about the steepest slope of a full-scale sine at 1 MHz. At the five crossings of the supply and temperature ranges the model gave 46.24 to 48.69 dB with the former top switches, the lowest at ff_1p08V_85C, where they conducted from a plate above VDDA. With the NMOS top switches and the matched drivers the five crossings give 48.56 to 48.71 dB, and every crossing converts every code exactly (doc/crossings.md, commit ea3b129).
 
 ## Sampler and bootstrap
 
 Each bottom plate tracks its input through a transmission gate. The PMOS halves take TRACKB from the timing block. The NMOS halves of each side share one gate, driven by that side's bootstrap (runsar_bootstrap), which holds a 200 fF cap_cmim between the input and the gate while the converter tracks. Its gate drive is about 0.96 V above the input at ss_1p08V_m40C and 1.05 V at typical, whatever the input, so the gates' on-resistance no longer grows near mid-range at the low supply. The NMOS halves are 1 µm wide for the MSB plate and scale with the bit weight down to the minimum, and the PMOS halves are 6 µm for the MSB.
 
-The boost starts with the PMOS halves, while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released onto the input through a long device, and the gates follow the input from then on, no faster than the PMOS halves carry the plates. No device of the sampler or the bootstraps sees more than 1.385 V between its gate and another terminal at any corner (row boost_stress at 1.5 V), and a 50 Ω source stepping from −FS to +FS at ff_1p32V_85C gives the same 1.385 V (doc/crossings.md). When tracking ends, the gates fall to a tenth of VDDA at least 0.58 ns before the drivers turn on (row boost_release). In power-down the bootstraps stay charged with their gates at VSS, and the PMOS halves alone track, so the first conversion after release starts with a full boost.
+The boost starts with the PMOS halves, while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released onto the input through a long device, and the gates follow the input from then on, no faster than the PMOS halves carry the plates. No device of the sampler or the bootstraps sees more than 1.387 V between its gate and another terminal at any corner (row boost_stress at 1.5 V), and a 50 Ω source stepping from −FS to +FS at ff_1p32V_85C gives 1.428 V, on the top switch's gate against its drain (doc/crossings.md, commit ea3b129). When tracking ends, the gates fall to a tenth of VDDA at least 0.59 ns before the drivers turn on (row boost_release). In power-down the bootstraps stay charged with their gates at VSS, and the PMOS halves alone track, so the first conversion after release starts with a full boost.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
@@ -109,7 +109,7 @@ The boost starts with the PMOS halves, while the bootstrap capacitor's lower pla
 | The same | 1.055 V, 1.143 V | tt_1p20V_27C, ff_1p32V_85C | bootstrap bench |
 | VDDA current of both bootstraps while converting | 0.19 µA, 0.22 µA, 0.16 µA | tt, ff_1p32V_85C, ss_1p08V_m40C | bootstrap bench |
 | VDDA current of both bootstraps in power-down | 0.008 µA | ff_1p32V_85C | bootstrap bench |
-| Largest boosted voltage, 50 Ω source, −FS to +FS | 1.385 V | ff_1p32V_85C | boost_step bench, outside CI |
+| Largest boosted voltage, 50 Ω source, −FS to +FS | 1.428 V | ff_1p32V_85C | boost_step bench on commit ea3b129, outside CI |
 
 The bootstrap bench runs the timing block, sampler, array, drivers and both bootstraps with the bootstraps on their own supply (`signoff sim crossings/runsar_crossings.toml bootstrap --corner CORNER --samples 0` on commit fa6cebc with the bench added). The bootstraps' current is 2 % of the core's 9.78 µA at typical.
 
