@@ -17,8 +17,7 @@ def main():
         return 1
     step = frames.lsb()
     print(f"trip_normal_mv = {1e3 * trip.centre:.4f}")
-    print(f"midscale_offset_lsb = {trip.centre / step:.4f}")
-    print(f"midscale_error_lsb = {abs(trip.centre) / step:.4f}")
+    print("\n".join(testmode.midscale_lines(trip, step)))
     print(f"trip_bracket_lsb = {trip.width / step:.4f}")
     print(f"search_runs = {trip.runs}")
     print(f"cpu_s = {usage.cpu_seconds():.1f}")

@@ -44,14 +44,15 @@ def parameters(parts):
         figures["sampler_delta_tau_ns"] = 1e9 * max(spreads)
         figures["sampler_tau_msb_ns"] = 1e9 * float(np.mean(parts.sampler.delay_p["7"]))
         # the held input lags the source by the plates' capacitance-weighted delay
-        weights = model.Converter(parts, noise=False).plate_weights()
+        converter = model.Converter(parts, noise=False)
+        weights = converter.plate_weights()
         delays = [np.mean((parts.sampler.delay_p[plate] + parts.sampler.delay_n[plate]) / 2)
                   for plate in blocks.PLATES]
         figures["sampler_delay_ns"] = 1e9 * float(np.dot(weights, delays))
         # an infinite time constant (top switches that hold nothing) shows as a residue of 1
         if math.isfinite(parts.sampler.top_tau):
             figures["top_tau_ns"] = 1e9 * parts.sampler.top_tau
-        figures["top_residue"] = model.Converter(parts, noise=False).reset_residue()
+        figures["top_residue"] = converter.reset_residue()
     return figures
 
 

@@ -112,6 +112,12 @@ def search(run_dir, header, netlist, test_mode, pool=None):
     return Trip(trips.low, trips.high, trips.runs)
 
 
+def midscale_lines(trip, step):
+    """The midscale figures of a normal-mode search, as both benches print them."""
+    return [f"midscale_offset_lsb = {trip.centre / step:.4f}",
+            f"midscale_error_lsb = {abs(trip.centre) / step:.4f}"]
+
+
 def main():
     try:
         run_dir, header, netlist = runner.setting()
@@ -125,8 +131,7 @@ def main():
     step = frames.lsb()
     print(f"trip_normal_mv = {1e3 * normal.centre:.4f}")
     # the normal search is the midscale bench's, so its figures stand for that bench here
-    print(f"midscale_offset_lsb = {normal.centre / step:.4f}")
-    print(f"midscale_error_lsb = {abs(normal.centre) / step:.4f}")
+    print("\n".join(midscale_lines(normal, step)))
     print(f"trip_test_mv = {1e3 * test.centre:.4f}")
     print(f"trip_error_lsb = {abs(test.centre - normal.centre) / step:.4f}")
     print(f"trip_normal_bracket_lsb = {normal.width / step:.4f}")

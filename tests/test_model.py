@@ -146,10 +146,9 @@ def top_difference(t, source, gain, top_tau):
     for index in range(1, t.size):
         step = t[index] - t[index - 1]
         slope = 2 * (source[index] - source[index - 1]) / step
-        decay = math.exp(-step / top_tau) if math.isfinite(top_tau) else 1.0
-        settled = -gain * top_tau * slope if math.isfinite(top_tau) else 0.0
         if math.isfinite(top_tau):
-            difference[index] = settled + (difference[index - 1] - settled) * decay
+            settled = -gain * top_tau * slope
+            difference[index] = settled + (difference[index - 1] - settled) * math.exp(-step / top_tau)
         else:
             difference[index] = difference[index - 1] - gain * slope * step
     return difference
