@@ -20,19 +20,23 @@ build/rtl/runsar_sar.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s runsar_sar_cosim -o $@ $(RTL_SOURCES)
 
-# The comparator as drawn, and its picture for the docs (layout-plot, not part of all)
+# The drawn blocks, and their pictures for the docs (layout-plot, not part of all)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
-KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
 .PHONY: layout layout-plot
+LAYOUT_CELLS = runsar_comparator
+LAYOUTS = $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-layout: build/layout/runsar_comparator.gds
+layout: $(LAYOUTS)
 
-build/layout/runsar_comparator.gds: layout/runsar_comparator.py
-	$(KLAYOUT_RUN) $<
+build/layout/%.gds: layout/%.py
+	$(KLAYOUT_RUN) -r $<
 
-layout-plot: build/layout/runsar_comparator.gds
-	$(KLAYOUT_RUN) layout/plot_layout.py
+layout-plot: $(LAYOUTS)
+	@for cell in $(LAYOUT_CELLS); do \
+		$(KLAYOUT_RUN) -rd cell=$$cell -r layout/plot_layout.py || exit 1; \
+	done
 
 rtl-test: build/rtl/tb_runsar_sar.vvp
 	$(VVP) -N $<
@@ -58,7 +62,10 @@ signoff: all
 # LU.b and wide-metal spacing, measured by the project itself
 .PHONY: kit-rules
 kit-rules: layout
-	$(PYTHON) layout/kit_rules.py build/layout/runsar_comparator.gds
+	@for gds in $(LAYOUTS); do \
+		echo "== kit rules: $$gds"; \
+		$(PYTHON) layout/kit_rules.py $$gds || exit 1; \
+	done
 
 check: all test kit-rules signoff
 

@@ -1,4 +1,4 @@
-# Generates doc/runsar_comparator_layout.png from build/layout/runsar_comparator.gds.
+# Generates doc/CELL_layout.png from build/layout/CELL.gds, CELL given as -rd cell=NAME.
 
 import os
 import struct
@@ -6,10 +6,12 @@ import zlib
 
 import pya
 
-SOURCE = os.path.join("build", "layout", "runsar_comparator.gds")
-PICTURE = os.path.join("doc", "runsar_comparator_layout.png")
+CELL = globals().get("cell", "runsar_comparator")
+SOURCE = os.path.join("build", "layout", CELL + ".gds")
+PICTURE = os.path.join("doc", CELL + "_layout.png")
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0),
-         (8, 25), (10, 25), (30, 25)}
+         (49, 0), (50, 0), (66, 0), (67, 0), (36, 0), (125, 0), (126, 0),
+         (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)}
 
 technology = os.environ.get("KLAYOUT_PATH", "/opt/pdk/ihp-sg13g2/libs.tech/klayout")
 view = pya.LayoutView()
