@@ -122,3 +122,7 @@ Seen in the CI run on a fresh clone of commit 3226bb2: the planted fault that wi
 ## Time step too small at ss, −40 °C with trtol at 7
 
 ngspice lowers the time-step tolerance trtol from its default of 7 to 1 in any deck with XSPICE devices, here d_cosim and its bridges, and the whole-core decks ran that way until now. Setting it back to 7 (`set xtrtol=7`) cut the time points of the first 1.6 µs of the convert deck at typical from 12205 to 7584 and its CPU time from 168 s to 122 s, with every comparator decision the same and the settled top-plate difference before each decision within 1.3 µV. `signoff sim signoff/runsar.toml convert` with it at the four corners gave the same eight codes at typical, ss_1p08V_85C and ff_1p32V_85C, the other figures within 1.4 % (the top plates' and boosted nodes' peaks, read between time points, up to 15 mV apart), and at ss_1p08V_m40C stopped with 'timestep too small' at 4.646 µs, a time step of 6.25e-22 s. Cause: the coarser steps of the looser tolerance, on a deck that converges with the tighter one; ngspice recorded no node. Fix: trtol 3 (`set xtrtol=3`). The same ss_1p08V_m40C deck then ran through in 679 s of CPU with 35200 time points, against 922 s and 47575 with trtol 1 and 775 s with 2, with the same eight codes, top_excess_v 0.1107 V against 0.1107 V, and the other figures within 0.5 %. The runs were direct ngspice runs of the generated deck, each on its own core.
+
+## Phase delays slowed by their own wiring once drawn
+
+Seen in `signoff run signoff/timing.toml` on the first drawing of the timing block: the bench's least gap was 1.98 ns at typical on the extracted netlist, against 1.01 ns on the schematic. Each phase delay is two starved inverters with 1 µm gates, which drive a few femtofarads of gate, and the drawing added 2.7 fF of wire on each inner node and up to 12 fF on a delay's output (sd runs to four gates). The gates had been placed in the schematic's order, so the consumers of sd, sdd and sddd lay up to 25 µm from the delays. Fix: the three delays and the five gates that take their outputs sit together, which gives 1.67 ns at typical. The remaining slowing is the columns' own straps and risers, and the converter takes it, since the phases only need their order.
