@@ -26,6 +26,7 @@ From `signoff run signoff/timing.toml` on the tree of the commit that added this
 | TRACKB rising to DRIVE rising | 1.67 | 1.87 | 2.61 | 1.58 |
 | BOOST falling to DRIVE rising | 1.74 | 1.98 | 2.71 | 1.60 |
 | DRIVE falling to TRACKB falling | 5.49 | 6.49 | 8.69 | 4.96 |
+| DRIVE falling to BOOST rising | 5.44 | 6.39 | 8.60 | 4.94 |
 | DRIVE falling to TOP rising | 2.52 | 3.20 | 4.02 | 2.19 |
 | least, the row timing_gap | 1.67 | 1.87 | 2.61 | 1.58 |
 
