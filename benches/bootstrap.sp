@@ -21,7 +21,7 @@ XBST VCM gt top topb topliftb VDDA VSS runsar_bootstrap
 
 XDAC topp topn
 + botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd
-+ botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd runsar_cdac
++ botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd VSS runsar_cdac
 
 XDRV DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 drive
 + botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd
