@@ -125,12 +125,12 @@ ngspice lowers the time-step tolerance trtol from its default of 7 to 1 in any d
 
 ## Bit weights pulled by the column tracks
 
-Seen on the first extraction of the drawn array (`signoff sim signoff/cdac.toml cdac_weights --corner tt_1p20V_27C`, on a working copy before the first commit of layout/runsar_cdac.py): bit 6 weighed 63.63 units and bit 3 8.18, an error of 0.37 LSB against the row's 0.1 LSB. The extracted capacitance from a bit's wiring to its top plate was 0.42 to 0.66 fF a unit, highest for the bits with the fewest units in a column. Each column's Metal3 tracks saw the top plate's sheet through the gaps between the plates, so a bit's weight grew with the length of its tracks. Fix: a Metal4 grid on VSS over every gap, with a hole around each unit's stub. Strips over the row gaps alone gave 0.21 LSB, since the tracks still saw the sheet past the plates' sides, and the full grid gave 0.080 LSB.
+Seen on the first extraction of the drawn array (`signoff sim signoff/cdac.toml cdac_weights --corner tt_1p20V_27C`, on a working copy before the first commit of layout/runsar_cdac.py): bit 6 weighed 63.63 units and bit 3 8.18, an error of 0.37 LSB against the row's 0.1 LSB. The extracted capacitance from a bit's wiring to its top plate was 0.46 to 0.66 fF a unit, highest for the bits with the fewest units in a column. Each column's Metal3 tracks saw the top plate's sheet through the gaps between the plates, so a bit's weight grew with the length of its tracks. Fix: a Metal4 grid on VSS over every gap, with a hole around each unit's stub. Strips over the row gaps alone gave 0.21 LSB, since the tracks still saw the sheet past the plates' sides, and the full grid gave 0.080 LSB.
 
 ## Outer units lighter than inner ones
 
-Seen in the same bench after the shield grid: bit 5 weighed 31.92 units, 14 of its 32 units sitting on the grid's edge, against 30 of 128 for bit 7. An outer unit sees the sheet only up to its edge, 1.64 µm from the ring's TopMetal1 band, where an inner unit sees it over the whole gap. Fix: the ring's band leans outward so the sheet reaches 1.72 µm past the outer units' centres (0.058 LSB), and the dither matrix of the placement is offset so that the outer unit sides fall to bits 7 to 4 as 32, 16, 8 and 4, in proportion to their size (0.021 LSB).
+Seen in the same bench after the shield grid: bit 5 weighed 31.92 units, 14 of its 32 units sitting on the grid's edge, against 30 of 128 for bit 7. An outer unit sees the sheet only up to the sheet's edge, which must stay 1.64 µm (TM1.b) from the ring's TopMetal1 band, where an inner unit sees it over the whole gap. Fix: the ring's band leans outward so the sheet reaches 1.72 µm past the outer units' centres (0.058 LSB), and the dither matrix of the placement is offset so that the outer unit sides fall to bits 7 to 4 as 32, 16, 8 and 4, in proportion to their size (0.021 LSB).
 
 ## TopVia1 off the dummy band, passed by the kit's deck
 
-An off-by-one in the list of gaps along the ring's rows put one TopVia1 of each row band 2 µm outside the ring, on no metal at all, and the kit's DRC deck passed the cell. Its enclosure rules only measure a via that lies at least partly inside its metal. Found by checking every cut of the GDS against the metals above and below it with KLayout's Region, and fixed in the script before the first commit. The cut outside also stretched the cell's bounding box by 0.86 µm a side.
+An off-by-one in the list of gaps along the ring's rows put one TopVia1 of each row band 2.2 µm beyond the ring's outer corner, on no metal at all, and left the gap next to the inner corner without one. The kit's DRC deck passed the cell, because none of its rules flags a TopVia1 with no metal around it. Found by checking every cut of the GDS against the metals above and below it with KLayout's Region, and fixed in the script before the first commit. The cut outside also stretched the cell's bounding box by 0.86 µm a side.
