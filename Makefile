@@ -33,8 +33,12 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py
 	$(KLAYOUT_RUN) -r $<
 
-layout-plot: $(LAYOUTS)
-	@for cell in $(LAYOUT_CELLS); do \
+# The core as placed, for its picture only: no wires, and no check runs on it
+build/layout/runsar_core.gds: layout/runsar_core.py $(LAYOUTS)
+	$(KLAYOUT_RUN) -r $<
+
+layout-plot: $(LAYOUTS) build/layout/runsar_core.gds
+	@for cell in $(LAYOUT_CELLS) runsar_core; do \
 		$(KLAYOUT_RUN) -rd cell=$$cell -r layout/plot_layout.py || exit 1; \
 	done
 
