@@ -476,7 +476,7 @@ def column(k, side, data):
         else:
             # the slice reads the P side's code from the crossing track, and the
             # complement only loads its own wires
-            riser(at(R_D), C1["d"], CROSSING[k])
+            riser(at(R_D), C1["d"], C4["d"])
             for y in (C1["d"], C4["d"], CROSSING[k]):
                 via2(at(R_D), y)
             crossing_x.append(at(R_D))
