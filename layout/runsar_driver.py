@@ -68,10 +68,6 @@ ENABLE_SIZES = {"ea": 6.0, "eb": 3.0, "ec": 8.0, "ed": 4.0}
 # is off the 5 nm grid. It is drawn at 0.16 um.
 OFF_GRID = {0.1575: 0.16}
 
-# data input of the N bit-6 slice, as XN6 has it in the netlist
-N_BIT6_INPUT = "dacb6"
-
-
 def slice_devices(k):
     size = dict(nfp=1, nfn=1, lup=0.13, ldn=0.13)
     size.update(SLICE_SIZES[k])
@@ -490,6 +486,10 @@ def column(k, side, data):
 
 crossings = {k: [] for k in range(1, 9)}
 enable_gates = []
+
+# data input of the N bit-6 slice, as XN6 has it in the netlist
+N_BIT6_INPUT = "dacb6"
+
 for side in (-1, 1):
     for k in range(SLICES):
         data = f"dac{k - 1}p" if side < 0 else f"dacb{k - 1}"
