@@ -122,3 +122,11 @@ Seen in the CI run on a fresh clone of commit 3226bb2: the planted fault that wi
 ## Time step too small at ss, −40 °C with trtol at 7
 
 ngspice lowers the time-step tolerance trtol from its default of 7 to 1 in any deck with XSPICE devices, here d_cosim and its bridges, and the whole-core decks ran that way until now. Setting it back to 7 (`set xtrtol=7`) cut the time points of the first 1.6 µs of the convert deck at typical from 12205 to 7584 and its CPU time from 168 s to 122 s, with every comparator decision the same and the settled top-plate difference before each decision within 1.3 µV. `signoff sim signoff/runsar.toml convert` with it at the four corners gave the same eight codes at typical, ss_1p08V_85C and ff_1p32V_85C, the other figures within 1.4 % (the top plates' and boosted nodes' peaks, read between time points, up to 15 mV apart), and at ss_1p08V_m40C stopped with 'timestep too small' at 4.646 µs, a time step of 6.25e-22 s. Cause: the coarser steps of the looser tolerance, on a deck that converges with the tighter one; ngspice recorded no node. Fix: trtol 3 (`set xtrtol=3`). The same ss_1p08V_m40C deck then ran through in 679 s of CPU with 35200 time points, against 922 s and 47575 with trtol 1 and 775 s with 2, with the same eight codes, top_excess_v 0.1107 V against 0.1107 V, and the other figures within 0.5 %. The runs were direct ngspice runs of the generated deck, each on its own core.
+
+## Driver PMOS off the 5 nm grid
+
+Seen in `signoff run signoff/driver.toml` on commit 359ddc5: LVS reports XP3/XMpb and XN3/XMpb as 0.1575 µm in the schematic and 0.16 µm in the layout. The NAND's EN-gated PMOS is wp/8, which for bit 3 (wp = 1.26 µm) is off the kit's 5 nm grid, and LVS allows 1 %. The PCell snaps it to 0.155 µm and then draws no contacts, so the layout draws 0.16 µm. Nothing drawn on the grid can be within 1 % of 0.1575 µm. Proposed fix, not made because the netlist's sizes are not changed to suit the drawing: a floor of 0.16 µm on that device (`w={max(wp/8, 0.16u)}`), which moves bit 3 and the 0.15 µm devices of bits 2 to 0 and the dummies, all of them the "no hurry" release of pg at DRIVE's fall. On a copy with that line and the same floor in layout/runsar_driver.py, `signoff run -j 2 signoff/driver.toml` gave SIGNOFF PASS with the same settling figures as the drawn cell to 0.001 ns.
+
+## Drawn straps that missed narrow PCells
+
+Seen in the first `signoff run signoff/driver.toml --only drc,lvs` of the drawn drivers: the layout had 296 nets against the schematic's 128, with the outputs of bits 2 to 0 and the dummies missing their NMOS, and DRC gave 182 M1.d and M1.b errors. Below 0.3 µm the kit's PCell draws its diffusion as two 0.3 µm contact pads, and its Metal1 stops 0.025 µm short of the pads' edge. The script started each strap at the active edge, so the straps of the narrow devices touched nothing and left a sliver beside the PCell's Metal1. Fix: every strap starts 0.1 µm inside the active area. The PCell also leaves out the contacts of a width under 0.3 µm that is off the 10 nm grid (0.255 and 0.235 µm here), so the script adds them on its pads.
