@@ -15,7 +15,7 @@
 .subckt runsar_driver_slice D EN ENB OUT VREF VDDA VSS
 + wp=0.45u wn=0.15u lup=0.13u ldn=0.13u nfp=1 nfn=1
 XMpa pg D VDDA VDDA sg13_lv_pmos w={max(wp/4, 0.15u)} l=0.13u      ; NAND: on only when D and EN; a cleared bit lets go of VREF fast
-XMpb pg EN VDDA VDDA sg13_lv_pmos w={max(wp/8, 0.15u)} l=0.13u     ; releases pg at DRIVE's fall only, no hurry
+XMpb pg EN VDDA VDDA sg13_lv_pmos w={max(wp/8, 0.16u)} l=0.13u     ; releases pg at DRIVE's fall only; 0.16 um floor, since bit 3's 0.1575 um is off the drawing grid
 XMna pg D na VSS sg13_lv_nmos w={max(wp/4, 0.15u)} l=0.13u         ; a quarter of the output PMOS, so pg falls in about 40 ps
 XMnb na EN VSS VSS sg13_lv_nmos w={max(wp/4, 0.15u)} l=0.13u
 XMqa nb D VREF VREF sg13_lv_pmos w={max(1.5*wn, 0.15u)} l=0.13u    ; NOR: on only when not D and EN

@@ -64,9 +64,6 @@ BUFFER_SIZES = {
 }
 ENABLE_SIZES = {"ea": 6.0, "eb": 3.0, "ec": 8.0, "ed": 4.0}
 
-# The NAND's EN-gated PMOS of bit 3 is wp/8 = 0.1575 um in the netlist, which
-# is off the 5 nm grid. It is drawn at 0.16 um.
-OFF_GRID = {0.1575: 0.16}
 
 def slice_devices(k):
     size = dict(nfp=1, nfn=1, lup=0.13, ldn=0.13)
@@ -74,7 +71,7 @@ def slice_devices(k):
     wp, wn = size["wp"], size["wn"]
     return {
         "pa": ("pmos", max(wp / 4, 0.15), 0.13, 1),
-        "pb": ("pmos", max(wp / 8, 0.15), 0.13, 1),
+        "pb": ("pmos", max(wp / 8, 0.16), 0.13, 1),
         "na": ("nmos", max(wp / 4, 0.15), 0.13, 1),
         "nb": ("nmos", max(wp / 4, 0.15), 0.13, 1),
         "qa": ("pmos", max(1.5 * wn, 0.15), 0.13, 1),
@@ -156,7 +153,6 @@ class Device:
     """A PCell whose active area is centred at x, hanging from y (down) or standing on it (up)."""
 
     def __init__(self, kind, width, length, fingers, x, y, down):
-        width = OFF_GRID.get(round(width, 4), width)
         cell = pcell(kind, w=f"{width:.4f}u", l=f"{length:.2f}u", ng=str(fingers))
         actives = shapes_of(cell, ACTIV)
         left = min(a[0] for a in actives)

@@ -43,7 +43,7 @@ The P and N slices of one bit are mirror images about x = 0, so their output, pg
 
 Two wires were moved to keep each output off its own gates. The output devices' gates are tapped 0.7 µm beside the output's riser, and the pg and ng risers run 2 µm away from it. With the taps under the riser and the risers 0.6 µm off, the bit-0 plate coupled 3.4 fF into its own gates, against 0.8 fF now.
 
-Note two devices that the kit's PCell does not draw as written. The NOR NMOS of bit 4 (0.255 µm) and the output NMOS of bit 2 (0.235 µm) are narrower than 0.3 µm and off the 10 nm grid, where the PCell leaves out its contacts. The script adds them on the PCell's contact pads. The NAND's EN-gated PMOS of bit 3 is wp/8 = 0.1575 µm in the netlist, which is off the 5 nm manufacturing grid, so it is drawn at 0.16 µm and LVS reports it 1.6 % wide on both sides (Design failures, section "Driver PMOS off the 5 nm grid").
+Note two devices that the kit's PCell does not draw as written. The NOR NMOS of bit 4 (0.255 µm) and the output NMOS of bit 2 (0.235 µm) are narrower than 0.3 µm and off the 10 nm grid, where the PCell leaves out its contacts. The script adds them on the PCell's contact pads. The NAND's EN-gated PMOS was wp/8 = 0.1575 µm for bit 3, off the 5 nm manufacturing grid, so the netlist now gives that device a floor of 0.16 µm in place of 0.15 µm, and the drawing follows it (Design failures, section "Driver PMOS off the 5 nm grid").
 
 Each well is tied by its own strip. The VREF and VDDA wells are 11.4 µm apart, well beyond the kit's 1.8 µm between wells on different nets. Every NMOS lies within 7 µm of a ptap1 strip, and layout/kit_rules.py counts 0 for LU.b and the wide-metal spacing rules.
 
@@ -61,4 +61,4 @@ The row driver_settle holds the worst plate under 10 ns. The code changes at a r
 | slowest over fastest 10-90 % time, extracted | 1.59 | 1.66 | 1.62 | 1.55 |
 | worst plate settling to 1 mV, schematic (ns) | 0.86 | 1.14 | 1.19 | 0.70 |
 
-The extracted figures are from `signoff run -j 2 signoff/driver.toml` on commit 359ddc5, which fails LVS on the bit-3 PMOS above and passes DRC, extraction and the row. The schematic figures are from `signoff sim signoff/driver.toml driver_settle --schematic` on the same commit. On the schematic the MSB is the slowest plate. Once drawn, the slowest are the pull-downs of bits 2 to 0 (1.6 to 1.8 ns at typical), because each small slice's ng carries about 6.6 fF of wire behind the NOR's two 0.27 µm PMOS in series. A run of the bench takes 13 to 17 s of ngspice analysis time per corner.
+The extracted figures are from `signoff run -j 2 signoff/driver.toml` on commit 359ddc5, which failed LVS on the bit-3 PMOS above and passed DRC, extraction and the row. With the 0.16 µm floor the same run ends SIGNOFF PASS with the same settling figures to 0.001 ns. The schematic figures are from `signoff sim signoff/driver.toml driver_settle --schematic` on the same commit. On the schematic the MSB is the slowest plate. Once drawn, the slowest are the pull-downs of bits 2 to 0 (1.6 to 1.8 ns at typical), because each small slice's ng carries about 6.6 fF of wire behind the NOR's two 0.27 µm PMOS in series. A run of the bench takes 13 to 17 s of ngspice analysis time per corner.
