@@ -138,3 +138,11 @@ Seen in the same bench after the shield grid: bit 5 weighed 31.92 units, 14 of i
 ## TopVia1 off the dummy band, passed by the kit's deck
 
 An off-by-one in the list of gaps along the ring's rows put one TopVia1 of each row band 2.2 µm beyond the ring's outer corner, on no metal at all, and left the gap next to the inner corner without one. The kit's DRC deck passed the cell, because none of its rules flags a TopVia1 with no metal around it. Found by checking every cut of the GDS against the metals above and below it with KLayout's Region, and fixed in the script before the first commit. The cut outside also stretched the cell's bounding box by 0.86 µm a side.
+
+## Driver PMOS off the 5 nm grid
+
+Seen in `signoff run signoff/driver.toml` on commit 359ddc5: LVS reports XP3/XMpb and XN3/XMpb as 0.1575 µm in the schematic and 0.16 µm in the layout. The NAND's EN-gated PMOS is wp/8, which for bit 3 (wp = 1.26 µm) is off the kit's 5 nm grid, and LVS allows 1 %. The PCell snaps it to 0.155 µm and then draws no contacts, so the layout draws 0.16 µm. Nothing drawn on the grid can be within 1 % of 0.1575 µm. Fix: a floor of 0.16 µm on that device in the netlist and the script (`w={max(wp/8, 0.16u)}`), which moves bit 3 and the 0.15 µm devices of bits 2 to 0 and the dummies, all of them the "no hurry" release of pg at DRIVE's fall. `signoff run -j 2 signoff/driver.toml` then gave SIGNOFF PASS with the same settling figures to 0.001 ns.
+
+## Drawn straps that missed narrow PCells
+
+Seen in the first `signoff run signoff/driver.toml --only drc,lvs` of the drawn drivers: the layout had 296 nets against the schematic's 128, with the outputs of bits 2 to 0 and the dummies missing their NMOS, and DRC gave 182 M1.d and M1.b errors. Below 0.3 µm the kit's PCell draws its diffusion as two 0.3 µm contact pads, and its Metal1 stops 0.025 µm short of the pads' edge. The script started each strap at the active edge, so the straps of the narrow devices touched nothing and left a sliver beside the PCell's Metal1. Fix: every strap starts 0.1 µm inside the active area. The PCell also leaves out the contacts of a width under 0.3 µm that is off the 10 nm grid (0.255 and 0.235 µm here), so the script adds them on its pads.
