@@ -25,7 +25,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz
 .PHONY: layout layout-plot
-LAYOUT_CELLS = runsar_comparator
+LAYOUT_CELLS = runsar_comparator runsar_sampler runsar_bootstrap
 LAYOUTS = $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
