@@ -71,6 +71,13 @@ XCn1 topn botn1 cap_cmim w=2.121u l=2.121u
 XCn0 topn botn0 cap_cmim w=1.500u l=1.500u
 XCnd topn botnd cap_cmim w=1.500u l=1.500u
 
+* Plates where tracking left them
+* Every plate floats while held, so the operating point would have no
+* solution for them at the slow, cold corner.
+.ic v(topp)={vcm} v(topn)={vcm}
+.ic v(botp7)=0 v(botp6)=0 v(botp5)=0 v(botp4)=0 v(botp3)=0 v(botp2)=0 v(botp1)=0 v(botp0)=0 v(botpd)=0
+.ic v(botn7)=1 v(botn6)=1 v(botn5)=1 v(botn4)=1 v(botn3)=1 v(botn2)=1 v(botn1)=1 v(botn0)=1 v(botnd)=1
+
 * Delay behind the source
 * Each plate's crossing of five input levels, P on the rising ramp and N on
 * the falling one
