@@ -122,3 +122,19 @@ Seen in the CI run on a fresh clone of commit 3226bb2: the planted fault that wi
 ## Time step too small at ss, −40 °C with trtol at 7
 
 ngspice lowers the time-step tolerance trtol from its default of 7 to 1 in any deck with XSPICE devices, here d_cosim and its bridges, and the whole-core decks ran that way until now. Setting it back to 7 (`set xtrtol=7`) cut the time points of the first 1.6 µs of the convert deck at typical from 12205 to 7584 and its CPU time from 168 s to 122 s, with every comparator decision the same and the settled top-plate difference before each decision within 1.3 µV. `signoff sim signoff/runsar.toml convert` with it at the four corners gave the same eight codes at typical, ss_1p08V_85C and ff_1p32V_85C, the other figures within 1.4 % (the top plates' and boosted nodes' peaks, read between time points, up to 15 mV apart), and at ss_1p08V_m40C stopped with 'timestep too small' at 4.646 µs, a time step of 6.25e-22 s. Cause: the coarser steps of the looser tolerance, on a deck that converges with the tighter one; ngspice recorded no node. Fix: trtol 3 (`set xtrtol=3`). The same ss_1p08V_m40C deck then ran through in 679 s of CPU with 35200 time points, against 922 s and 47575 with trtol 1 and 775 s with 2, with the same eight codes, top_excess_v 0.1107 V against 0.1107 V, and the other figures within 0.5 %. The runs were direct ngspice runs of the generated deck, each on its own core.
+
+## Bootstrap boost shared with its own wiring
+
+Seen in `signoff sim signoff/sampler.toml sampler_tau --corner ss_1p08V_m40C` on the first drawing of the bootstrap, which was not committed: Δτ was 1.20 ns against the 1 ns bound and the least gate drive 0.82 V, where the schematics gave 0.47 ns and 1.01 V. Direct ngspice runs of the generated deck with one block extracted at a time put most of it in the bootstrap (0.92 ns and 0.87 V with the sampler as a schematic), and the same extracted bootstrap with its wiring capacitors deleted gave 1.02 V again, so the devices' drawn diffusions were not the cause. Every track ran across the full 12 µm of the cell, so GATE carried 15.0 fF and top 11.0 fF. The worst part was the 5.7 fF between GATE and pg and 3.3 fF between top and pg, because pg sits at VDDA while the capacitor charges and falls to bot when the boost starts, which pulls GATE down with it. Fix: every track only as long as its connections, top and GATE side by side, pg at the far end of the channel next to VSS, and the top plate's via stack moved beside the PMOS. GATE then carries 4.7 fF and top 7.5 fF, and the bench gives 0.685 ns and 0.917 V at that corner.
+
+## Narrow PCell transistors left open by their straps
+
+Seen in `signoff run signoff/sampler.toml --only lvs` on the first drawing of the bootstrap: 15 nets in the layout against 11, with the two 0.15 µm × 0.5 µm devices unconnected. For widths under 0.3 µm the kit's PCell draws a dog-bone diffusion and starts its Metal1 strips 0.02 µm inside it, so a strap drawn from the diffusion's edge does not touch the strip. Fix: straps start at the middle of the diffusion. The PCell also holds each Metal1 strip twice, so the scripts read the strips' positions from the merged Metal1.
+
+## Measures repeated after a control-block transient
+
+A bench with `.meas` lines and its `tran` inside `.control`, run in ngspice's batch mode, ran the transient and its measures twice, the second time with "insertnumber: fails" on each `param` measure, and signoff read the failed copies. Fix: the sampler bench runs `.tran` outside the control block, which then holds only `set num_threads=1` and the saves. ngspice runs the control block first, so the setting still applies.
+
+## Floating plates without an operating point
+
+Seen in the sampler bench at ss_1p08V_m40C: dynamic and true gmin stepping and source stepping all failed and ngspice fell back to a transient operating point, because every plate floats while the bench starts in the hold state. Fix: `.ic` puts each bottom plate at its side's first input and the top plates at VCM, where the last tracking phase would leave them. The operating point then converges by gmin stepping at every corner, and Δτ at that corner moves from 0.685 to 0.696 ns.

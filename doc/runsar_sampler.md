@@ -1,0 +1,59 @@
+# Sampler
+
+runsar_sampler (circuits/runsar_sampler.sp) connects each bottom plate of the array to its side's input through a CMOS transmission gate while the converter tracks, and holds both top plates at VCM through one NMOS each. The PMOS halves of the bottom-plate gates take TRACKB from the timing block. The NMOS halves of each side share one gate, GBP or GBN, driven by that side's bootstrap (doc/runsar_bootstrap.md), and the top switches share GT from a third bootstrap on VCM. Two stacked long NMOS a side clamp the top plates to VSS in power-down.
+
+## Layout
+
+The row is drawn by layout/runsar_sampler.py, which places the kit's sg13_lv_nmos, sg13_lv_pmos, ptap1 and ntap1 PCells one at a time and draws its own wires on Metal1 to Metal3. `make layout` writes build/layout/runsar_sampler.gds, 143.29 µm × 12.60 µm (1805 µm²). The origin is the middle of the top edge, which faces the array.
+
+![runsar_sampler](runsar_sampler_layout.png)
+
+Every bottom plate crosses the cell on a vertical Metal3 strap, 0.3 µm wide, from the top edge to the bottom edge at the interface's x: plate k (k = 0 for the dummy, 1 for bit 0, up to 8 for bit 7) at x = −(4 + 8k) µm on the P side and +(4 + 8k) µm on the N side. Each plate's gate is placed in the column of its strap. Its NMOS hangs from the upper row and its PMOS stands in the lower row, and both have their plate-side strip right under the strap, so one Via1 and Via2 stack per device joins them to it. The input-side strips of both devices meet on the input track between the rows.
+
+From the top down the row holds a ptap band (VSS), the boosted-gate track (GBP on the P half, GBN on the N half, GT between the top switches), the NMOS row, the input track (VINP on the P half, VINN on the N half), the PMOS row in an n-well, the TRACKB track along the whole row, and an ntap band (VDDA) that ties the wells. Every track is Metal2, so it passes under the straps. The top switches sit at the axis with their plate strips under the TOPP and TOPN risers at x = ∓1.5 µm, and the two clamps of each side are stacked below its switch. VCM and PDA cross the axis between them, and a Metal1 spine at x = 0 takes the lower clamps to the ptap band. The well stops 3.5 µm from the axis, so these NMOS stay outside it.
+
+The N half is the P half mirrored about x = 0, devices included (the P-side PCells are placed with a mirror), so each bit's two gates and the two top switches see the same wiring. After extraction each pair of plates carries the same capacitance to four digits (BOTP7 and BOTN7 2.181 fF, GBP and GBN 8.374 fF, TOPP and TOPN 0.825 fF). Every port is labelled in the top cell, the straps and TOPP/TOPN on Metal3 at the top edge. The netlist needs no dummy, and LVS matches the 42 devices.
+
+| Port | Layer | Where |
+|---|---|---|
+| BOTP7 to BOTP0, BOTPD | Metal3 | straps at x = −68 to −4 µm, from y = 0 to −12.6 µm |
+| BOTN7 to BOTN0, BOTND | Metal3 | straps at x = +68 to +4 µm, from y = 0 to −12.6 µm |
+| TOPP, TOPN | Metal3 | risers at x = −1.5 and +1.5 µm from the top edge |
+| VINP, VINN | Metal2 | input track at y = −3.75 µm, to the row's left and right ends |
+| GBP, GBN | Metal2 | gate track at y = −1.85 µm, to the row's left and right ends |
+| GT | Metal2 | gate track at y = −1.85 µm, between the top switches |
+| VCM | Metal2 | y = −4.75 µm, between the top switches |
+| PDA | Metal1 | y = −7.25 µm, between the clamps |
+| TRACKB | Metal2 | y = −10.65 µm, the whole row |
+| VSS | Metal1 | ptap band, y = −1.3 to −0.3 µm |
+| VDDA | Metal1 | ntap band, y = −12.1 to −11.1 µm |
+
+The bootstraps are separate cells (runsar_bootstrap), placed in the row by the core. GBP and GBN end at the row's outer ends, where XBSP and XBSN can meet them. Every femtofarad of wire between a bootstrap and its track costs gate drive (see Results), so they should sit as close as the placement allows.
+
+signoff/sampler.toml signs off this cell and runsar_bootstrap together: the kit's DRC deck, LVS against both netlists, and the sampler_tau bench on the extracted netlists at the four sign-off corners. layout/kit_rules.py finds no LU.b or wide-metal spacing violation in either GDS (`make kit-rules`).
+
+## Bench
+
+benches/sampler_tau.sp drives the extracted sampler and all three bootstraps from 1 kΩ input sources, with VDDA and VCM through 1 Ω. Each bottom plate is loaded with one cap_cmim of its bit's whole area (128 units of 1.5 µm × 1.5 µm for bit 7) to its top plate, as in the array. The phases come from 50 Ω sources with 1 ns edges, one nanosecond apart, in the order that the timing block gives them: TOP and TOPB, then TOPLIFTB, then TRACKB with BOOST and BOOSTB, then LIFTB. Once the boost has settled, VINP ramps from 0 to 1 V at 5 mV/ns while VINN falls from 1 V to 0. Each plate's delay is the time by which it crosses 0.05, 0.25, 0.5, 0.75 and 0.95 V after its source, and delta_tau_ns is the largest spread of one plate's delay over those five levels. gate_drive_v is the least GATE − VIN of XBSP and XBSN over the ramp. The drivers' drains and the array's own wiring are not in the bench, and nor is any wire between the bootstraps and the row.
+
+## Results
+
+The figures are from `signoff run signoff/sampler.toml` on the tree of commit e44f282 (SIGNOFF PASS), on the extracted netlists. The schematic column is `signoff sim signoff/sampler.toml sampler_tau --schematic -j 2` on the same tree.
+
+| Figure | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C | Limit |
+|---|---|---|---|---|---|
+| Δτ, extracted (ns) | 0.313 | 0.696 | 0.600 | 0.238 | at most 1.0 |
+| Δτ, schematic (ns) | 0.248 | 0.479 | 0.455 | 0.212 | |
+| least gate drive, extracted (V) | 1.007 | 0.914 | 0.915 | 1.090 | at least 0.85 |
+| least gate drive, schematic (V) | 1.112 | 1.007 | 1.009 | 1.187 | |
+
+The spread is set by the gate drive, and the drawing takes about 0.1 V of it: 8.4 fF of wiring on each of GBP and GBN in the row (5.7 fF of it to VSS along the 68 µm track) and the bootstrap's own wiring. Direct ngspice runs of the generated ss_1p08V_m40C deck with capacitance added on GBP and GBN, on the same tree, show how quickly the spread grows:
+
+| Added on GBP and GBN | 0 | 5 fF | 10 fF | 15 fF | 20 fF |
+|---|---|---|---|---|---|
+| least gate drive (V) | 0.914 | 0.877 | 0.842 | 0.808 | 0.776 |
+| Δτ (ns) | 0.696 | 0.808 | 0.943 | 1.109 | 1.302 |
+
+So the 1 ns bound is reached at about 0.83 V of drive, or some 12 fF of extra wire a side. The largest spreads are on bits 5 and 6 of the N side, whose input falls through the ramp (0.696 and 0.682 ns, against 0.604 and 0.595 ns on the P side). The gate tracks were also tried on Metal4, with each gate contact moved out past its strap. That gave 7.8 fF in place of 8.4 fF and Δτ 0.671 ns against 0.685 ns at ss_1p08V_m40C (on the bench before its plates had initial conditions), so the simpler Metal2 track was kept.
+
+Each sign-off run of the bench takes about 1.0 s of analysis (1.6 s elapsed) in ngspice. In the same run report.json gives drc 7.9 s, lvs 0.9 s, pex 0.8 s, spec 2.6 s for the four corners, and faults 8.0 s.
