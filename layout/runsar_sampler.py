@@ -162,9 +162,10 @@ for side, inputs, gates in ((-1, "VINP", "GBP"), (1, "VINN", "GBN")):
         stack(strap_x, p.middle)
         box(M3, strap_x - STRAP, BOTTOM, strap_x + STRAP, 0.0)
         label(M3, "BOT" + ("P" if side < 0 else "N") + name, strap_x, -0.15)
-    outermost = side * (4 + 8 * (len(PLATES) - 1))
-    track(gate_y, side * 4.255, side * EDGE)
-    track(input_y, side * 4.51, side * EDGE)
+        if k == 0:
+            gate_end, input_end = n.gate_x, n.outer
+    track(gate_y, gate_end, side * EDGE)
+    track(input_y, input_end, side * EDGE)
     label(M2, gates, side * EDGE, gate_y)
     label(M2, inputs, side * EDGE, input_y)
 
