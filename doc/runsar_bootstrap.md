@@ -28,13 +28,13 @@ The cell is 1.7 µm taller than the sampler row, because the top plate's island 
 
 ## Row and planted fault
 
-The bootstrap's row, bootstrap_gate_drive, is the least GATE − VIN of XBSP and XBSN over the input ramp of the sampler_tau bench (doc/runsar_sampler.md), at least 0.85 V at every corner. The NMOS halves of the sampler were sized for about 0.95 V, and at ss, 1.08 V, −40 °C the sampler's spread reaches its 1 ns bound at about 0.83 V. From `signoff run signoff/sampler.toml` on the tree of commit e44f282 the row gives 1.007 V at tt_1p20V_27C, 0.914 V at ss_1p08V_m40C, 0.915 V at ss_1p08V_85C and 1.090 V at ff_1p32V_85C. The gate drive is lowest at the top of the input range, because every parasitic capacitance from GATE or top to a fixed node takes a share of the lift as well as of the charge.
+The bootstrap's row, bootstrap_gate_drive, is the least GATE − VIN of XBSP and XBSN over the input ramp of the sampler_tau bench (doc/runsar_sampler.md), at least 0.85 V at every corner. The NMOS halves of the sampler were sized for about 0.95 V, and at ss, 1.08 V, −40 °C the sampler's spread reaches its 1 ns bound at about 0.83 V. From `signoff run signoff/sampler.toml` on the tree of commit b49a3eb the row gives 1.007 V at tt_1p20V_27C, 0.914 V at ss_1p08V_m40C, 0.915 V at ss_1p08V_85C and 1.090 V at ff_1p32V_85C. The gate drive is lowest at the top of the input range, because every parasitic capacitance from GATE or top to a fixed node takes a share of the lift as well as of the charge.
 
-The planted fault tests/faults/bootstrap_capacitor_on_vss.patch puts C_B's lower plate on VSS in the netlist and lands the Metal5 plate's via stack on the VSS track in the layout, so the two views still match. On a copy of commit e44f282 with the patch applied, `make layout` built, `signoff run signoff/sampler.toml --only lvs` and `--only drc` passed, and `signoff sim signoff/sampler.toml sampler_tau -j 2` gave:
+The planted fault tests/faults/bootstrap_capacitor_on_vss.patch puts C_B's lower plate on VSS in the netlist and lands the Metal5 plate's via stack on the VSS track in the layout, so the two views still match. On a copy of commit b49a3eb with the patch applied, `make layout` built, `signoff run signoff/sampler.toml --only drc,lvs` passed, and `signoff sim signoff/sampler.toml sampler_tau -j 2` gave:
 
 | Figure | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C |
 |---|---|---|---|---|
-| least gate drive, with the fault (V) | 0.096 | −0.005 | −0.006 | 0.195 |
-| Δτ, with the fault (ns) | 3.95 | 30.68 | 9.51 | 0.64 |
+| least gate drive, with the fault (V) | 0.096 | −0.004 | −0.006 | 0.195 |
+| Δτ, with the fault (ns) | 3.95 | 30.67 | 9.51 | 0.64 |
 
-The row fails at every corner, and signoff/sampler.toml holds the patch as its [[fault]] on bootstrap_gate_drive. The whole-core configuration aims the same patch at the model's SNDR.
+The row fails at every corner, while Δτ stays within its bound at ff_1p32V_85C, so signoff/sampler.toml holds the patch as its [[fault]] on bootstrap_gate_drive. The whole-core configuration aims the same patch at the model's SNDR.

@@ -38,11 +38,11 @@ benches/sampler_tau.sp drives the extracted sampler and all three bootstraps fro
 
 ## Results
 
-The figures are from `signoff run signoff/sampler.toml` on the tree of commit e44f282 (SIGNOFF PASS), on the extracted netlists. The schematic column is `signoff sim signoff/sampler.toml sampler_tau --schematic -j 2` on the same tree.
+The figures are from `signoff run signoff/sampler.toml` on the tree of commit b49a3eb (SIGNOFF PASS), on the extracted netlists. The schematic rows are from `signoff sim signoff/sampler.toml sampler_tau --schematic -j 2` on the same tree.
 
 | Figure | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C | Limit |
 |---|---|---|---|---|---|
-| Δτ, extracted (ns) | 0.313 | 0.696 | 0.600 | 0.238 | at most 1.0 |
+| Δτ, extracted (ns) | 0.313 | 0.695 | 0.600 | 0.238 | at most 1.0 |
 | Δτ, schematic (ns) | 0.248 | 0.479 | 0.455 | 0.212 | |
 | least gate drive, extracted (V) | 1.007 | 0.914 | 0.915 | 1.090 | at least 0.85 |
 | least gate drive, schematic (V) | 1.112 | 1.007 | 1.009 | 1.187 | |
@@ -52,8 +52,8 @@ The spread is set by the gate drive, and the drawing takes about 0.1 V of it: 8.
 | Added on GBP and GBN | 0 | 5 fF | 10 fF | 15 fF | 20 fF |
 |---|---|---|---|---|---|
 | least gate drive (V) | 0.914 | 0.877 | 0.842 | 0.808 | 0.776 |
-| Δτ (ns) | 0.696 | 0.808 | 0.943 | 1.109 | 1.302 |
+| Δτ (ns) | 0.695 | 0.808 | 0.943 | 1.108 | 1.302 |
 
-So the 1 ns bound is reached at about 0.83 V of drive, or some 12 fF of extra wire a side. The largest spreads are on bits 5 and 6 of the N side, whose input falls through the ramp (0.696 and 0.682 ns, against 0.604 and 0.595 ns on the P side). The gate tracks were also tried on Metal4, with each gate contact moved out past its strap. That gave 7.8 fF in place of 8.4 fF and Δτ 0.671 ns against 0.685 ns at ss_1p08V_m40C (on the bench before its plates had initial conditions), so the simpler Metal2 track was kept.
+So the 1 ns bound is reached at about 0.83 V of drive, or some 12 fF of extra wire a side. The largest spreads are on bits 5 and 6 of the N side, whose input falls through the ramp (0.695 and 0.681 ns, against 0.604 and 0.595 ns on the P side). The gate tracks were also tried on Metal4, with each gate contact moved out past its strap. That gave 7.8 fF in place of 8.4 fF and Δτ 0.671 ns against 0.685 ns at ss_1p08V_m40C (on the bench before its plates had initial conditions), so the simpler Metal2 track was kept.
 
-Each sign-off run of the bench takes about 1.0 s of analysis (1.6 s elapsed) in ngspice. In the same run report.json gives drc 7.9 s, lvs 0.9 s, pex 0.8 s, spec 2.6 s for the four corners, and faults 8.0 s.
+Each sign-off run of the bench takes 1.3 to 2.2 s of analysis (2.5 to 3.2 s elapsed) in ngspice, on a machine shared with other runs. In the same sign-off run report.json gives drc 10.1 s, lvs 1.1 s, pex 1.1 s, spec 4.5 s for the four corners, and faults 8.3 s.
