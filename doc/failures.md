@@ -146,3 +146,19 @@ Seen in `signoff run signoff/driver.toml` on commit 359ddc5: LVS reports XP3/XMp
 ## Drawn straps that missed narrow PCells
 
 Seen in the first `signoff run signoff/driver.toml --only drc,lvs` of the drawn drivers: the layout had 296 nets against the schematic's 128, with the outputs of bits 2 to 0 and the dummies missing their NMOS, and DRC gave 182 M1.d and M1.b errors. Below 0.3 µm the kit's PCell draws its diffusion as two 0.3 µm contact pads, and its Metal1 stops 0.025 µm short of the pads' edge. The script started each strap at the active edge, so the straps of the narrow devices touched nothing and left a sliver beside the PCell's Metal1. Fix: every strap starts 0.1 µm inside the active area. The PCell also leaves out the contacts of a width under 0.3 µm that is off the 10 nm grid (0.255 and 0.235 µm here), so the script adds them on its pads.
+
+## Bootstrap boost shared with its own wiring
+
+Seen in `signoff sim signoff/sampler.toml sampler_tau --corner ss_1p08V_m40C` on the first drawing of the bootstrap, which was not committed: Δτ was 1.20 ns against the 1 ns bound and the least gate drive 0.82 V, where the schematics gave 0.47 ns and 1.01 V. Direct ngspice runs of the generated deck with one block extracted at a time put most of it in the bootstrap (0.92 ns and 0.87 V with the sampler as a schematic), and the same extracted bootstrap with its wiring capacitors deleted gave 1.02 V again, so the devices' drawn diffusions were not the cause. Every track ran across the full 12 µm of the cell, so GATE carried 15.0 fF and top 11.0 fF. The worst part was the 5.7 fF between GATE and pg and 3.3 fF between top and pg, because pg sits at VDDA while the capacitor charges and falls to bot when the boost starts, which pulls GATE down with it. Fix: every track only as long as its connections, top and GATE side by side, pg at the far end of the channel next to VSS, and the top plate's via stack moved beside the PMOS. GATE then carries 4.7 fF and top 7.5 fF, and the bench gives 0.685 ns and 0.917 V at that corner.
+
+## Narrow PCell transistors left open by their straps
+
+Seen in `signoff run signoff/sampler.toml --only lvs` on the first drawing of the bootstrap: 15 nets in the layout against 11, with the two 0.15 µm × 0.5 µm devices unconnected. For widths under 0.3 µm the kit's PCell draws a dog-bone diffusion and starts its Metal1 strips 0.02 µm inside it, so a strap drawn from the diffusion's edge does not touch the strip. Fix: straps start at the middle of the diffusion. The PCell also holds each Metal1 strip twice, so the scripts read the strips' positions from the merged Metal1.
+
+## Measures repeated after a control-block transient
+
+A bench with `.meas` lines and its `tran` inside `.control`, run in ngspice's batch mode, ran the transient and its measures twice, the second time with "insertnumber: fails" on each `param` measure, and signoff read the failed copies. Fix: the sampler bench runs `.tran` outside the control block, which then holds only `set num_threads=1` and the saves. ngspice runs the control block first, so the setting still applies.
+
+## Floating plates without an operating point
+
+Seen in the sampler bench at ss_1p08V_m40C: dynamic and true gmin stepping and source stepping all failed and ngspice fell back to a transient operating point, because every plate floats while the bench starts in the hold state. Fix: `.ic` puts each bottom plate at its side's first input and the top plates at VCM, where the last tracking phase would leave them. The operating point then converges by gmin stepping at every corner, and Δτ at that corner moves from 0.685 to 0.696 ns.
