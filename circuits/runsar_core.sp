@@ -1,4 +1,4 @@
-* runsar_core: the analog core, leaves joined with estimated wire loads
+* runsar_core: the analog core, drawn leaves joined with estimated wires between them
 
 .subckt runsar_core VINP VINN VCM VREF CLK PD SAMPLE FIRE
 + DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 CMP VDDA VSS
@@ -34,41 +34,26 @@ XDRV DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 drive
 * lies above the DAC level and the trial bit is kept.
 XCMP topn topp latch pdb CMP VDDA VSS runsar_comparator
 
-* Wire loads
-* Top plates run from the array's centre to the comparator, bottom plates
-* across their group's span of the array.
-XWtp topp VSS cparasitic c=15f
-XWtn topn VSS cparasitic c=15f
-XWbp7 botp7 VSS cparasitic c=20f
-XWbn7 botn7 VSS cparasitic c=20f
-XWbp6 botp6 VSS cparasitic c=12f
-XWbn6 botn6 VSS cparasitic c=12f
-XWbp5 botp5 VSS cparasitic c=8f
-XWbn5 botn5 VSS cparasitic c=8f
-XWbp4 botp4 VSS cparasitic c=5f
-XWbn4 botn4 VSS cparasitic c=5f
-XWbp3 botp3 VSS cparasitic c=4f
-XWbn3 botn3 VSS cparasitic c=4f
-XWbp2 botp2 VSS cparasitic c=3f
-XWbn2 botn2 VSS cparasitic c=3f
-XWbp1 botp1 VSS cparasitic c=3f
-XWbn1 botn1 VSS cparasitic c=3f
-XWbp0 botp0 VSS cparasitic c=3f
-XWbn0 botn0 VSS cparasitic c=3f
-XWbpd botpd VSS cparasitic c=3f
-XWbnd botnd VSS cparasitic c=3f
-XWlatch latch VSS cparasitic c=5f
-XWtop top VSS cparasitic c=5f
-XWtopb topb VSS cparasitic c=5f
-XWtopliftb topliftb VSS cparasitic c=5f
-XWgt gt VSS cparasitic c=10f
-XWpda pda VSS cparasitic c=5f
-XWgbp gbp VSS cparasitic c=5f
-XWgbn gbn VSS cparasitic c=5f
-XWboost boost VSS cparasitic c=5f
-XWboostb boostb VSS cparasitic c=5f
-XWliftb liftb VSS cparasitic c=5f
-XWtrackb trackb VSS cparasitic c=20f
-XWdrive drive VSS cparasitic c=15f
+* Wires between the blocks
+* Every block is drawn, and its own wires are in its extracted netlist. The
+* wires between blocks are not drawn yet, so each is estimated from the core
+* as placed (layout/runsar_core.py) at 0.1 fF per um of its Manhattan length.
+* Bottom plates meet edge to edge and need none.
+XWtp topp VSS cparasitic c=5f          ; 90 um: array to comparator, and down to the top switches
+XWtn topn VSS cparasitic c=5f
+XWgt gt VSS cparasitic c=12f           ; 120 um: the top switches' bootstrap below the drivers
+XWgbp gbp VSS cparasitic c=1f          ; beside the sampler row's end
+XWgbn gbn VSS cparasitic c=1f
+XWtrackb trackb VSS cparasitic c=15f   ; 150 um: timing block to the sampler row's end
+XWdrive drive VSS cparasitic c=3f
+XWtop top VSS cparasitic c=3f
+XWtopb topb VSS cparasitic c=3f
+XWtopliftb topliftb VSS cparasitic c=3f
+XWboost boost VSS cparasitic c=21f     ; 210 um: up to the sampler row and out to both ends
+XWboostb boostb VSS cparasitic c=21f
+XWliftb liftb VSS cparasitic c=21f
+XWlatch latch VSS cparasitic c=20f     ; 200 um: past the drivers and the array to the comparator
+XWpdb pdb VSS cparasitic c=20f
+XWpda pda VSS cparasitic c=9f          ; 90 um: to the clamps on the axis
 
 .ends runsar_core

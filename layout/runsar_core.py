@@ -26,8 +26,9 @@ def place(cell, x, y):
 
 # The array, sampler and drivers share the bottom plates' pitch and axis, so
 # their straps meet edge to edge. The comparator sits above the array on the
-# axis, the bootstraps at the sampler row's ends, and the timing block at the
-# driver row's end.
+# axis, and the bottom plates' bootstraps at the sampler row's ends, beside
+# the TGs that they drive. The timing block and the top switches' bootstrap
+# sit on the axis below the drivers, where DRIVE, TRACKB and GT leave upward.
 array = place(block("runsar_cdac"), 0.0, 0.0)
 comparator_cell = block("runsar_comparator")
 place(comparator_cell, 0.0, array.top + GAP - comparator_cell.dbbox().bottom)
@@ -38,11 +39,13 @@ bootstrap = block("runsar_bootstrap")
 size = bootstrap.dbbox()
 row_top = sampler.top - size.top
 place(bootstrap, sampler.left - GAP - size.right, row_top)
-right = place(bootstrap, sampler.right + GAP - size.left, row_top)
-place(bootstrap, right.right + GAP - size.left, row_top)
+place(bootstrap, sampler.right + GAP - size.left, row_top)
 
 timing = block("runsar_timing")
-place(timing, driver.left - GAP - timing.dbbox().right, driver.bottom - timing.dbbox().bottom)
+extent = timing.dbbox()
+below = driver.bottom - GAP
+timing_box = place(timing, -extent.center().x, below - extent.top)
+place(bootstrap, timing_box.right + GAP - size.left, below - size.top)
 
 os.makedirs(os.path.join("build", "layout"), exist_ok=True)
 options = pya.SaveLayoutOptions()
