@@ -52,7 +52,7 @@ XCnd top botnd cap_cmim w=1.5u l=1.5u
 * analysis
 .control
 set num_threads=1
-save time v(code_src) v(botp7) v(botp6) v(botp5) v(botp4) v(botp3) v(botp2) v(botp1) v(botp0) v(botpd)
+save time v(code_src) v(vref) v(botp7) v(botp6) v(botp5) v(botp4) v(botp3) v(botp2) v(botp1) v(botp0) v(botpd)
 + v(botn7) v(botn6) v(botn5) v(botn4) v(botn3) v(botn2) v(botn1) v(botn0) v(botnd)
 tran 2p 24n 0 10p
 write driver_settle.raw

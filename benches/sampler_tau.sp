@@ -71,6 +71,29 @@ XCn1 topn botn1 cap_cmim w=2.121u l=2.121u
 XCn0 topn botn0 cap_cmim w=1.500u l=1.500u
 XCnd topn botnd cap_cmim w=1.500u l=1.500u
 
+* Drawn plates to VSS
+* The array's extraction at typical gives each plate this much to VSS beside
+* its MIM. Its coupling to the other plates of its side needs no load here,
+* since every plate of a side tracks the same input.
+XWpd botpd 0 cparasitic c=4.6f
+XWp0 botp0 0 cparasitic c=3.7f
+XWp1 botp1 0 cparasitic c=8.0f
+XWp2 botp2 0 cparasitic c=10.8f
+XWp3 botp3 0 cparasitic c=21.2f
+XWp4 botp4 0 cparasitic c=32.1f
+XWp5 botp5 0 cparasitic c=67.1f
+XWp6 botp6 0 cparasitic c=106.2f
+XWp7 botp7 0 cparasitic c=224.1f
+XWnd botnd 0 cparasitic c=4.6f
+XWn0 botn0 0 cparasitic c=3.7f
+XWn1 botn1 0 cparasitic c=8.0f
+XWn2 botn2 0 cparasitic c=10.8f
+XWn3 botn3 0 cparasitic c=21.2f
+XWn4 botn4 0 cparasitic c=32.1f
+XWn5 botn5 0 cparasitic c=67.1f
+XWn6 botn6 0 cparasitic c=106.2f
+XWn7 botn7 0 cparasitic c=224.1f
+
 * Plates where tracking left them
 * Every plate floats while held, so the operating point would have no
 * solution for them at the slow, cold corner.

@@ -7,7 +7,7 @@
 .subckt runsar_bootstrap VIN GATE BOOST BOOSTB LIFTB VDDA VSS
 
 * Boost capacitor
-XCb top bot cap_cmim w=11.5u l=11.5u                       ; 200 fF, ten times the 20 fF of gates, wire and wells it lifts
+XCb top bot cap_cmim w=16.5u l=16.5u                       ; 410 fF, ten times the 40 fF of gates, wire and wells it lifts once drawn
 
 * Charge while held
 XMbot bot LIFTB VSS VSS sg13_lv_nmos w=1u l=0.13u         ; holds the bottom plate within 0.07 V of VSS while the boost starts

@@ -125,7 +125,7 @@ def tie(kind, x1, y1, x2, y2):
 
 
 # boost capacitor, its plates' lower-left corner at the origin
-SIDE = 11.5
+SIDE = 16.5
 capacitor = pcell("cmim", w=f"{SIDE}u", l=f"{SIDE}u")
 top.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(0, 0)))
 

@@ -15,6 +15,14 @@ MARGIN = 0.1e-9
 PLATES = [f"bot{side}{bit}" for side in "pn" for bit in "76543210d"]
 
 
+def expected_high(plate, code_high):
+    """Whether the code puts the plate on VREF: P bits take the code, N bits its
+    complement, the P dummy sits on VSS and the N dummy on VREF."""
+    if plate.endswith("d"):
+        return plate == "botnd"
+    return code_high == plate.startswith("botp")
+
+
 def settle_time(t, v, start, stop):
     """Time from start until v stays within BAND of its level at stop, and that level."""
     window = (t >= start) & (t <= stop)
@@ -49,12 +57,16 @@ def figures(vectors):
         raise MeasureError(f"{edges.size} code edges, expected 2")
     windows = [(edges[0], edges[1] - MARGIN), (edges[1], t[-1])]
 
-    settle, transitions = {}, {}
+    vref = float(np.mean(vectors["v(vref)"][t >= t[-1] - FINAL]))
+
+    settle, transitions, level_error = {}, {}, 0.0
     for plate in PLATES:
         v = vectors[f"v({plate})"]
         initial = float(np.interp(windows[0][0], t, v))
-        for start, stop in windows:
+        for (start, stop), code_high in zip(windows, (True, False)):
             time, final = settle_time(t, v, start, stop)
+            target = vref if expected_high(plate, code_high) else 0.0
+            level_error = max(level_error, abs(final - target))
             settle[plate] = max(settle.get(plate, 0.0), time)
             stepped = abs(final - initial) > 0.5
             if stepped != (not plate.endswith("d")):
@@ -69,6 +81,7 @@ def figures(vectors):
         "settle_msb_p_ns": 1e9 * settle["botp7"],
         "settle_msb_n_ns": 1e9 * settle["botn7"],
         "transition_ratio": max(transitions.values()) / min(transitions.values()),
+        "level_error_v": level_error,
     }
 
 

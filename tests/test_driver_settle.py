@@ -21,7 +21,7 @@ def plate(t, up, tau=TAU, delay=0.1e-9):
 
 def settle_record(slow=None, tau=3 * TAU):
     t = np.arange(0, 24e-9, 2e-12)
-    record = {"time": t, "v(code_src)": steps(t, list(EDGES), [0.0, VDD, 0.0], edge=50e-12)}
+    record = {"time": t, "v(code_src)": steps(t, list(EDGES), [0.0, VDD, 0.0], edge=50e-12), "v(vref)": np.ones_like(t)}
     for name in driver_settle.PLATES:
         if name.endswith("d"):
             record[f"v({name})"] = np.full_like(t, 1.0 if name == "botnd" else 0.0)
@@ -59,3 +59,15 @@ def test_one_code_edge_fails():
     record["v(code_src)"] = steps(t, [EDGES[0]], [0.0, VDD], edge=50e-12)
     with pytest.raises(MeasureError, match="1 code edges"):
         driver_settle.figures(record)
+
+
+def test_plates_on_their_rails():
+    figures = driver_settle.figures(settle_record())
+    assert figures["level_error_v"] < 1e-6
+
+
+def test_plate_that_follows_the_wrong_code_is_a_level_error():
+    # an N plate that takes the P code steps up where it should step down
+    record = settle_record()
+    record["v(botn6)"] = record["v(botp6)"]
+    assert driver_settle.figures(record)["level_error_v"] == pytest.approx(1.0, abs=1e-3)

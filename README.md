@@ -89,6 +89,10 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 | logic | the controller in Icarus against 399 frames written by the model's SAR search with an ideal comparator | 0.4 s | 0.8 s |
 | reset | the controller in Icarus from power-up and from PD mid-frame, every output checked for X and Z | 0.1 s | 0.3 s |
 | hold | the core without the controller, a +FS and a −FS input sampled, the MSB trial held for the eight periods of a search with the comparator idle, the top plates' drift and the top switches' fall before TRACKB | about its wall time, one ngspice run | 33 to 40 s a corner |
+| cdac_weights | the drawn array alone, each bit's capacitance to its top plate from one AC run a side, against its weight | under 1 s a corner | under 1 s |
+| driver_settle | the drawn drivers alone on plates of MIM, every plate stepped up and down by the code with DRIVE high, settling to 1 mV | about its wall time, one ngspice run | 13 to 17 s a corner |
+| sampler_tau | the drawn sampler and its three bootstraps alone on the drawn array's plate loads, a 0 to 1 V ramp, each plate's delay at five levels and the least boosted gate drive | about its wall time, one ngspice run | 2 to 3 s a corner |
+| timing_phases | the drawn timing block alone on its loads' gates and wires, one sampling instant and one restart of tracking, the six break-before-make gaps | about its wall time, one ngspice run | about 2 s a corner |
 | transitions (outside CI) | ten transitions searched at once over runs of many frames from PD release, whole code judged, 0.05 LSB | about 80 CPU-minutes a corner | about 40 minutes on two cores |
 | flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, the cells' supply pins in the flow's CDL netlist, and on that netlist with the kit's cell netlists the power-down current and one frame of conversion | 650 s (495 s of it in the converting frame) | 723 s |
 
@@ -114,9 +118,9 @@ Run the tests, the RTL test and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` builds the DAC netlist, the controller image and the comparator's GDS from source, runs the directed RTL test and pytest, counts the comparator's LU.b and wide-metal spacing violations with the project's own script (`make kit-rules`, which fails on any), then runs `signoff run` on every configuration in `signoff/` (signoff/comparator.toml, then signoff/runsar.toml) and prints `signoff/pending`.
+`make check` builds the DAC netlist, the controller image and the GDS of every drawn block from source, runs the directed RTL test and pytest, counts each GDS's LU.b and wide-metal spacing violations with the project's own script (`make kit-rules`, which fails on any), then runs `signoff run` on every configuration in `signoff/` (one for each drawn block alone, signoff/cdac.toml, comparator.toml, driver.toml, sampler.toml for the sampler and its bootstrap, and timing.toml, then signoff/runsar.toml for the whole core) and prints `signoff/pending`.
 
-Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the supply and temperature ranges, the test-mode window runs and the five-sample mismatch runs (doc/crossings.md), and `make layout-plot` redraws doc/runsar_comparator_layout.png from the built GDS. `make flow` takes the controller through the kit's OpenROAD flow into build/flow (the flow bench does the same in its run folder, with the release, power-down and converting runs), `make powerdown` simulates that routed controller on the kit's standard-cell netlists in power-down at ff, 1.32 V, 85 °C, `make converting` simulates it over one frame of conversion at tt, 1.15 V, 27 °C, and `make datasheet-plots` reruns the model, a decision sweep and the offset samples into build/datasheet and redraws the datasheet's plots.
+Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the supply and temperature ranges, the test-mode window runs and the five-sample mismatch runs (doc/crossings.md), and `make layout-plot` redraws each block's picture (doc/runsar_*_layout.png) from its built GDS, with the core as placed by layout/runsar_core.py. `make flow` takes the controller through the kit's OpenROAD flow into build/flow (the flow bench does the same in its run folder, with the release, power-down and converting runs), `make powerdown` simulates that routed controller on the kit's standard-cell netlists in power-down at ff, 1.32 V, 85 °C, `make converting` simulates it over one frame of conversion at tt, 1.15 V, 27 °C, and `make datasheet-plots` reruns the model, a decision sweep and the offset samples into build/datasheet and redraws the datasheet's plots.
 
 ## Layout of the repository
 
@@ -128,7 +132,7 @@ Outside CI, `make crossings` runs the shortest bench of each block at the crossi
 | flow/ | the controller's OpenROAD flow settings, its run script, and the power-down and converting simulations of the routed netlist |
 | benches/ | ngspice decks and the co-simulation fragment |
 | runsar/ | measurement code, the trip searches, the ngspice runner that the command benches share, the benches' post scripts and commands, the behavioural model and its block simulations |
-| layout/ | the comparator's KLayout script, its picture script and the kit-rule script |
+| layout/ | one KLayout script a drawn block, the core's placement script, the picture script and the kit-rule script |
 | tests/ | pytest tests, the controller's directed, self-checking and reset testbenches, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, their limits and the pending list |
 | crossings/ | the configuration of the runs at the crossings, outside CI |

@@ -162,3 +162,7 @@ A bench with `.meas` lines and its `tran` inside `.control`, run in ngspice's ba
 ## Floating plates without an operating point
 
 Seen in the sampler bench at ss_1p08V_m40C: dynamic and true gmin stepping and source stepping all failed and ngspice fell back to a transient operating point, because every plate floats while the bench starts in the hold state. Fix: `.ic` puts each bottom plate at its side's first input and the top plates at VCM, where the last tracking phase would leave them. The operating point then converges by gmin stepping at every corner, and Δτ at that corner moves from 0.685 to 0.696 ns.
+
+## Sampler spread over its bound on the drawn array
+
+Seen in the first convert runs on the extracted core (`signoff sim signoff/runsar.toml convert` at the four corners on commit 4609433): the model's sampler block simulation gave a spread of 1.381 ns at ss_1p08V_m40C and 1.254 ns at ss_1p08V_85C, over the design's bound of 1 ns, while the sampler's own bench passed at 0.695 ns. The sampler's bench loaded each plate with its MIM alone, and the drawn array gives every bottom plate a further 43 to 66 % of its MIM to VSS (224 fF on bit 7), mostly through the shield grid that keeps the column tracks off the top plate. With those loads added to its bench the sampler gave 1.143 ns. Wider NMOS halves made it worse, since their gates share the boost. Fix: the bench now carries the array's loads to VSS, and C_B is 410 fF (16.5 µm square) in place of 200 fF, which raises the gate drive at ss_1p08V_m40C from 0.913 V to 0.990 V and brings the spread to 0.811 ns on the extracted cells.

@@ -51,7 +51,7 @@ Each well is tied by its own strip. The VREF and VDDA wells are 11.4 µm apart, 
 
 signoff/driver.toml signs the cell off alone: the kit's DRC deck, LVS against circuits/runsar_driver.sp, and the settling bench on the extracted netlist (capacitance only) at the four sign-off corners. The bench (benches/driver_settle.sp) holds DRIVE high, steps the code from 0x00 to 0xFF and back through 50 Ω sources with 50 ps edges, and loads each output with one cap_cmim of its plate's area on a top plate held at 0.7 V. Its post (runsar/driver_settle.py) takes each plate's settling time from the code's 50 % point until the plate stays within 1 mV of its final level, over both steps.
 
-The row driver_settle holds the worst plate under 10 ns. The code changes at a rising CLK edge and the comparator fires at the falling one, 20.8 ns later, so the plates get half of that window.
+The row driver_settle holds the worst plate under 10 ns. The code changes at a rising CLK edge and the comparator fires at the falling one, 20.8 ns later, so the plates get half of that window. The row driver_levels holds every settled plate within 10 mV of the rail that its code selects (a P plate on VREF for a 1, an N plate on VREF for a 0, the P dummy on VSS and the N dummy on VREF). The settled plates are within 43 µV of their rails at every corner (`signoff run -j 2 signoff/driver.toml` on the commit that added the row).
 
 | Figure | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C |
 |---|---|---|---|---|
@@ -62,3 +62,7 @@ The row driver_settle holds the worst plate under 10 ns. The code changes at a r
 | worst plate settling to 1 mV, schematic (ns) | 0.86 | 1.14 | 1.19 | 0.70 |
 
 The extracted figures are from `signoff run -j 2 signoff/driver.toml` on commit 359ddc5, which failed LVS on the bit-3 PMOS above and passed DRC, extraction and the row. With the 0.16 µm floor the same run ends SIGNOFF PASS with the same settling figures to 0.001 ns. The schematic figures are from `signoff sim signoff/driver.toml driver_settle --schematic` on the same commit. On the schematic the MSB is the slowest plate. Once drawn, the slowest are the pull-downs of bits 2 to 0 (1.6 to 1.8 ns at typical), because each small slice's ng carries about 6.6 fF of wire behind the NOR's two 0.27 µm PMOS in series. A run of the bench takes 13 to 17 s of ngspice analysis time per corner.
+
+## Planted fault
+
+tests/faults/driver_bit6_uncomplemented.patch gives the N bit-6 slice the P code (dac6p in place of dacb6) in the netlist and in the layout alike, so LVS still matches. Bit 6 then moves both top plates alike and drops out of the differential DAC. signoff/driver.toml holds it as its [[fault]] on driver_levels, which it fails at every corner with BOTN6 1 V from its rail (36 s for the four runs in the same sign-off run). It was held by the whole core's conversion_typical row before the drivers were drawn, where it cost a whole-core convert run of some 900 s of CPU.

@@ -34,26 +34,35 @@ signoff/sampler.toml signs off this cell and runsar_bootstrap together: the kit'
 
 ## Bench
 
-benches/sampler_tau.sp drives the extracted sampler and all three bootstraps from 1 kΩ input sources, with VDDA and VCM through 1 Ω. Each bottom plate is loaded with one cap_cmim of its bit's whole area (128 units of 1.5 µm × 1.5 µm for bit 7) to its top plate, as in the array. The phases come from 50 Ω sources with 1 ns edges, one nanosecond apart, in the order that the timing block gives them: TOP and TOPB, then TOPLIFTB, then TRACKB with BOOST and BOOSTB, then LIFTB. Once the boost has settled, VINP ramps from 0 to 1 V at 5 mV/ns while VINN falls from 1 V to 0. Each plate's delay is the time by which it crosses 0.05, 0.25, 0.5, 0.75 and 0.95 V after its source, and delta_tau_ns is the largest spread of one plate's delay over those five levels. gate_drive_v is the least GATE − VIN of XBSP and XBSN over the ramp. The drivers' drains and the array's own wiring are not in the bench, and nor is any wire between the bootstraps and the row.
+benches/sampler_tau.sp drives the extracted sampler and all three bootstraps from 1 kΩ input sources, with VDDA and VCM through 1 Ω. Each bottom plate is loaded as the drawn array loads it: one cap_cmim of its bit's whole area (128 units of 1.5 µm × 1.5 µm for bit 7) to its top plate, and the kit's wire load to VSS that the array's extraction gives that plate at typical (224 fF for bit 7, doc/runsar_cdac.md). A plate's coupling to the other plates of its side needs no load, since they all track the same input. The phases come from 50 Ω sources with 1 ns edges, one nanosecond apart, in the order that the timing block gives them: TOP and TOPB, then TOPLIFTB, then TRACKB with BOOST and BOOSTB, then LIFTB. Once the boost has settled, VINP ramps from 0 to 1 V at 5 mV/ns while VINN falls from 1 V to 0. Each plate's delay is the time by which it crosses 0.05, 0.25, 0.5, 0.75 and 0.95 V after its source, and delta_tau_ns is the largest spread of one plate's delay over those five levels. gate_drive_v is the least GATE − VIN of XBSP and XBSN over the ramp. The drivers' drains are not in the bench, and nor is any wire between the bootstraps and the row.
 
 ## Results
 
-The figures are from `signoff run signoff/sampler.toml` on the tree of commit b49a3eb (SIGNOFF PASS), on the extracted netlists. The schematic rows are from `signoff sim signoff/sampler.toml sampler_tau --schematic -j 2` on the same tree.
+The figures are from `signoff run signoff/sampler.toml` on the tree of the commit that gave C_B 410 fF, on the extracted netlists (SIGNOFF PASS). The schematic rows are from `signoff sim signoff/sampler.toml sampler_tau --schematic` at ss_1p08V_m40C on the same loads.
 
 | Figure | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C | Limit |
 |---|---|---|---|---|---|
-| Δτ, extracted (ns) | 0.313 | 0.695 | 0.600 | 0.238 | at most 1.0 |
-| Δτ, schematic (ns) | 0.248 | 0.479 | 0.455 | 0.212 | |
-| least gate drive, extracted (V) | 1.007 | 0.914 | 0.915 | 1.090 | at least 0.85 |
-| least gate drive, schematic (V) | 1.112 | 1.007 | 1.009 | 1.187 | |
+| Δτ, extracted (ns) | 0.394 | 0.811 | 0.758 | 0.317 | at most 1.0 |
+| least gate drive, extracted (V) | 1.095 | 0.990 | 0.991 | 1.194 | at least 0.85 |
 
-The spread is set by the gate drive, and the drawing takes about 0.1 V of it: 8.4 fF of wiring on each of GBP and GBN in the row (5.7 fF of it to VSS along the 68 µm track) and the bootstrap's own wiring. Direct ngspice runs of the generated ss_1p08V_m40C deck with capacitance added on GBP and GBN, on the same tree, show how quickly the spread grows:
+The spread is set by the plates' load and by the gate drive. The first drawing was judged with plates of MIM alone and C_B of 200 fF, and gave 0.695 ns at ss_1p08V_m40C (commit b49a3eb). With the drawn array's loads to VSS the same cells gave 1.143 ns there, over the bound, and the whole core's sampler block simulation gave 1.381 ns (doc/failures.md, "Sampler spread over its bound on the drawn array"). Three changes were tried at ss_1p08V_m40C with these loads:
+
+| Change | Δτ (ns) | least gate drive (V) | Netlist |
+|---|---|---|---|
+| none, C_B 200 fF | 0.784 | 1.008 | schematic |
+| NMOS halves of bits 7 and 6 1.5 times wider | 0.814 | 0.999 | schematic |
+| C_B 290 fF (14 µm square) | 0.711 | 1.030 | schematic |
+| C_B 410 fF (16.5 µm square) | 0.672 | 1.043 | schematic |
+| none, C_B 200 fF | 1.143 | 0.913 | extracted |
+| C_B 410 fF (16.5 µm square) | 0.811 | 0.990 | extracted |
+
+The wider NMOS halves load the gate by more than they gain, while a larger C_B raises the drive of every half, so C_B is now 410 fF. The drawing's own wiring on GBP and GBN (8.4 fF each, 5.7 fF of it to VSS along the 68 µm track) and the bootstrap's take a share of the boost. Direct ngspice runs of the generated ss_1p08V_m40C deck on commit b49a3eb (C_B 200 fF, plates of MIM alone) with capacitance added on GBP and GBN showed how quickly the spread grows:
 
 | Added on GBP and GBN | 0 | 5 fF | 10 fF | 15 fF | 20 fF |
 |---|---|---|---|---|---|
 | least gate drive (V) | 0.914 | 0.877 | 0.842 | 0.808 | 0.776 |
 | Δτ (ns) | 0.695 | 0.808 | 0.943 | 1.108 | 1.302 |
 
-So the 1 ns bound is reached at about 0.83 V of drive, or some 12 fF of extra wire a side. The largest spreads are on bits 5 and 6 of the N side, whose input falls through the ramp (0.695 and 0.681 ns, against 0.604 and 0.595 ns on the P side). The gate tracks were also tried on Metal4, with each gate contact moved out past its strap. That gave 7.8 fF in place of 8.4 fF and Δτ 0.671 ns against 0.685 ns at ss_1p08V_m40C (on the bench before its plates had initial conditions), so the simpler Metal2 track was kept.
+The largest spreads are on bits 5 and 6 of the N side, whose input falls through the ramp. The gate tracks were also tried on Metal4, with each gate contact moved out past its strap. That gave 7.8 fF in place of 8.4 fF and Δτ 0.671 ns against 0.685 ns at ss_1p08V_m40C (on the bench before its plates had initial conditions), so the simpler Metal2 track was kept.
 
-Each sign-off run of the bench takes 1.3 to 2.2 s of analysis (2.5 to 3.2 s elapsed) in ngspice, on a machine shared with other runs. In the same sign-off run report.json gives drc 10.1 s, lvs 1.1 s, pex 1.1 s, spec 4.5 s for the four corners, and faults 8.3 s.
+Each sign-off run of the bench takes 1.3 to 2.2 s of analysis in ngspice. report.json gives drc 10 to 11 s, lvs and pex about 1 s each, spec 3 to 5 s for the four corners, and faults 8 to 10 s.
