@@ -17,44 +17,45 @@ runsar is an 8-bit, 2 MS/s successive-approximation ADC hard macro for a microco
 
 ## Results
 
-The comparator and SR latch are drawn (doc/comparator.md) and every comparator figure is simulated on their extracted netlist. The other analog blocks are schematics with estimated wire loads, and the controller runs as its RTL inside the whole-core benches. Unless the row says otherwise, each figure is from `signoff run signoff/runsar.toml` in the CI run on a fresh clone of commit e5d9699, at the corner named. That run ends SIGNOFF PASS, as does `signoff run signoff/comparator.toml` in the same run. The open items of the project are in `signoff/pending`, and the datasheet (doc/datasheet.md) gives every figure with its source.
+Every analog block is drawn by a short KLayout script of its own and signed off alone in its own configuration: the comparator and SR latch, the capacitor array, the reference drivers, the sampler with its bootstrap, and the timing block (doc/datasheet.md, section Layout, and one page a block in doc/). Every whole-core figure is simulated on their extracted netlists (capacitance only). The wires between blocks are not drawn yet and are estimated from the core as placed (layout/runsar_core.py), and the controller runs as its RTL inside the whole-core benches. Unless the row says otherwise, each figure is from `signoff run signoff/runsar.toml` in the CI run pinned to two cores on a fresh clone of commit eb4653b, at the corner named. That run ends SIGNOFF PASS, as does every block's own configuration in the same run. Where a figure moved when the blocks were drawn, the schematic's figure from the CI run on commit e5d9699 stands beside it. The open items of the project are in `signoff/pending`, and the datasheet (doc/datasheet.md) gives every figure with its source.
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
 | Decision time at 1 mV, clock edge to SR output | 1.79 ns (tt 1.11, ss hot 1.76, ff 0.85) | at most 3 ns | ss_1p08V_m40C (worst of four) | extracted |
 | Decision time at the slow corners (stretch) | 1.79 ns, missed | at most 1.5 ns | ss_1p08V_m40C | extracted |
 | Comparator offset sigma, 30 fixed-seed samples | 2.30 mV (trip search, 0.31 mV resolution) | at most 4 mV (stretch 3 mV, met) | tt_1p20V_27C | extracted |
-| Worst code error, eight DC conversions from PD release | 0 LSB at every corner | at most 3 LSB | all four | extracted comparator, other blocks schematic |
-| The converter's own 127/128 transition (the project's own rows: the midscale bench at ss and ff, the testmode bench's normal search at typical) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket) | at most 0.5 LSB | ff_1p32V_85C (worst of four) | extracted comparator, other blocks schematic |
-| VDDA plus VREF current converting at 2 MS/s | 11.27 µA (VDDA 7.96, VREF 3.31; 9.78 µA before the drivers' mend; the bottom-plate bootstraps 0.19 µA of it in their own bench outside CI) | at most 30 µA | tt_1p20V_27C | extracted comparator, other blocks schematic |
-| Power-down current, VDDA plus VREF plus VDDD buffers | 0.44 µA (VDDA 0.277, buffers 0.161; the bottom-plate bootstraps 0.008 µA of it in their own bench) | at most 2 µA | ff_1p32V_85C | extracted comparator, other blocks schematic |
+| Worst code error, eight DC conversions from PD release | 0 LSB at every corner (schematic 0) | at most 3 LSB | all four | extracted |
+| The converter's own 127/128 transition (the project's own rows: the midscale bench at ss and ff, the testmode bench's normal search at typical) | 0.10 LSB (+0.78 mV at ff, +0.39 mV at the other three, each the centre of a 0.05 LSB bracket; schematic the same) | at most 0.5 LSB | ff_1p32V_85C (worst of four) | extracted |
+| VDDA plus VREF current converting at 2 MS/s | 20.52 µA (VDDA 10.20, VREF 10.32; schematic 11.27, VDDA 7.96, VREF 3.31) | at most 30 µA | tt_1p20V_27C | extracted |
+| Power-down current, VDDA plus VREF plus VDDD buffers | 0.44 µA (VDDA 0.276, buffers 0.161; schematic the same) | at most 2 µA | ff_1p32V_85C | extracted |
 | The routed controller's VDDD current in power-down (the project's own row) | 1.29 µA | at most 1.5 µA | ff_1p32V_85C | routed netlist on the kit's cell netlists, flow bench |
 | The whole macro in power-down, analog core plus controller | 1.57 µA (1.73 µA with the bench's VDDD interface buffers) | at most 2 µA | ff_1p32V_85C | the two rows above, same run |
 | Supply pins of the routed controller's cells that are not on VDD or VSS (the project's own row) | 0 | 0 | | the flow's CDL netlist, flow bench |
 | The routed controller's VDDD current over one frame of conversion (no row) | 27.3 µA (clock tree 9.65, flip-flops 12.20, other logic 5.02, root gate and PD delay 0.44) | | tt, VDDD 1.15 V, 27 °C | routed netlist on the kit's cell netlists, flow bench |
-| Walden figure of merit at 2 MS/s (no row) | 29.0 fJ per step for the analog core, 99.7 fJ with the controller | | tt_1p20V_27C | the two currents above and the model's ENOB of 7.79 at the nominal sample |
+| Walden figure of merit at 2 MS/s (no row) | 51.0 fJ per step for the analog core, 122.1 fJ with the controller (schematic 29.0 and 99.7) | | tt_1p20V_27C | the two currents above and the model's ENOB of 7.79 at the nominal sample |
 | PD released 0 to 0.5 ns before a rising CLK edge in 50 ps steps and at four clear phases, first frame wrong (the project's own row) | 0 of 30 (15 at each Liberty corner) | 0 | slow and fast | routed netlist with its SDF delays in Icarus, flow bench |
 | Margin of the delayed PD over the root clock's extra edge (the project's own row) | 0.338 ns | at least 0 | fast | routed, OpenSTA |
-| Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at +0.39 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | extracted comparator, other blocks schematic |
-| SNDR at −1 dBFS, 999.5 kHz, ten mismatch samples | 48.69 dB worst (48.69 to 48.90, ENOB 7.80, SFDR 66.1 dB) | at least 46 dB | tt_1p20V_27C | model |
-| SNDR at the nominal sample (the project's own rows) | 48.55 dB worst (48.67 tt from the model bench's nominal run; 48.55 ss_1p08V_m40C, 48.57 ss_1p08V_85C, 48.69 ff from the convert runs) | at least 46 dB | every corner | model, model bench and convert bench |
-| Sampler delay spread Δτ over 0 to 1 V | 0.66 ns worst (0.33 tt, 0.63 ss hot, 0.25 ff) | at most 1 ns at ss_1p08V_m40C (design) | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
-| Top plates' reset time constant while tracking, and the share of the last sample left after four periods | 0.87 ns worst, residue below 1e-80 (0.52 ns tt, 0.88 ns ss hot, 0.41 ns ff) | | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
-| Largest gate-to-source or gate-to-drain voltage on a boosted node, the top switches' bootstrap included (the project's own row) | 1.387 V (1.428 V with a 50 Ω source stepping −FS to +FS, outside CI, on commit ea3b129) | at most 1.5 V | ff_1p32V_85C | convert bench, and the boost_step bench (doc/crossings.md) |
-| Boosted gates down to a tenth of VDDA before the drivers turn on (the project's own row) | 0.59 ns least | at least 0 | ss_1p08V_m40C | convert bench |
-| Model against transistors on the eight DC conversions | 0 LSB at every corner | at most 1 LSB | all four | model and schematic |
+| Test-mode trip at code 128 against the normal 127/128 transition | 0 LSB (both at +0.39 mV, 0.05 LSB brackets) | at most 0.5 LSB | tt_1p20V_27C | extracted |
+| SNDR at −1 dBFS, 999.5 kHz, ten mismatch samples | 48.63 dB worst (48.63 to 48.89; schematic 48.69 worst) | at least 46 dB | tt_1p20V_27C | model on the extracted blocks' simulations |
+| SNDR at the nominal sample (the project's own rows) | 48.43 dB worst (48.65 tt from the model bench's nominal run; 48.43 ss_1p08V_m40C, 48.48 ss_1p08V_85C, 48.68 ff from the convert runs; schematic 48.55 worst) | at least 46 dB | every corner | model, model bench and convert bench |
+| Sampler delay spread Δτ over 0 to 1 V, in the whole core | 0.95 ns worst (0.50 tt, 0.93 ss hot, 0.39 ff; schematic 0.66 worst) | at most 1 ns (design) | ss_1p08V_m40C | the model's sampler block simulation in the convert run |
+| Top plates' reset time constant while tracking, and the share of the last sample left after four periods | 0.89 ns worst, residue below 1e-80 (0.54 ns tt, 0.85 ns ss cold, 0.45 ns ff; schematic 0.88 worst) | | ss_1p08V_85C | the model's sampler block simulation in the convert run |
+| Largest gate-to-source or gate-to-drain voltage on a boosted node, the top switches' bootstrap included (the project's own row) | 1.383 V (1.391 V with a 50 Ω source stepping −FS to +FS, outside CI; schematic 1.387 and 1.428 V) | at most 1.5 V | ff_1p32V_85C | convert bench, and the boost_step bench (doc/crossings.md) |
+| Boosted gates down to a tenth of VDDA before the drivers turn on (the project's own row) | 0.26 ns least (schematic 0.59 ns) | at least 0 | ss_1p08V_m40C | convert bench |
+| Model against transistors on the eight DC conversions | 0 LSB at every corner | at most 1 LSB | all four | model and extracted core |
 | Controller against the model's frames, test mode and PD mid-frame included | 0 failed of 399 frames | 0 | | RTL in Icarus |
 | Controller outputs unknown after PD, from power-up and mid-frame | 0 | 0 | | RTL in Icarus |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | 1.452 ns and 0.069 ns | at least 0 | | routed, 172 cells |
 | Controller detailed-route violations | 0 | 0 | | routed |
-| Top plate past VDDA or below VSS over the eight conversions, both full-scale polarities (the project's own row) | 0.111 V (0.083 V ss hot, −0.030 V tt, −0.135 V ff, negative inside the rails) | at most 0.15 V (design review R5) | ss_1p08V_m40C (worst of four) | extracted comparator, other blocks schematic |
-| Top plates' drift over a search after a full-scale MSB trial (the project's own row) | 0.012 LSB worst (0.007 to 0.012 LSB; 1.24 LSB at the crossing ff_1p08V_85C with the former top switches) | at most 0.25 LSB | every corner | hold bench, schematic |
-| The converter's transitions on transistors, ten from 1/2 to 254/255 (outside CI) | 0.21 LSB worst at typical (1/2), 0.23 LSB at ss_1p08V_m40C, against 0.36 LSB before the drivers' mend | 0.25 LSB (the project's goal) | tt_1p20V_27C, ss_1p08V_m40C | transitions bench (doc/crossings.md) |
-| Comparator layout | 0 DRC errors, LVS match, 864 µm² | | | `signoff run signoff/comparator.toml`, same CI run |
-| LU.b and wide-metal spacing, the project's own script | 0 violations | 0 | | `make kit-rules`, same CI run |
-| Planted faults | all four caught: the crossed via by lvs, the driver slip by conversion_typical (32 LSB), the bootstrap capacitor's lower plate on VSS by model_sndr_typical (40.72 dB, the top plates' residue 0.35), DONE in test frames by logic_bench (106 frames) | | | both configurations, same CI run |
+| Top plate past VDDA or below VSS over the eight conversions, both full-scale polarities (the project's own row) | 0.064 V (0.064 V ss hot, −0.060 V tt, −0.178 V ff, negative inside the rails; schematic 0.111 V) | at most 0.15 V (design review R5) | ss_1p08V_m40C (worst of four) | extracted |
+| Top plates' drift over a search after a full-scale MSB trial (the project's own row) | 0.016 LSB worst (0.009 to 0.016 LSB; schematic 0.012 worst) | at most 0.25 LSB | every corner | hold bench, extracted |
+| The converter's transitions on transistors, ten from 1/2 to 254/255 (outside CI) | 0.21 LSB worst at typical (1/2), 0.23 LSB at ss_1p08V_m40C, on the schematic blocks; not rerun on the extracted core (signoff/pending) | 0.25 LSB (the project's goal) | tt_1p20V_27C, ss_1p08V_m40C | transitions bench (doc/crossings.md) |
+| Each drawn block alone: DRC, LVS and its own row | 0 DRC errors and an LVS match in all six cells; bit weights 0.023 LSB (at most 0.1), drivers' settling 2.68 ns (at most 10) and levels within 43 µV (at most 10 mV), sampler Δτ 0.81 ns (at most 1.0), bootstrap gate drive 0.990 V (at least 0.85), timing gap 1.58 ns (at least 0.3), comparator decision 1.79 ns (at most 3) | | worst of four | `signoff run` of signoff/cdac.toml, comparator.toml, driver.toml, sampler.toml and timing.toml, same CI run |
+| Core as placed, six cells, no wires between them yet | 186.9 µm × 208.5 µm; array 142.7 × 80.5, drivers 155.9 × 53.0, sampler 143.3 × 12.6, timing 64.1 × 12.5, comparator 24.5 × 35.2, bootstrap 17.8 × 19.3 (three of them) | | | layout/runsar_core.py |
+| LU.b and wide-metal spacing, the project's own script | 0 violations in every drawn cell | 0 | | `make kit-rules`, same CI run |
+| Planted faults | all five caught: the crossed comparator via by lvs, two bit-6 array units wired to bit 5 by lvs, the drivers' N bit-6 slip by driver_levels (the N bit-6 plate 1 V from its rail), the bootstrap capacitor's lower plate on VSS by bootstrap_gate_drive and by model_sndr_typical (41.32 dB), DONE in test frames by logic_bench (106 frames) | | | the configurations that hold them, same CI run |
 
-The runs at the crossings of the ranges, the test-mode window, the five-sample mismatch runs, the bootstraps' own bench and the stiff-source step are in doc/crossings.md.
+The runs at the crossings of the ranges, the test-mode window, the five-sample mismatch runs, the bootstraps' own bench and the stiff-source step, all on the extracted core, are in doc/crossings.md.
 
 ## Ports
 
@@ -82,10 +83,10 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 |---|---|---|---|
 | decision | comparator and SR latch at ±1 mV, latch preset to the opposite state, worst polarity, operating point of the input pair from replica fingers in the bench, steps of at most 20 ps | about its wall time, one ngspice run | 9 to 13 s a corner |
 | offset | one mismatch sample a run, trip point from a seven-step search inside one ngspice run (0.31 mV), steps of at most 200 ps | about its wall time, one ngspice run | 7 to 10 s a sample |
-| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, top-plate excursions, the boosted devices' largest voltages and the gates' fall before DRIVE, CMP check, and beside them the model's block simulations, its codes for the same inputs and its sine at that corner | 745 s tt_1p20V_27C, 803 s ss_1p08V_m40C, 688 s ss_1p08V_85C, 755 s ff_1p32V_85C | 756 to 875 s |
-| midscale | the converter's own 127/128 transition over two-frame whole-core runs in normal mode, at ss_1p08V_m40C, ss_1p08V_85C and ff_1p32V_85C (typical comes from the testmode bench's normal search), a pair of runs at the expected trip placed by the top-plate difference, widened until it brackets the trip at 0.05 LSB | 408 s ss_1p08V_m40C, 366 s ss_1p08V_85C (3 runs each), 593 s ff_1p32V_85C (5 runs) | 293 to 412 s |
-| testmode | the same search in normal and test mode at typical, three runs each | 580 s | 425 s |
-| model | the model's block simulations (array, sampler, comparator offset, decision time at two levels, noise), then a 4096-point sine and the static transfer, the nominal sample and ten mismatch samples at typical | 98 to 114 s a sample | 80 to 157 s |
+| convert | whole core with the controller in d_cosim, eight DC conversions from PD release, currents, MSB settling, top-plate excursions, the boosted devices' largest voltages and the gates' fall before DRIVE, CMP check, and beside them the model's block simulations, its codes for the same inputs and its sine at that corner | 814 s tt_1p20V_27C, 984 s ss_1p08V_m40C, 858 s ss_1p08V_85C, 914 s ff_1p32V_85C | about its CPU time |
+| midscale | the converter's own 127/128 transition over two-frame whole-core runs in normal mode, at ss_1p08V_m40C, ss_1p08V_85C and ff_1p32V_85C (typical comes from the testmode bench's normal search), a pair of runs at the expected trip placed by the top-plate difference, widened until it brackets the trip at 0.05 LSB | 434 s ss_1p08V_m40C, 406 s ss_1p08V_85C (3 runs each), 782 s ff_1p32V_85C (5 runs) | about half its CPU time, two runs at once |
+| testmode | the same search in normal and test mode at typical, three runs each | 735 s | about half its CPU time |
+| model | the model's block simulations (array, sampler, comparator offset, decision time at two levels, noise), then a 4096-point sine and the static transfer, the nominal sample and ten mismatch samples at typical | 98 to 144 s a sample | about its CPU time |
 | logic | the controller in Icarus against 399 frames written by the model's SAR search with an ideal comparator | 0.4 s | 0.8 s |
 | reset | the controller in Icarus from power-up and from PD mid-frame, every output checked for X and Z | 0.1 s | 0.3 s |
 | hold | the core without the controller, a +FS and a −FS input sampled, the MSB trial held for the eight periods of a search with the comparator idle, the top plates' drift and the top switches' fall before TRACKB | about its wall time, one ngspice run | 33 to 40 s a corner |
@@ -94,13 +95,13 @@ VDDA and VDDD must come from one supply, with at most 50 mV between them, becaus
 | sampler_tau | the drawn sampler and its three bootstraps alone on the drawn array's plate loads, a 0 to 1 V ramp, each plate's delay at five levels and the least boosted gate drive | about its wall time, one ngspice run | 2 to 3 s a corner |
 | timing_phases | the drawn timing block alone on its loads' gates and wires, one sampling instant and one restart of tracking, the six break-before-make gaps | about its wall time, one ngspice run | about 2 s a corner |
 | transitions (outside CI) | ten transitions searched at once over runs of many frames from PD release, whole code judged, 0.05 LSB | about 80 CPU-minutes a corner | about 40 minutes on two cores |
-| flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, the cells' supply pins in the flow's CDL netlist, and on that netlist with the kit's cell netlists the power-down current and one frame of conversion | 650 s (495 s of it in the converting frame) | 723 s |
+| flow | the controller through the kit's stock OpenROAD flow, OpenSTA on the routed database at the slow and fast Liberty corners with a 5 % derate, PD releases in a gate-level Icarus run with the routed delays, the cells' supply pins in the flow's CDL netlist, and on that netlist with the kit's cell netlists the power-down current and one frame of conversion | 601 s | about its CPU time |
 
-The times are those of the sign-off run in the CI run on a fresh clone of commit e5d9699, on eight cores with up to eight simulations at once; the wall time of a run folder grows when other simulations share the machine. The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s` in that run. The deck benches (decision, offset, hold) print none; each is one single-threaded ngspice run, so its CPU time is about its wall time.
+The CPU times of the command benches (convert, midscale, testmode, model, logic, reset, flow) are those of the sign-off run in the CI run pinned to two cores on a fresh clone of commit eb4653b, the user plus system time of the bench and every simulation it ran, which each bench prints as `cpu_s`. The deck benches (decision, offset, hold) print none; each is one single-threaded ngspice run, so its CPU time is about its wall time, and their times above are from the CI run on commit e5d9699, where the comparator was the same and the hold bench's core was schematic. The four benches of the drawn blocks take under a minute of CPU together at the four corners.
 
-In that CI run the spec check of signoff/runsar.toml took 1122 s and its three planted faults 588 s (one convert run and one model run at typical, and the logic bench). The whole .ci/run took 29.6 minutes on eight cores and 134.9 CPU-minutes, which it prints at its end. The budget is 150 CPU-minutes. The largest shares are the four convert runs (50 CPU-minutes), the midscale and testmode searches (32), the eleven model runs (19), the convert run of the driver fault (11) and the flow bench (11).
+Before any whole-core row moved to the extracted core, one convert run on it was timed. `signoff sim signoff/runsar.toml convert` at the four corners on the circuits of commit 4609433, four at once on eight cores, took 811, 1010, 839 and 835 s of CPU at tt_1p20V_27C, ss_1p08V_m40C, ss_1p08V_85C and ff_1p32V_85C, against 745, 803, 688 and 755 s on the schematic blocks in the CI run on commit e5d9699, so about 17 % more. The whole CI run on a fresh clone of commit 4609433, on eight cores, then took 159.3 CPU-minutes and 32.8 minutes, over the budget of 150, with every row and fault met. One change brought it back: the drivers' planted slip moved from the whole core's conversion_typical, where it cost a convert run of about 900 s, to the drivers' own configuration, where a level row of their own bench catches it in four runs of about 15 s.
 
-The CPU was won back from the drive-and-top circuits, whose first whole run on a fresh clone of commit 3226bb2 took 188.3 CPU-minutes on the same machine (convert 900 to 1028 s a corner). The whole-core decks set ngspice's time-step tolerance to 3 where XSPICE had lowered it to 1, which converted the same codes with 26 % less CPU at ss_1p08V_m40C (doc/failures.md, where the tolerance of 7 lost a run); the decision deck steps at most 20 ps in place of 5 ps, for a quarter of its former CPU and decision times within 3 ps, and the offset search at most 200 ps in place of 50 ps, for two fifths and the same thirty offsets; the testmode bench's normal search stands for the midscale bench at typical; and the sampler's fault reruns one model run in place of a convert run. CPU time on this machine spreads by about a quarter from run to run (126.8 against 102.4 CPU-minutes for the same circuits on commits e1b6e6b and 2999081, design review R23), and the previous submission's CI run took 200.6 CPU-minutes where this machine measured 188.3, so 134.9 leaves about a tenth of the budget for a slower machine. The same .ci/run on a fresh clone of commit ea3b129, which changes only documents, took 115.1 CPU-minutes and 26.0 minutes half an hour later, with every spec and fault line the same. On two cores the run needs at least 68 minutes of CI's 120 at this machine's speed; a run pinned to two cores was not made on these circuits.
+In the CI run pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit eb4653b, the spec check of signoff/runsar.toml took 4150 s and its two planted faults 106 s. The whole .ci/run took 146.0 CPU-minutes and 75.3 minutes, against the budget of 150 CPU-minutes and CI's 120 minutes on two cores. The largest shares are the four convert runs (59.5 CPU-minutes), the midscale and testmode searches (39.3), the eleven model runs (20.3) and the flow bench (10.0). That leaves 4 CPU-minutes, under 3 % of the budget. CPU time on this machine has spread by about a quarter from run to run, and the previous submission's CI run took 6.5 % more CPU on the machine that judged it than this machine measured, so a slower machine may well take the extracted core past the budget. The next savings in sight are the model's array block simulation, which runs 668 ns of the whole core in every model and convert run (about 50 s each, 15 runs), and the midscale search's first pair, which missed the trip at ff_1p32V_85C and cost two more runs.
 
 ## Use
 

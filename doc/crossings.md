@@ -12,6 +12,8 @@ The four sign-off corners pair slow transistors with low supply and fast transis
 
 In the first three the passives follow the transistors as in sign-off (bcs with ff, wcs with ss), and VREF is 1.0 V at every corner. The corners live in crossings/runsar_crossings.toml, which includes signoff/runsar.toml, so cells, benches and [spice] are shared and only the corners, the test-mode window bench, the two bootstrap benches and their rows are added. It sits outside signoff/ because `make signoff` runs every configuration there.
 
+Since every analog block carries its layout key in signoff/runsar.toml, which this configuration includes, `make crossings` simulates the extracted core. The results below are from that core, except the transitions, which were last run on the schematic blocks.
+
 The transitions below were run before commit e5d9699, with ngspice's time-step tolerance at 1 in the decks that co-simulate the controller; every other run below is from that commit's circuits and benches, with the tolerance at 3. In the CI run on a fresh clone of commit e5d9699 the tolerance of 3 converted the same codes at the four sign-off corners as the CI run on a fresh clone of commit 3226bb2, with the transistors' other figures within 0.5 % and the top plate's excess within 1.2 mV (doc/failures.md).
 
 ## Running
@@ -100,7 +102,7 @@ runs `signoff sim crossings/runsar_crossings.toml transitions --corner CORNER --
 
 ## Results
 
-Unless a section says otherwise, the runs are `make crossings CROSSING_JOBS=3` on commit ea3b129, whose circuits and benches are those of commit e5d9699, on an idle machine of eight cores. That run made every run of the target, and every one ended with its rows met except convert.ss_1p08V_m40C_bcs. There signoff would not judge the power-down row, because the core's 0.29 nA there looked like a figure printed without its unit prefix. The convert bench now lists powerdown_current_ua in as_printed, and that run was made again on the same tree with that one line added (`make crossings CROSSING_RUNS=convert.ss_1p08V_m40C_bcs`); its table line is from the second run. The comparator is its extracted layout and every other block a schematic with estimated wire loads. The transitions are the one section from an earlier commit.
+Unless a section says otherwise, the runs are `make crossings CROSSING_JOBS=3` on the circuits and benches of commit eb4653b, with every analog block drawn and simulated on its extracted netlist, pinned to six cores of a machine whose other two ran a CI run. That run made every run of the target, and every one ended with its rows met (decision_time_slow is a stretch row and is missed at ss_1p08V_m40C_bcs, as at the sign-off corner). The figures of the same runs on the schematic blocks, `make crossings` on commit ea3b129, are given beside them where they moved.
 
 ### Comparator: decision
 
@@ -114,7 +116,7 @@ The limit is 3 ns from the clock edge to the SR latch output at 1 mV.
 | ff_1p32V_85C_wcs | 0.853 ns | 0.853 ns | 0.795 ns | 8.91 µA | 0.336 | 1.042 | met |
 | ss_1p08V_m40C_bcs | 1.789 ns | 1.789 ns | 1.656 ns | 5.48 µA | 0.051 | 0.930 | met |
 
-The slowest crossing is ss_1p08V_m40C_bcs at 1.79 ns, the same as the sign-off corner ss_1p08V_m40C, and it is the only crossing over the 1.5 ns stretch goal. The decision deck now steps at most 20 ps; on commit fd0dd01, at 5 ps, the same five runs gave 1.112, 0.746, 1.200, 0.857 and 1.788 ns. The same five runs on the schematic (commit 604b598) gave 0.97, 0.64, 1.00, 0.74 and 1.57 ns. The largest onset figure is 2.08 on the schematic at ff_1p32V_m40C. The latch pair's referral there was measured as at slow and cold (doc/comparator.md), and is G = 0.36, lower than at typical.
+The comparator is unchanged, and the five runs give the same figures as on commit ea3b129. The slowest crossing is ss_1p08V_m40C_bcs at 1.79 ns, the same as the sign-off corner ss_1p08V_m40C, and it is the only crossing over the 1.5 ns stretch goal. The decision deck now steps at most 20 ps; on commit fd0dd01, at 5 ps, the same five runs gave 1.112, 0.746, 1.200, 0.857 and 1.788 ns. The same five runs on the schematic (commit 604b598) gave 0.97, 0.64, 1.00, 0.74 and 1.57 ns. The largest onset figure is 2.08 on the schematic at ff_1p32V_m40C. The latch pair's referral there was measured as at slow and cold (doc/comparator.md), and is G = 0.36, lower than at typical.
 
 ### Sampler, array, drivers and timing: convert
 
@@ -122,27 +124,25 @@ Each run is the eight-conversion DC run with the model's block simulations and s
 
 | Corner | Worst code error (at most 3 LSB) | Model against transistors | Top plate past a rail | Model SNDR | Largest harmonic | Δτ | Top-plate reset τ | Largest boosted voltage | Gate off before DRIVE | VDDA + VREF converting | Power-down | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_1p08V_85C | 0 LSB | 0 LSB | +0.085 V | 48.71 dB | HD3 −73.6 dBc | 0.40 ns | 0.59 ns | 1.271 V | 0.87 ns | 11.50 µA | 0.400 µA | 717 s |
-| ff_1p32V_m40C | 0 LSB | 0 LSB | −0.105 V | 48.65 dB | HD3 −74.6 dBc | 0.22 ns | 0.35 ns | 1.379 V | 0.48 ns | 11.91 µA | 0.018 µA | 686 s |
-| ss_1p32V_85C | 0 LSB | 0 LSB | −0.098 V | 48.67 dB | HD3 −72.0 dBc | 0.32 ns | 0.53 ns | 1.390 V | 0.87 ns | 12.09 µA | 0.011 µA | 593 s |
-| ff_1p32V_85C_wcs | 0 LSB | 0 LSB | −0.122 V | 48.68 dB | HD6 −73.1 dBc | 0.29 ns | 0.48 ns | 1.390 V | 0.73 ns | 13.81 µA | 0.439 µA | 539 s |
-| ss_1p08V_m40C_bcs | 0 LSB | 0 LSB | +0.112 V | 48.56 dB | HD3 −65.1 dBc | 0.58 ns | 0.77 ns | 1.290 V | 0.64 ns | 9.67 µA | 0.0003 µA | 515 s |
+| ff_1p08V_85C | 0 LSB | 0 LSB | +0.061 V | 48.66 dB | HD3 −73.4 dBc | 0.61 ns | 0.63 ns | 1.215 V | 0.89 ns | 20.55 µA | 0.399 µA | 743 s |
+| ff_1p32V_m40C | 0 LSB | 0 LSB | −0.182 V | 48.68 dB | HD3 −70.8 dBc | 0.33 ns | 0.38 ns | 1.415 V | 0.46 ns | 21.37 µA | 0.018 µA | 887 s |
+| ss_1p32V_85C | 0 LSB | 0 LSB | −0.176 V | 48.63 dB | HD3 −67.9 dBc | 0.48 ns | 0.56 ns | 1.402 V | 0.90 ns | 21.65 µA | 0.010 µA | 921 s |
+| ff_1p32V_85C_wcs | 0 LSB | 0 LSB | −0.169 V | 48.69 dB | HD3 −73.6 dBc | 0.43 ns | 0.51 ns | 1.386 V | 0.73 ns | 23.43 µA | 0.439 µA | 789 s |
+| ss_1p08V_m40C_bcs | 0 LSB | 0 LSB | +0.056 V | 48.47 dB | HD3 −61.3 dBc | 0.90 ns | 0.76 ns | 1.227 V | 0.44 ns | 18.59 µA | 0.0002 µA | 962 s |
 
-On commit d8627c7, with the bootstraps but the former drivers and top switches, the fast crossings lost gain at full scale (2 LSB at ff_1p08V_85C, 1 LSB at ff_1p32V_85C_wcs) and ss_1p32V_85C gained 1 LSB there, and the rising top plate went 0.29 V past VDDA at ff_1p08V_85C and ss_1p08V_m40C_bcs. At ff_1p08V_85C the model then read the bit steps as 1.21, 1.10, 1.05, 1.02 and 1.01 LSB for bits 0 to 4, because the former top switches' PMOS, its gate and well at VDDA, conducted from a plate above VDDA while the steps were read one clock period apart; its SNDR was 46.24 dB and its codes differed from the transistors' by up to 3 LSB. With the matched drivers and the NMOS top switches every crossing converts every code exactly, the top plate goes at most 0.112 V past a rail (ss_1p08V_m40C_bcs), and the model agrees at every crossing (doc/failures.md). That history is in the history of this file.
-
-The ss_1p08V_m40C_bcs run used to stop with "timestep too small" at 4.480 µs (commit fd0dd01), and the sign-off corner ss_1p08V_m40C did the same once the bootstraps were in. Both stopped just as CLK crossed the logic's threshold, and both finish with the logic's input bridges at 10 ps (doc/failures.md).
+On the schematic blocks (commit ea3b129) the same crossings converted every code exactly as well, with the top plate at most 0.112 V past a rail (ss_1p08V_m40C_bcs), SNDR 48.56 to 48.71 dB, Δτ 0.22 to 0.58 ns and 9.67 to 13.81 µA converting. The drawn array's bottom plates carry about half their MIM again to VSS and to each other, so VREF supplies about three times the charge and the converting current roughly doubles, the plates track more slowly, and the top plates swing less, since the top plate's own 72 fF to the rest of the array takes a share of every step. The ss_1p08V_m40C_bcs run no longer needs its power-down current listed apart: the convert bench lists powerdown_current_ua in as_printed.
 
 ### Top switches: hold
 
 | Corner | hold_drift_lsb (at most 0.25) | top_release_ns (at least 0) | Result |
 |---|---|---|---|
-| ff_1p08V_85C | 0.010 | 1.23 | met |
-| ff_1p32V_m40C | 0.008 | 0.71 | met |
-| ss_1p32V_85C | 0.010 | 1.21 | met |
-| ff_1p32V_85C_wcs | 0.011 | 0.99 | met |
-| ss_1p08V_m40C_bcs | 0.009 | 1.18 | met |
+| ff_1p08V_85C | 0.008 | 2.07 | met |
+| ff_1p32V_m40C | 0.012 | 1.19 | met |
+| ss_1p32V_85C | 0.014 | 2.18 | met |
+| ff_1p32V_85C_wcs | 0.009 | 1.66 | met |
+| ss_1p08V_m40C_bcs | 0.012 | 2.23 | met |
 
-On the circuits of commit c95ae92, with the former top switches, ff_1p08V_85C drifted 1.24 LSB.
+On the schematic blocks the drift was 0.008 to 0.011 LSB and the release 0.71 to 1.23 ns; the drawn timing block's slower delays widen the release. On the circuits of commit c95ae92, with the former top switches, ff_1p08V_85C drifted 1.24 LSB.
 
 ### Test-mode window
 
@@ -150,48 +150,48 @@ The top plates should stay within the rails plus about 0.15 V (design review R5)
 
 | Corner | TC | Vin | DAC code seen | CMP | High plate max | Low plate min | Past a rail | Normal frame CODE / ideal | Error | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_1p08V_m40C | 255 | −7.8 mV | 255 | 0 | 1.277 V (TOPP) | 0.194 V (TOPN) | 0.197 V above VDDA | 126 / 127 | 1 LSB | row met; past R5's 0.15 V |
-| ss_1p08V_m40C | 0 | 0 V | 0 | 1 | 1.277 V (TOPN) | 0.192 V (TOPP) | 0.197 V above VDDA | 127 / 128 | 1 LSB | row met; past R5's 0.15 V |
-| ff_1p32V_85C | 255 | −7.8 mV | 255 | 0 | 1.295 V (TOPP) | 0.192 V (TOPN) | inside, 0.025 V below VDDA | 126 / 127 | 1 LSB | met |
-| ff_1p32V_85C | 0 | 0 V | 0 | 1 | 1.296 V (TOPN) | 0.191 V (TOPP) | inside, 0.024 V below VDDA | 127 / 128 | 1 LSB | met |
+| ss_1p08V_m40C | 255 | −7.8 mV | 255 | 0 | 1.175 V (TOPP) | 0.239 V (TOPN) | 0.095 V above VDDA | 126 / 127 | 1 LSB | met |
+| ss_1p08V_m40C | 0 | 0 V | 0 | 1 | 1.177 V (TOPN) | 0.238 V (TOPP) | 0.097 V above VDDA | 127 / 128 | 1 LSB | met |
+| ff_1p32V_85C | 255 | −7.8 mV | 255 | 0 | 1.169 V (TOPP) | 0.236 V (TOPN) | inside, 0.151 V below VDDA | 126 / 127 | 1 LSB | met |
+| ff_1p32V_85C | 0 | 0 V | 0 | 1 | 1.171 V (TOPN) | 0.235 V (TOPP) | inside, 0.149 V below VDDA | 127 / 128 | 1 LSB | met |
 
-Both window edges put the input exactly on a code transition (−7.8125 mV is the 126/127 transition and 0 V the 127/128 one), so either neighbouring code is correct there, and the 1 LSB entries are of that kind. In a test frame every bit moves at once. With the stiffer drivers the high plate now reaches 1.277 V at ss_1p08V_m40C, against 1.205 to 1.207 V on commit 605e774, and goes past the 0.15 V of R5; signoff/pending lists it as testmode_window_overshoot, with no attempt made yet.
+Both window edges put the input exactly on a code transition (−7.8125 mV is the 126/127 transition and 0 V the 127/128 one), so either neighbouring code is correct there, and the 1 LSB entries are of that kind. In a test frame every bit moves at once. On the schematic blocks the high plate reached 1.277 V at ss_1p08V_m40C, 0.197 V above VDDA and past R5's 0.15 V (commit ea3b129). On the drawn core it reaches 1.177 V, 0.097 V above VDDA, because the drawn array's top-plate parasitic lowers the DAC's gain (0.895 at that corner, from the convert run's array block simulation) and its heavier bottom plates slow the plates that overshoot.
 
 ### Mismatch at typical, five samples
 
-`signoff sim crossings/runsar_crossings.toml convert --corner tt_1p20V_27C --samples 5 -j 2` and the same for midscale, both with the fixed seeds of signoff's samples 1 to 5. The samples draw other values than on earlier commits, because the netlist has more devices.
+`signoff sim crossings/runsar_crossings.toml convert --corner tt_1p20V_27C --samples 5 -j 2` and the same for midscale, both with the fixed seeds of signoff's samples 1 to 5. The samples draw other values than on the schematic blocks, because the extracted netlist has other devices (the ring dummies among them).
 
 | Sample | Codes that differ from the ideal | Worst code error (at most 3 LSB) | Model against transistors | Mid-scale transition | Search runs |
 |---|---|---|---|---|---|
 | nominal | | 0 LSB | 0 LSB | +0.39 mV (+0.05 LSB) | 3 |
-| 1 | | 0 LSB | 0 LSB | −0.39 mV (−0.05 LSB) | 3 |
-| 2 | 0/1, 82/83, 127/128, 39/40 | 1 LSB | 1 LSB | +4.10 mV (+0.53 LSB) | 10 |
-| 3 | 255/254, 214/213 | 1 LSB | 1 LSB | −3.32 mV (−0.43 LSB) | 10 |
-| 4 | 171/170, 255/254, 84/83, 214/213 | 1 LSB | 1 LSB | −3.58 mV (−0.46 LSB) | 10 |
-| 5 | | 0 LSB | 0 LSB | +1.50 mV (+0.19 LSB) | 10 |
+| 1 | 0/1, 82/83, 39/40, 126/127 | 1 LSB | 1 LSB | +2.54 mV (+0.33 LSB) | 10 |
+| 2 | 0/1, 82/83, 127/128, 39/40, 126/127 | 1 LSB | 1 LSB | +3.64 mV (+0.47 LSB) | 12 |
+| 3 | | 0 LSB | 1 LSB | +0.78 mV (+0.10 LSB) | 5 |
+| 4 | 0/1, 82/83, 127/128, 39/40, 126/127 | 1 LSB | 1 LSB | +3.58 mV (+0.46 LSB) | 10 |
+| 5 | | 0 LSB | 0 LSB | −1.17 mV (−0.15 LSB) | 5 |
 
-Every sample meets the rows conversion_mismatch (3 LSB) and midscale_mismatch (3 LSB). The mid-scale transition follows the comparator's own offset in each sample, whose sigma over 30 samples is 2.30 mV (0.29 LSB, README), so the 0.5 LSB of the nominal row midscale_transition is passed by sample 2. The search starts at 0 V and widens, so a sample's offset far from it costs ten runs, about 1000 s of CPU.
+Every sample meets the rows conversion_mismatch (3 LSB) and midscale_mismatch (3 LSB). The mid-scale transition follows the comparator's own offset in each sample (sigma 2.30 mV over 30 samples, README). In sample 3 the transistors convert every code exactly and the model reads four of them one code high. On the schematic blocks the worst sample was 1 LSB and +0.53 LSB as well.
 
 ### Bootstrapped gates
 
 `boost_step` with 50 Ω sources stepping −FS, +FS, −FS:
 
-| Corner | Codes / ideal | boost_stress_v (at most 1.5 V) | Largest figure | Result |
-|---|---|---|---|---|
-| tt_1p20V_27C | 0/0, 255/255, 0/0 | 1.313 V | | met |
-| ff_1p32V_85C | 0/0, 255/255, 0/0 | 1.428 V | boost_gd_top_switch_p_v, the top switch's gate against its drain | met |
+| Corner | Codes / ideal | boost_stress_v (at most 1.5 V) | Result |
+|---|---|---|---|
+| tt_1p20V_27C | 0/0, 255/255, 0/0 | 1.252 V | met |
+| ff_1p32V_85C | 0/0, 255/255, 0/0 | 1.391 V | met |
 
-On commit d8627c7, before the matched drivers and the NMOS top switches, ff_1p32V_85C read 1/0, 254/255, 1/0 with 1.385 V. The gate of the top switches now carries the largest figure at ff_1p32V_85C, and it stays 72 mV under 1.5 V.
+On the schematic blocks ff_1p32V_85C read 1.428 V, on the top switch's gate against its drain.
 
 The bootstrap bench:
 
 | Corner | bootstrap_current_ua | bootstrap_powerdown_ua | boost_vgs_v | boost_release_ns | Result |
 |---|---|---|---|---|---|
-| tt_1p20V_27C | 0.186 | 1.67e-4 | 1.055 | 0.726 | met |
-| ff_1p32V_85C | 0.226 | 8.47e-3 | 1.142 | 0.756 | met |
-| ss_1p08V_m40C | 0.164 | 8.38e-6 | 0.958 | 0.588 | met |
+| tt_1p20V_27C | 0.364 | 1.62e-4 | 1.071 | 1.059 | met |
+| ff_1p32V_85C | 0.441 | 8.43e-3 | 1.167 | 1.009 | met |
+| ss_1p08V_m40C | 0.320 | 7.92e-6 | 0.969 | 0.914 | met |
 
-At 0.226 µA the two bootstraps draw about 0.056 pC a side a conversion at ff_1p32V_85C, under a third of their budget. The gate drive at ss_1p08V_m40C is 8 mV above the 0.95 V that the plan asks.
+C_B is now 410 fF, against 200 fF on the schematic blocks, so the two bootstraps draw about twice the charge (0.226 µA at ff_1p32V_85C before) and give 11 mV more gate drive at ss_1p08V_m40C (0.958 V before).
 
 ### Transitions
 

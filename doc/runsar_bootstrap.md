@@ -28,7 +28,7 @@ The cell is 6.7 µm taller than the sampler row, because C_B is and the top plat
 
 ## Row and planted fault
 
-The bootstrap's row, bootstrap_gate_drive, is the least GATE − VIN of XBSP and XBSN over the input ramp of the sampler_tau bench (doc/runsar_sampler.md), at least 0.85 V at every corner. At ss, 1.08 V, −40 °C the sampler's spread reached its 1 ns bound at about 0.83 V on the first drawing. From `signoff run signoff/sampler.toml` with C_B at 410 fF and the array's loads the row gives 1.095 V at tt_1p20V_27C, 0.990 V at ss_1p08V_m40C, 0.991 V at ss_1p08V_85C and 1.194 V at ff_1p32V_85C. The gate drive is lowest at the top of the input range, because every parasitic capacitance from GATE or top to a fixed node takes a share of the lift as well as of the charge.
+The bootstrap's row, bootstrap_gate_drive, is the least GATE − VIN of XBSP and XBSN over the input ramp of the sampler_tau bench (doc/runsar_sampler.md), at least 0.85 V at every corner. At ss, 1.08 V, −40 °C the sampler's spread reached its 1 ns bound at about 0.83 V on the first drawing. From `signoff run signoff/sampler.toml` in the CI run on commit eb4653b, with C_B at 410 fF and the array's loads, the row gives 1.095 V at tt_1p20V_27C, 0.990 V at ss_1p08V_m40C, 0.991 V at ss_1p08V_85C and 1.194 V at ff_1p32V_85C. The gate drive is lowest at the top of the input range, because every parasitic capacitance from GATE or top to a fixed node takes a share of the lift as well as of the charge.
 
 The planted fault tests/faults/bootstrap_capacitor_on_vss.patch puts C_B's lower plate on VSS in the netlist and lands the Metal5 plate's via stack on the VSS track in the layout, so the two views still match. On a copy of commit b49a3eb (C_B 200 fF, plates of MIM alone) with the patch applied, `make layout` built, `signoff run signoff/sampler.toml --only drc,lvs` passed, and `signoff sim signoff/sampler.toml sampler_tau -j 2` gave:
 

@@ -51,7 +51,7 @@ Each well is tied by its own strip. The VREF and VDDA wells are 11.4 µm apart, 
 
 signoff/driver.toml signs the cell off alone: the kit's DRC deck, LVS against circuits/runsar_driver.sp, and the settling bench on the extracted netlist (capacitance only) at the four sign-off corners. The bench (benches/driver_settle.sp) holds DRIVE high, steps the code from 0x00 to 0xFF and back through 50 Ω sources with 50 ps edges, and loads each output with one cap_cmim of its plate's area on a top plate held at 0.7 V. Its post (runsar/driver_settle.py) takes each plate's settling time from the code's 50 % point until the plate stays within 1 mV of its final level, over both steps.
 
-The row driver_settle holds the worst plate under 10 ns. The code changes at a rising CLK edge and the comparator fires at the falling one, 20.8 ns later, so the plates get half of that window. The row driver_levels holds every settled plate within 10 mV of the rail that its code selects (a P plate on VREF for a 1, an N plate on VREF for a 0, the P dummy on VSS and the N dummy on VREF). The settled plates are within 43 µV of their rails at every corner (`signoff run -j 2 signoff/driver.toml` on the commit that added the row).
+The row driver_settle holds the worst plate under 10 ns. The code changes at a rising CLK edge and the comparator fires at the falling one, 20.8 ns later, so the plates get half of that window. The row driver_levels holds every settled plate within 10 mV of the rail that its code selects (a P plate on VREF for a 1, an N plate on VREF for a 0, the P dummy on VSS and the N dummy on VREF). The settled plates are within 43 µV of their rails at every corner (`signoff run signoff/driver.toml` in the CI run pinned to two cores on commit eb4653b).
 
 | Figure | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C |
 |---|---|---|---|---|

@@ -38,7 +38,7 @@ benches/sampler_tau.sp drives the extracted sampler and all three bootstraps fro
 
 ## Results
 
-The figures are from `signoff run signoff/sampler.toml` on the tree of the commit that gave C_B 410 fF, on the extracted netlists (SIGNOFF PASS). The schematic rows are from `signoff sim signoff/sampler.toml sampler_tau --schematic` at ss_1p08V_m40C on the same loads.
+The figures are from `signoff run signoff/sampler.toml` in the CI run pinned to two cores on a fresh clone of commit eb4653b, on the extracted netlists (SIGNOFF PASS). The schematic rows are from `signoff sim signoff/sampler.toml sampler_tau --schematic` at ss_1p08V_m40C on the same loads.
 
 | Figure | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C | Limit |
 |---|---|---|---|---|---|

@@ -18,7 +18,7 @@ signoff/timing.toml signs the cell off alone: the kit's DRC deck, LVS against ci
 
 ## Results
 
-From `signoff run signoff/timing.toml` on the tree of the commit that added this page.
+From `signoff run signoff/timing.toml` in the CI run pinned to two cores on a fresh clone of commit eb4653b.
 
 | Gap (ns) | tt, 1.20 V, 27 °C | ss, 1.08 V, −40 °C | ss, 1.08 V, 85 °C | ff, 1.32 V, 85 °C |
 |---|---|---|---|---|
