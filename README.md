@@ -101,7 +101,7 @@ The CPU times of the command benches (convert, midscale, testmode, model, logic,
 
 Before any whole-core row moved to the extracted core, one convert run on it was timed. `signoff sim signoff/runsar.toml convert` at the four corners on the circuits of commit 4609433, four at once on eight cores, took 811, 1010, 839 and 835 s of CPU at tt_1p20V_27C, ss_1p08V_m40C, ss_1p08V_85C and ff_1p32V_85C, against 745, 803, 688 and 755 s on the schematic blocks in the CI run on commit e5d9699, so about 17 % more. The whole CI run on a fresh clone of commit 4609433, on eight cores, then took 159.3 CPU-minutes and 32.8 minutes, over the budget of 150, with every row and fault met. One change brought it back: the drivers' planted slip moved from the whole core's conversion_typical, where it cost a convert run of about 900 s, to the drivers' own configuration, where a level row of their own bench catches it in four runs of about 15 s.
 
-In the CI run pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit eb4653b, the spec check of signoff/runsar.toml took 4150 s and its two planted faults 106 s. The whole .ci/run took 146.0 CPU-minutes and 75.3 minutes, against the budget of 150 CPU-minutes and CI's 120 minutes on two cores. The largest shares are the four convert runs (59.5 CPU-minutes), the midscale and testmode searches (39.3), the eleven model runs (20.3) and the flow bench (10.0). That leaves 4 CPU-minutes, under 3 % of the budget. CPU time on this machine has spread by about a quarter from run to run, and the previous submission's CI run took 6.5 % more CPU on the machine that judged it than this machine measured, so a slower machine may well take the extracted core past the budget. The next savings in sight are the model's array block simulation, which runs 668 ns of the whole core in every model and convert run (about 50 s each, 15 runs), and the midscale search's first pair, which missed the trip at ff_1p32V_85C and cost two more runs.
+In the CI run pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of commit eb4653b, the spec check of signoff/runsar.toml took 4150 s and its two planted faults 106 s. The whole .ci/run took 146.0 CPU-minutes and 75.3 minutes, against the budget of 150 CPU-minutes and CI's 120 minutes on two cores. The largest shares are the four convert runs (59.5 CPU-minutes), the midscale and testmode searches (39.3), the eleven model runs (20.3) and the flow bench (10.0). That leaves 4 CPU-minutes, under 3 % of the budget. The same circuits on eight cores (the CI run on a fresh clone of commit 46ac580, which changes only documents, on an otherwise idle machine) took 156.9 CPU-minutes and 25.2 minutes, over the budget by 6.9 CPU-minutes, so the extracted core does not fit the budget on every machine, and signoff/pending lists it (ci_cpu_budget). The previous submission's CI run also took 6.5 % more CPU on the machine that judged it than this machine measured. The next savings in sight are the model's array block simulation, which runs 668 ns of the whole core in every model and convert run (about 50 s each, 15 runs), and the midscale search's first pair, which missed the trip at ff_1p32V_85C and cost two more runs.
 
 ## Use
 
