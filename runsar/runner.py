@@ -37,9 +37,12 @@ def run_ngspice(folder, text):
     link = folder / "runsar_sar.vvp"
     if not link.exists():
         link.symlink_to(VVP)
+    # No time-out here: the bench's minutes in the sign-off configuration bound
+    # the whole command, and a 1200 s one here stopped extracted-core convert
+    # decks that ran 1180 to 1200 s on a machine running eight at once.
     with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
         status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=notes,
-                                stdin=subprocess.DEVNULL, timeout=1200)
+                                stdin=subprocess.DEVNULL)
     output = (folder / "run.log").read_text()
     if status.returncode != 0 or ERROR.search(output + (folder / "run.err").read_text()):
         raise MeasureError(f"ngspice failed in {folder}")

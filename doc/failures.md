@@ -166,3 +166,7 @@ Seen in the sampler bench at ss_1p08V_m40C: dynamic and true gmin stepping and s
 ## Sampler spread over its bound on the drawn array
 
 Seen in the first convert runs on the extracted core (`signoff sim signoff/runsar.toml convert` at the four corners on commit 4609433): the model's sampler block simulation gave a spread of 1.381 ns at ss_1p08V_m40C and 1.254 ns at ss_1p08V_85C, over the design's bound of 1 ns, while the sampler's own bench passed at 0.695 ns. The sampler's bench loaded each plate with its MIM alone, and the drawn array gives every bottom plate a further 43 to 66 % of its MIM to VSS (224 fF on bit 7), mostly through the shield grid that keeps the column tracks off the top plate. With those loads added to its bench the sampler gave 1.143 ns. Wider NMOS halves made it worse, since their gates share the boost. Fix: the bench now carries the array's loads to VSS, and C_B is 410 fF (16.5 µm square) in place of 200 fF, which raises the gate drive at ss_1p08V_m40C from 0.913 V to 0.990 V and brings the spread to 0.811 ns on the extracted cells.
+
+## Whole-core decks stopped by the runner's own time-out
+
+Seen in the CI run on eight cores on a fresh clone of commit 87a503c: three of the four convert runs failed with "timed out after 1200 seconds", and every row that they feed gave no value. The runner gave each ngspice run at most 1200 s of wall time. On the extracted core a convert deck takes 820 to 1020 s of CPU, and with eight simulations at once on eight cores it ran 1015 to 1193 s in the CI run on commit 46ac580, which passed by 7 s. Fix: the runner sets no time-out of its own, and the bench's 40 minutes in signoff/runsar.toml bound the whole command.
