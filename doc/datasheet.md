@@ -95,13 +95,13 @@ The convert bench runs the model at every corner with that corner's own block si
 | ss_1p08V_85C | 48.48 dB | 62.5 dB | −62.5 dBc | 0.93 ns | 2.55 ns | 0.89 ns | 0.16 mV | 0 LSB | 0 LSB |
 | ff_1p32V_85C | 48.68 dB | 68.3 dB | −74.3 dBc | 0.39 ns | 1.97 ns | 0.45 ns | 0.17 mV | 0 LSB | 0 LSB |
 
-These are nominal runs without mismatch, from the convert bench in the same CI run. On the schematic blocks the SNDR was 48.55 to 48.69 dB and Δτ 0.25 to 0.66 ns; the drawn array's bottom plates carry about half their MIM again to VSS, which slows the plates' tracking and raises the third harmonic at the slow corners. Before the bootstraps the model gave 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C, with Δτ of 40.3 ns and 3.9 ns, because a transmission gate on VDDA has almost no drive for inputs near mid-range at 1.08 V. The delays are each bottom plate's lag behind its source on a ramp of 5 mV/ns through the input range, about the steepest slope of a full-scale sine at 1 MHz. At the five crossings of the supply and temperature ranges the model gave 46.24 to 48.69 dB with the former top switches, the lowest at ff_1p08V_85C, where they conducted from a plate above VDDA. With the NMOS top switches and the matched drivers the five crossings give 48.56 to 48.71 dB, and every crossing converts every code exactly (doc/crossings.md, commit ea3b129).
+These are nominal runs without mismatch, from the convert bench in the same CI run. On the schematic blocks the SNDR was 48.55 to 48.69 dB and Δτ 0.25 to 0.66 ns; the drawn array's bottom plates carry about half their MIM again to VSS, which slows the plates' tracking and raises the third harmonic at the slow corners. Before the bootstraps the model gave 32.7 dB at ss_1p08V_m40C and 45.1 dB at ss_1p08V_85C, with Δτ of 40.3 ns and 3.9 ns, because a transmission gate on VDDA has almost no drive for inputs near mid-range at 1.08 V. The delays are each bottom plate's lag behind its source on a ramp of 5 mV/ns through the input range, about the steepest slope of a full-scale sine at 1 MHz. At the five crossings of the supply and temperature ranges the model gave 46.24 to 48.69 dB with the former top switches, the lowest at ff_1p08V_85C, where they conducted from a plate above VDDA. With the NMOS top switches and the matched drivers the five crossings give 48.56 to 48.71 dB, and every crossing converted the eight codes of its run exactly, with each input step made while the input was held (doc/crossings.md, commit ea3b129).
 
 ## Sampler and bootstrap
 
 Each bottom plate tracks its input through a transmission gate. The PMOS halves take TRACKB from the timing block. The NMOS halves of each side share one gate, driven by that side's bootstrap (runsar_bootstrap), which holds a 410 fF cap_cmim between the input and the gate while the converter tracks. Its gate drive is about 0.97 V above the input at ss_1p08V_m40C and 1.07 V at typical, whatever the input, so the gates' on-resistance no longer grows near mid-range at the low supply. The NMOS halves are 1 µm wide for the MSB plate and scale with the bit weight down to the minimum, and the PMOS halves are 6 µm for the MSB.
 
-The boost starts with the PMOS halves, while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released onto the input through a long device, and the gates follow the input from then on, no faster than the PMOS halves carry the plates. No device of the sampler or the bootstraps sees more than 1.383 V between its gate and another terminal at any corner (row boost_stress at 1.5 V), and a 50 Ω source stepping from −FS to +FS at ff_1p32V_85C gives 1.391 V (doc/crossings.md, the runs on the circuits of commit eb4653b). When tracking ends, the gates fall to a tenth of VDDA at least 0.26 ns before the drivers turn on (row boost_release). In power-down the bootstraps stay charged with their gates at VSS, and the PMOS halves alone track, so the first conversion after release starts with a full boost.
+The boost starts with the PMOS halves, while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released onto the input through a long device, and the gates follow the input from then on, no faster than the PMOS halves carry the plates. No device of the sampler or the bootstraps sees more than 1.383 V between its gate and its source or drain at any corner (row boost_stress at 1.5 V), and a 50 Ω source stepping from −FS to +FS at ff_1p32V_85C gives 1.391 V (doc/crossings.md, the runs on the circuits of commit eb4653b). The boosted NMOS (the NMOS halves on GBP and GBN and the bootstrap devices on the boosted gate) keep their bulk at VSS, so their gate-to-bulk voltage is higher than this while the channel conducts. The oxide then sees mainly the gate-to-channel voltage. When tracking ends, the gates fall to a tenth of VDDA at least 0.26 ns before the drivers turn on (row boost_release). In power-down the bootstraps stay charged with their gates at VSS, and the PMOS halves alone track, so the first conversion after release starts with a full boost.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
