@@ -101,7 +101,7 @@ These are nominal runs without mismatch, from the convert bench in the same CI r
 
 Each bottom plate tracks its input through a transmission gate. The PMOS halves take TRACKB from the timing block. The NMOS halves of each side share one gate, driven by that side's bootstrap (runsar_bootstrap), which holds a 410 fF cap_cmim between the input and the gate while the converter tracks. Its gate drive is about 0.97 V above the input at ss_1p08V_m40C and 1.07 V at typical, whatever the input, so the gates' on-resistance no longer grows near mid-range at the low supply. The NMOS halves are 1 µm wide for the MSB plate and scale with the bit weight down to the minimum, and the PMOS halves are 6 µm for the MSB.
 
-The boost starts with the PMOS halves, while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released onto the input through a long device, and the gates follow the input from then on, no faster than the PMOS halves carry the plates. No device of the sampler or the bootstraps sees more than 1.383 V between its gate and its source or drain at any corner (row boost_stress at 1.5 V), and a 50 Ω source stepping from −FS to +FS at ff_1p32V_85C gives 1.391 V (doc/crossings.md, the runs on the circuits of commit eb4653b). The boosted NMOS (the NMOS halves on GBP and GBN and the bootstrap devices on the boosted gate) keep their bulk at VSS, so their gate-to-bulk voltage is higher than this while the channel conducts. The oxide then sees mainly the gate-to-channel voltage. When tracking ends, the gates fall to a tenth of VDDA at least 0.26 ns before the drivers turn on (row boost_release). In power-down the bootstraps stay charged with their gates at VSS, and the PMOS halves alone track, so the first conversion after release starts with a full boost.
+The boost starts with the PMOS halves, while the bootstrap capacitor's lower plate is still held at VSS, so the gates first rise only to about VDDA. One delay later the lower plate is released onto the input through a long device, and the gates follow the input from then on, no faster than the PMOS halves carry the plates. No device of the sampler or the bootstraps sees more than 1.383 V between its gate and its source or drain at any corner (row boost_stress at 1.5 V), and a 50 Ω source stepping from −FS to +FS at ff_1p32V_85C gives 1.391 V (doc/crossings.md, the runs on the circuits of commit eb4653b). The boosted NMOS (the NMOS halves on GBP and GBN and the bootstrap devices on the boosted gate) keep their bulk at VSS, so their gate-to-bulk voltage is higher than this, most of all while the channel conducts and the gate sits about VDDA above the input. The oxide then sees mainly the gate-to-channel voltage. When tracking ends, the gates fall to a tenth of VDDA at least 0.26 ns before the drivers turn on (row boost_release). In power-down the bootstraps stay charged with their gates at VSS, and the PMOS halves alone track, so the first conversion after release starts with a full boost.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
